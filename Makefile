@@ -1,0 +1,23 @@
+# odile-prescaler
+
+CONFIG := signoff/prescaler.toml
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: sim test pytest signoff f0
+
+# the function bench at tt, with its figures
+sim:
+	signoff sim $(CONFIG) function --corner tt
+
+# what CI runs
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# free-running frequency at every corner and crossing with one code, into doc/f0.md
+f0:
+	python3 -m prescaler.f0 --output doc/f0.md

@@ -1,0 +1,76 @@
+"""Free-running frequency at every corner and crossing with one trim code.
+
+Runs the trim sweep through `signoff sim` at each corner, in parallel, and writes a
+Markdown table. Used by `make f0`.
+"""
+
+import argparse
+import concurrent.futures
+import datetime
+import math
+import re
+import subprocess
+import sys
+
+CONFIGS = {
+    "signoff/prescaler.toml": ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"],
+    "signoff/crossings.toml": ["ff_hot_low", "ff_cold_low", "ss_cold_high", "ss_hot_high",
+                               "ss_cold_bcs", "ff_hot_wcs"],
+}
+UNITS_BASE = 25
+
+
+def sweep(config, corner):
+    result = subprocess.run(["signoff", "sim", config, "trim_sweep", "--corner", corner],
+                            capture_output=True, text=True, timeout=3600)
+    found = re.findall(r"f0_mc([01])_code([0-7])_mhz=([-+0-9.eE]+)", result.stdout)
+    if len(found) != 16:
+        raise RuntimeError(f"{config} {corner}: {len(found)} of 16 frequencies\n{result.stdout}")
+    return {(int(level), int(code)): float(value) for level, code, value in found}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="prescaler.f0")
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--code", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    jobs = [(config, corner) for config, corners in CONFIGS.items() for corner in corners]
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = dict(zip(jobs, pool.map(lambda job: sweep(*job), jobs)))
+
+    tt = results[("signoff/prescaler.toml", "tt")][(0, args.code)]
+    lines = [
+        "# Free-running frequency over corners",
+        "",
+        f"Made by `make f0` on {datetime.date.today()} (schematic, trim sweep bench, no input).",
+        f"Code {args.code} for every row; the last columns are the lowest and highest code.",
+        "",
+        "| corner | f0 MC low (MHz) | f0 MC high (MHz) | to tt | code 0 MC low | code 7 MC low |",
+        "|---|---|---|---|---|---|",
+    ]
+    spread = []
+    for (config, corner), f0 in results.items():
+        ratio = f0[(0, args.code)] / tt
+        spread.append(ratio)
+        lines.append(f"| {corner} | {f0[(0, args.code)]:.0f} | {f0[(1, args.code)]:.0f} | "
+                     f"{ratio:.3f} | {f0[(0, 0)]:.0f} | {f0[(0, 7)]:.0f} |")
+    total = max(spread) / min(spread)
+    step = (UNITS_BASE + args.code + 1) / (UNITS_BASE + args.code) - 1
+    lines += [
+        "",
+        f"Spread of f0 over all rows: {total:.3f} to 1. One trim step is about "
+        f"{100 * step:.1f} % of the current, and eight codes span "
+        f"{(UNITS_BASE + 7) / UNITS_BASE:.3f} to 1, so {math.log(total) / math.log(1 + step):.1f} "
+        "steps would be needed to cover the spread.",
+        "",
+    ]
+    with open(args.output, "w") as handle:
+        handle.write("\n".join(lines))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,275 @@
+"""Figures of the prescaler's benches, read from the waveforms their decks write.
+
+Run as `python3 -m prescaler.post BENCH [options]` in the bench's run folder ($SIGNOFF_DIR).
+Every figure is printed as `name = value`, which is how signoff reads it.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from prescaler import measure
+
+NS = 1e-9
+
+
+def _wave(name="wave.txt"):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return measure.read_wave(os.path.join(folder, name))
+
+
+def _vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def _edges(wave, vdd):
+    return (measure.input_edges(wave["time"], wave["emf"]),
+            measure.output_edges(wave["time"], wave["out"], vdd))
+
+
+def counted_errors(in_edges, out_edges, ratio, start, periods):
+    """Pulse errors over a window, with the pulses missed before a late first edge."""
+    start_count = measure.cycle_counts(in_edges, start)
+    later = out_edges[out_edges >= start]
+    lead = 0
+    if later.size == 0:
+        return periods
+    first = measure.cycle_counts(in_edges, later[0])
+    if first - start_count >= ratio + 0.5:
+        lead = int(math.floor((first - start_count) / ratio))
+    return lead + measure.pulse_errors(in_edges, out_edges, ratio, start, periods)
+
+
+def function(args):
+    wave = _wave()
+    vdd = _vdd()
+    in_edges, out_edges = _edges(wave, vdd)
+    total = 0
+    for ratio, start in ((4, args.start4), (5, args.start5)):
+        errors = counted_errors(in_edges, out_edges, ratio, start * NS, args.periods)
+        _print(f"errors{ratio}", errors)
+        total += errors
+    _print("errors", total)
+
+
+def chirp(args):
+    wave = _wave()
+    vdd = _vdd()
+    in_edges, out_edges = _edges(wave, vdd)
+    end = min(wave["time"][-1], in_edges[-1])
+    start_count, end_count = measure.cycle_counts(in_edges, [args.start * NS, end])
+    periods = int(math.floor((end_count - start_count) / args.ratio)) - 2
+    _print("errors", counted_errors(in_edges, out_edges, args.ratio, args.start * NS, periods))
+    duty = measure.duty_worst(wave["time"], wave["out"], vdd, args.start * NS, end)
+    _print("duty_worst_pct", duty)
+
+
+def _settle(t, v, final, tolerance, t_from, t_to):
+    """Time after t_from from which v stays within tolerance of final up to t_to."""
+    inside = (t >= t_from) & (t <= t_to)
+    t, v = t[inside], v[inside]
+    outside = np.abs(v - final) > tolerance
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(t) - 1:
+        raise measure.MeasureError("never settles inside the window")
+    return t[last + 1] - t_from
+
+
+def _moving_mean(t, v, span):
+    """Mean of v over the preceding span at each sample, on a uniform grid."""
+    grid = np.arange(t[0], t[-1], span / 20)
+    values = np.interp(grid, t, v)
+    kernel = np.ones(20) / 20
+    return grid[19:], np.convolve(values, kernel, "valid")
+
+
+def lock(args):
+    wave = _wave()
+    vdd = _vdd()
+    t = wave["time"]
+    in_edges, out_edges = _edges(wave, vdd)
+    worst = 0.0
+    unlocked = 0
+    settle = {"inj": 0.0, "pbias": 0.0, "nbias": 0.0}
+    for segment in args.segment:
+        ratio, enable, end = int(segment[0]), segment[1] * NS, segment[2] * NS
+        # a segment that never locks is reported at its full length, a lower bound
+        try:
+            t_lock = measure.lock_time(in_edges, out_edges, ratio, enable, end)
+        except measure.NotLocked:
+            t_lock = end - enable
+            unlocked += 1
+        worst = max(worst, t_lock)
+
+        # bias settling: INJ averaged over an input cycle, the bias nets directly
+        period = float(np.median(np.diff(in_edges[(in_edges > enable) & (in_edges < end)])))
+        grid, inj_mean = _moving_mean(t, wave["inj"], period)
+        final = inj_mean[(grid > end - 5 * NS) & (grid < end)].mean()
+        settle["inj"] = max(settle["inj"], _settle(grid, inj_mean, final, 0.01, enable, end))
+        for net in ("pbias", "nbias"):
+            final = wave[net][(t > end - 5 * NS) & (t < end)].mean()
+            settle[net] = max(settle[net], _settle(t, wave[net], final, 0.005, enable, end))
+    _print("t_lock_ns", worst / NS)
+    _print("unlocked_segments", unlocked)
+    for net, value in settle.items():
+        _print(f"settle_{net}_ns", value / NS)
+
+
+def mc(args):
+    wave = _wave()
+    vdd = _vdd()
+    t = wave["time"]
+    in_edges, out_edges = _edges(wave, vdd)
+    mc_rise = measure.crossings(t, wave["mc"], vdd / 2, 0.1 * vdd, "rise")
+    mc_fall = measure.crossings(t, wave["mc"], vdd / 2, 0.1 * vdd, "fall")
+    mcb_fall = measure.crossings(t, wave["mcb"], vdd / 2, 0.1 * vdd, "fall")
+    mcb_rise = measure.crossings(t, wave["mcb"], vdd / 2, 0.1 * vdd, "rise")
+    changes = sorted([(x, 5) for x in mc_rise] + [(x, 4) for x in mc_fall])
+    if len(changes) != args.changes:
+        raise measure.MeasureError(f"{len(changes)} MC edges, expected {args.changes}")
+
+    # launching edge: the last OUT edge before MC moved
+    switches = []
+    delay = 0.0
+    for time, ratio in changes:
+        launch = out_edges[out_edges < time][-1]
+        switches.append((launch, ratio))
+        gate = mcb_fall if ratio == 5 else mcb_rise
+        gate = gate[gate > time]
+        if gate.size == 0:
+            raise measure.MeasureError("the switch's MC inverter never moved")
+        delay = max(delay, gate[0] - launch)
+
+    # each frequency block is judged on its own switches
+    bad = 0
+    for start, end in zip(args.block[0::2], args.block[1::2]):
+        inside = [s for s in switches if start * NS < s[0] < end * NS]
+        if inside:
+            bad += measure.mc_bad_periods(in_edges, out_edges, inside, end * NS)
+    _print("bad_periods", bad)
+    _print("switch_delay_ns", delay / NS)
+
+
+def startup(args):
+    wave = _wave()
+    vdd = _vdd()
+    t = wave["time"]
+    enable = measure.crossings(t, wave["en"], vdd / 2, 0.1 * vdd, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"{enable.size} EN edges, expected 1")
+    final = wave["inj"][t >= t[-1] - 1 * NS].mean()
+    _print("settle_ns", _settle(t, wave["inj"], final, 0.01, enable[0], t[-1]) / NS)
+    _print("bias_v", final)
+
+
+def stability(args):
+    wave = _wave("gain.txt")
+    frequency, gain = wave["frequency"], wave["gain"]
+    if frequency[0] > 1.1e6 or frequency[-1] < 29e9:
+        raise measure.MeasureError("the sweep does not span 1 MHz to 30 GHz")
+    mid = float(np.interp(np.log(300e6), np.log(frequency), gain))
+    _print("gain_mid_db", mid)
+    _print("gain_3ghz_db", float(np.interp(np.log(3e9), np.log(frequency), gain)))
+    _print("peaking_db", max(0.0, float(gain.max()) - mid))
+
+    # low corner: the last point below mid - 3 dB under 300 MHz
+    below = np.nonzero((gain < mid - 3) & (frequency < 300e6))[0]
+    if below.size == 0:
+        raise measure.MeasureError("no high-pass corner above 1 MHz")
+    index = below[-1]
+    f0, f1 = np.log(frequency[index]), np.log(frequency[index + 1])
+    g0, g1 = gain[index], gain[index + 1]
+    pole = math.exp(f0 + (mid - 3 - g0) * (f1 - f0) / (g1 - g0))
+    _print("pole_mhz", pole / 1e6)
+
+
+# Free-running frequency that centres both lock ranges on the band, MC low and high.
+# Taken from the trim sweep at tt at the code that passed the function, lock and mc
+# benches there; the trim search holds every corner to the same targets.
+F0_TARGET_MHZ = {0: None, 1: None}
+
+
+def trim(args):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(folder, "run.log")) as handle:
+        log = handle.read()
+    recorded = re.findall(r"^recorded_code\s*=\s*(\S+)", log, re.M)
+    found = re.findall(r"^f0_mc([01])_code([0-7])_mhz = (\S+)", log, re.M)
+    if len(recorded) != 1 or len(found) != 16:
+        raise measure.MeasureError(f"the sweep printed {len(found)} of 16 frequencies")
+    recorded = int(round(float(recorded[0])))
+    f0 = {(int(level), int(code)): float(value) for level, code, value in found}
+    if not all(math.isfinite(value) and value > 0 for value in f0.values()):
+        raise measure.MeasureError("a frequency of the sweep is not a number")
+    if None in F0_TARGET_MHZ.values():
+        raise measure.MeasureError("no target frequency is set")
+
+    def error(code):
+        return max(abs(f0[(level, code)] / F0_TARGET_MHZ[level] - 1) for level in (0, 1))
+
+    best = min(range(8), key=error)
+    _print("code", best)
+    _print("code_error", abs(best - recorded))
+    _print("residue_pct", 100 * error(recorded))
+    _print("f0_mc0_mhz", f0[(0, recorded)])
+    _print("f0_mc1_mhz", f0[(1, recorded)])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="prescaler.post")
+    commands = parser.add_subparsers(dest="bench", required=True)
+
+    item = commands.add_parser("function")
+    item.add_argument("--start4", type=float, required=True, help="ns")
+    item.add_argument("--start5", type=float, required=True, help="ns")
+    item.add_argument("--periods", type=int, default=100)
+    item.set_defaults(run=function)
+
+    item = commands.add_parser("chirp")
+    item.add_argument("--ratio", type=int, required=True)
+    item.add_argument("--start", type=float, required=True, help="ns")
+    item.set_defaults(run=chirp)
+
+    item = commands.add_parser("lock")
+    item.add_argument("--segment", type=float, nargs=3, action="append", required=True,
+                      metavar=("RATIO", "ENABLE_NS", "END_NS"))
+    item.set_defaults(run=lock)
+
+    item = commands.add_parser("mc")
+    item.add_argument("--changes", type=int, required=True)
+    item.add_argument("--block", type=float, nargs="+", required=True, help="start end pairs, ns")
+    item.set_defaults(run=mc)
+
+    item = commands.add_parser("trim")
+    item.set_defaults(run=trim)
+
+    item = commands.add_parser("startup")
+    item.set_defaults(run=startup)
+
+    item = commands.add_parser("stability")
+    item.set_defaults(run=stability)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except measure.MeasureError as error:
+        print(f"prescaler.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Runs are
+schematic simulations unless they say otherwise.
+
+## Injection in parallel with the pull-down does not select the modulus
+
+The first ring tried had each injection device in parallel with its stage's pull-down,
+above the NBIAS starving device, and stage 5 made plain by holding INJ5 low. Driven at
+3.0 GHz with a 0.3 V sine on INJ at tt, the ring divided by exactly the same ratio with MC
+low and MC high (/6 and /6 at a bias of 20 uA, neither locked at 40 uA). The four injected
+stages pull the ring at /5 almost as strongly as all five do, so stage 5 alone cannot move it.
+
+Fix: the injection device is now in series with the pull-down, so each injected stage's
+falling edge waits for INJ high and the number of injected stages sets the modulus. With
+the same INJ drive the series ring gave /4 with MC low and /5 with MC high at 2.85, 3.0 and
+3.15 GHz, each entered from enable and from the other modulus (block run of the core with
+an ideal INJ sine and ideal bias diodes, tt).
+
+## The NBIAS leak must stay weak
+
+With the NBIAS device beside the injection device carrying a quarter of the PBIAS current,
+the falling edges no longer waited for INJ, and /5 slipped to a mean of 4.2 input cycles at
+3.0 GHz (same block run). The leak device is now 0.15/0.26 um, a few percent of the
+pull-down, and only keeps the ring running when INJ rests low.
+
+## Wire loads slowed the ring out of /4
+
+Adding the estimated wire loads (1 to 3 fF a ring node) moved /4 at 3.0 GHz to /5, because
+the three-edge gap around the plain stage no longer fit in one input cycle. The starving
+PMOS was widened from 2 to 2.8 um, which restored /4 and /5 at both band edges for a bias
+current of 24 to 27 uA in the reference diode's place (same block run).
+
+## The /4 and /5 lock windows barely overlap at tt
+
+With the full circuit at tt (inbuf driving INJ as a near-sine from 0 to 1.15 V about 0.58 V),
+one ring bias did not hold both moduli over the whole band. With the starving PMOS at 2.8 um,
+/4 slipped at 3.15 GHz while 2.85 and 3.0 GHz switched cleanly both ways (mc bench, tt, code
+3). At 3.2 um, 3.15 GHz held and /5 slipped at 2.85 GHz. A block run of the core with ideal
+pulses on INJ showed the cause: the overlap of the two windows depends on how long INJ stays
+above the injection devices' threshold. With INJ high for half the input cycle the windows
+hardly overlap, and with a third of the cycle they overlap over a bias range of 40 %.
+
+A first fix, AC-coupling INJ onto a 0.3 V bias from a subthreshold diode, made things worse
+in the full circuit: the peak INJ fell to about 0.85 V, the gated falls slowed, and /5 went to
+/6 at 3.15 GHz even with the ring current raised by 40 % (mc bench, tt). It was taken out.
+The ring is left at 3.0 um, between the two cases, and the injection window is still open
+work (see the pending list).
