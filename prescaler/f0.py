@@ -21,7 +21,8 @@ UNITS_BASE = 25
 
 
 def sweep(config, corner):
-    result = subprocess.run(["signoff", "sim", config, "trim_sweep", "--corner", corner],
+    out = f"build/f0/{corner}"
+    result = subprocess.run(["signoff", "sim", config, "trim", "--corner", corner, "--out", out],
                             capture_output=True, text=True, timeout=3600)
     found = re.findall(r"f0_mc([01])_code([0-7])_mhz=([-+0-9.eE]+)", result.stdout)
     if len(found) != 16:

@@ -196,10 +196,10 @@ def stability(args):
     _print("pole_mhz", pole / 1e6)
 
 
-# Free-running frequency that centres both lock ranges on the band, MC low and high.
-# Taken from the trim sweep at tt at the code that passed the function, lock and mc
-# benches there; the trim search holds every corner to the same targets.
-F0_TARGET_MHZ = {0: None, 1: None}
+# Free-running frequency with no input, MC low and high, that puts both lock ranges on the
+# band. Read from the trim bench at tt, code 3, the code with which the function and mc
+# benches passed there (schematic). Every corner is held to the same targets.
+F0_TARGET_MHZ = {0: 456.2, 1: 387.8}
 
 
 def trim(args):

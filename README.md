@@ -19,7 +19,8 @@ or made a plain inverter (/4) by a transmission-gate modulus switch.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by prescaler/results.py from the last signoff run -->
+<!-- end of results -->
 
 ## Use
 

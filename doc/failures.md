@@ -44,5 +44,11 @@ hardly overlap, and with a third of the cycle they overlap over a bias range of 
 A first fix, AC-coupling INJ onto a 0.3 V bias from a subthreshold diode, made things worse
 in the full circuit: the peak INJ fell to about 0.85 V, the gated falls slowed, and /5 went to
 /6 at 3.15 GHz even with the ring current raised by 40 % (mc bench, tt). It was taken out.
-The ring is left at 3.0 um, between the two cases, and the injection window is still open
-work (see the pending list).
+
+Fix: the injection device was narrowed from 1 um to 0.5 um. A weaker device only completes a
+stage's falling edge near the top of the INJ swing, which shortens the window in the same way
+as a narrower pulse. With an ideal 0.55 V sine about 0.55 V on INJ, the core then held /4 and
+/5 at both band edges over a bias range of 28 to 36 uA, against 24 to 26 uA with the 1 um device at
+the same drive (block run, tt). The starving PMOS was widened to 3.4 um to put the tt bias in
+that range. The full circuit then passed the function and mc benches at tt, and the lock
+bench locked every segment at tt (the /4 segment at 3.15 GHz only after about 30 ns).
