@@ -40,6 +40,7 @@ def _edges(wave, vdd):
 
 def counted_errors(in_edges, out_edges, ratio, start, periods):
     """Pulse errors over a window, with the pulses missed before a late first edge."""
+    start = max(start, in_edges[0])
     start_count = measure.cycle_counts(in_edges, start)
     later = out_edges[out_edges >= start]
     lead = 0

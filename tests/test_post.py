@@ -1,0 +1,109 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from prescaler import measure, post  # noqa: E402
+from cases import synth  # noqa: E402
+
+
+# pulses before a late first edge
+
+def test_late_start_counts_the_missing_pulses():
+    in_edges = synth.sine_edges(300e-9)
+    on_time = synth.output_from_periods(in_edges, [4] * 110, first=2.0)
+    assert post.counted_errors(in_edges, on_time, 4, 0.0, 100) == 0
+
+    # dead for 10 periods after start, then clean
+    late = synth.output_from_periods(in_edges, [4] * 110, first=42.0)
+    assert post.counted_errors(in_edges, late, 4, 0.0, 100) == 10
+
+
+def test_dead_output_counts_every_period():
+    in_edges = synth.sine_edges(300e-9)
+    assert post.counted_errors(in_edges, np.array([]), 5, 10e-9, 100) == 100
+
+
+# function bench figures from a file
+
+def run_post(monkeypatch, tmp_path, capsys, argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synth.VDD))
+    status = post.main(argv)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}
+
+
+def function_wave(path, fourth_ratio=4, fifth_ratio=5):
+    t_end = 380e-9
+    in_edges = synth.sine_edges(t_end)
+    first = synth.output_from_periods(in_edges, [fourth_ratio] * 118, first=12.0)
+    second = synth.output_from_periods(in_edges, [fifth_ratio] * 104, first=580.0)
+    rises = np.concatenate((first, second))
+    _, breakpoints = synth.clock(np.zeros(1), rises)
+    t = synth.time_grid(t_end, breakpoints=breakpoints)
+    vclk, _ = synth.clock(t, rises)
+    synth.write_wave(path, {"time": t, "v(emf)": synth.sine(t, dc=0.0), "v(out)": vclk})
+
+
+def test_function_clean(monkeypatch, tmp_path, capsys):
+    function_wave(tmp_path / "wave.txt")
+    status, figures = run_post(monkeypatch, tmp_path, capsys,
+                               ["function", "--start4", "25", "--start5", "198"])
+    assert status == 0
+    assert figures == {"errors4": 0, "errors5": 0, "errors": 0}
+
+
+def test_function_swapped_moduli_fail(monkeypatch, tmp_path, capsys):
+    function_wave(tmp_path / "wave.txt", fourth_ratio=5, fifth_ratio=4)
+    status, figures = run_post(monkeypatch, tmp_path, capsys,
+                               ["function", "--start4", "25", "--start5", "198"])
+    assert status == 0
+    assert figures["errors4"] > 0 and figures["errors5"] > 0
+
+
+def test_function_missing_wave_fails(monkeypatch, tmp_path, capsys):
+    status, figures = run_post(monkeypatch, tmp_path, capsys,
+                               ["function", "--start4", "25", "--start5", "198"])
+    assert status == 1
+    assert figures == {}
+
+
+# stability figures from an .ac sweep
+
+def gain_file(path, pole, peak_db=0.0):
+    frequency = np.logspace(6, np.log10(30e9), 400)
+    ratio = frequency / pole
+    gain = 20 * np.log10(10 * ratio / np.sqrt(1 + ratio**2))
+    gain += peak_db * np.exp(-np.log(frequency / 2e9) ** 2)
+    synth.write_wave(path, {"frequency": frequency, "gain": gain})
+
+
+@pytest.mark.parametrize("pole", [20e6, 45e6])
+def test_stability_pole(monkeypatch, tmp_path, capsys, pole):
+    gain_file(tmp_path / "gain.txt", pole)
+    status, figures = run_post(monkeypatch, tmp_path, capsys, ["stability"])
+    assert status == 0
+    # a one-pole high-pass: the -3 dB point against 300 MHz sits just above the pole
+    assert figures["pole_mhz"] == pytest.approx(pole / 1e6, rel=0.03)
+    # peaking is read against the gain at 300 MHz, still a little under the pass band
+    ratio = 300e6 / pole
+    assert figures["peaking_db"] == pytest.approx(-20 * np.log10(ratio / np.sqrt(1 + ratio**2)),
+                                                  abs=0.01)
+
+
+def test_stability_peaking(monkeypatch, tmp_path, capsys):
+    gain_file(tmp_path / "gain.txt", 20e6, peak_db=1.5)
+    status, figures = run_post(monkeypatch, tmp_path, capsys, ["stability"])
+    assert status == 0
+    assert figures["peaking_db"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_stability_short_sweep_fails(monkeypatch, tmp_path, capsys):
+    frequency = np.logspace(7, 9, 50)
+    synth.write_wave(tmp_path / "gain.txt", {"frequency": frequency, "gain": np.zeros(50)})
+    status, _ = run_post(monkeypatch, tmp_path, capsys, ["stability"])
+    assert status == 1
