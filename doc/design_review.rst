@@ -39,9 +39,11 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        reference diode added 2 % sigma.
      - blocking
      - f0 measured at every corner and crossing with one code (``make f0``). Base leg of
-       25 units, 1.25 uA a unit. Reference and bias diodes of 20 um2 or more.
+       25 units, 1.25 uA a unit, so half a step is 0.9 % of f0 at tt. Reference and bias
+       diodes of 20 um2 or more. The survey showed a 2 to 1 spread that the trim cannot
+       cover (see the design failures), so this case is still open.
      - trim (prints residue_pct), chirp rows
-     - f0 at every corner; the trim table is chosen at tt only
+     - f0 at every corner and crossing; only the tt code is chosen
    * - 4
      - Edge sweeps stopped at 2.4 and 3.6 GHz and read edges late.
      - blocking
@@ -98,7 +100,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The five corners pair slow process with low supply and fast with high, so the
        trim range sized from them misses the crossings, where f0 spreads about 1.5 to 1.
      - serious
-     - f0 is measured at the crossings (ss at 1.32 V, ff at 1.08 V, both temperatures) in
-       the same first run, and the range is set from all of them.
-     - ``make f0``
+     - f0 is measured at the crossings (ss at 1.32 V, ff at 1.08 V, both temperatures, and
+       each process with the opposite passives) in the same survey as the corners. The range
+       is to be set from all of them. The survey found the spread far wider than the case
+       assumed, because the injection devices set f0, so the range is still open.
+     - ``make f0`` (doc/f0.md)
      - yes

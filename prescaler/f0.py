@@ -8,6 +8,7 @@ import argparse
 import concurrent.futures
 import datetime
 import math
+import os
 import re
 import subprocess
 import sys
@@ -20,14 +21,29 @@ CONFIGS = {
 UNITS_BASE = 25
 
 
-def sweep(config, corner):
+def sweep(config, corner, reuse):
+    """f0 in MHz by (MC level, code); None where the ring gave fewer than 15 rising
+    edges in the 52 ns run, so its frequency is below about 0.3 GHz."""
     out = f"build/f0/{corner}"
-    result = subprocess.run(["signoff", "sim", config, "trim", "--corner", corner, "--out", out],
-                            capture_output=True, text=True, timeout=3600)
-    found = re.findall(r"f0_mc([01])_code([0-7])_mhz=([-+0-9.eE]+)", result.stdout)
-    if len(found) != 16:
-        raise RuntimeError(f"{config} {corner}: {len(found)} of 16 frequencies\n{result.stdout}")
-    return {(int(level), int(code)): float(value) for level, code, value in found}
+    log = os.path.join(out, "spec", "trim", corner, "run.log")
+    if not (reuse and os.path.exists(log)):
+        subprocess.run(["signoff", "sim", config, "trim", "--corner", corner, "--out", out],
+                       capture_output=True, text=True, timeout=3600)
+    if not os.path.exists(log):
+        raise RuntimeError(f"{config} {corner}: no run log")
+    with open(log) as handle:
+        text = handle.read()
+    found = dict(((int(level), int(code)), float(value)) for level, code, value in
+                 re.findall(r"^f0_mc([01])_code([0-7])_mhz = ([-+0-9.eE]+)", text, re.M))
+    failed = re.findall(r"ten_periods .*failed", text)
+    if len(found) + len(failed) != 16:
+        raise RuntimeError(f"{config} {corner}: {len(found)} frequencies and "
+                           f"{len(failed)} failed measures, not 16")
+    return {(level, code): found.get((level, code)) for level in (0, 1) for code in range(8)}
+
+
+def mhz(value):
+    return "below 300" if value is None else f"{value:.0f}"
 
 
 def main(argv=None):
@@ -35,11 +51,12 @@ def main(argv=None):
     parser.add_argument("--output", required=True)
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="read earlier runs' logs")
     args = parser.parse_args(argv)
 
     jobs = [(config, corner) for config, corners in CONFIGS.items() for corner in corners]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: sweep(*job), jobs)))
+        results = dict(zip(jobs, pool.map(lambda job: sweep(*job, args.reuse), jobs)))
 
     tt = results[("signoff/prescaler.toml", "tt")][(0, args.code)]
     lines = [
@@ -53,20 +70,27 @@ def main(argv=None):
     ]
     spread = []
     for (config, corner), f0 in results.items():
-        ratio = f0[(0, args.code)] / tt
-        spread.append(ratio)
-        lines.append(f"| {corner} | {f0[(0, args.code)]:.0f} | {f0[(1, args.code)]:.0f} | "
-                     f"{ratio:.3f} | {f0[(0, 0)]:.0f} | {f0[(0, 7)]:.0f} |")
+        value = f0[(0, args.code)]
+        ratio = "" if value is None else f"{value / tt:.3f}"
+        if value is not None:
+            spread.append(value / tt)
+        lines.append(f"| {corner} | {mhz(value)} | {mhz(f0[(1, args.code)])} | "
+                     f"{ratio} | {mhz(f0[(0, 0)])} | {mhz(f0[(0, 7)])} |")
     total = max(spread) / min(spread)
+    dead = [corner for (config, corner), f0 in results.items() if f0[(0, args.code)] is None]
     step = (UNITS_BASE + args.code + 1) / (UNITS_BASE + args.code) - 1
     lines += [
         "",
         f"Spread of f0 over all rows: {total:.3f} to 1. One trim step is about "
         f"{100 * step:.1f} % of the current, and eight codes span "
         f"{(UNITS_BASE + 7) / UNITS_BASE:.3f} to 1, so {math.log(total) / math.log(1 + step):.1f} "
-        "steps would be needed to cover the spread.",
+        "steps would be needed to cover the spread of the corners that ran.",
         "",
     ]
+    if dead:
+        lines += [f"With no input the ring hardly runs at {', '.join(dead)}: the injection "
+                  "devices sit near their threshold there, and only the weak NBIAS leak pulls "
+                  "the stages down. Those corners are left out of the spread.", ""]
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines))
     print("\n".join(lines))

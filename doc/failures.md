@@ -52,3 +52,18 @@ as a narrower pulse. With an ideal 0.55 V sine about 0.55 V on INJ, the core the
 the same drive (block run, tt). The starving PMOS was widened to 3.4 um to put the tt bias in
 that range. The full circuit then passed the function and mc benches at tt, and the lock
 bench locked every segment at tt (the /4 segment at 3.15 GHz only after about 30 ns).
+
+## Free-running frequency is set by the injection devices, not by the trim
+
+The f0 survey (`make f0`, code 3, no input, schematic; doc/f0.md) found f0 2.0 times tt's at
+ff_hot, and at ss_cold, ss_hot and two crossings the ring hardly ran at all. With no input INJ
+rests at the buffer's trip point, about 0.53 V at ss and 0.63 V at ff. That puts the series
+injection devices near their threshold at ss and well on at ff, so the falling edges, and with
+them f0, follow the injection devices far more than the ring current. The 3-bit trim moves f0
+by only 1.8 % a code, so eight codes cannot cover a 2 to 1 spread.
+
+Not fixed yet. The f0 that the trim search uses must be measured with the injection devices in
+a defined state (INJ5's hold level, for example), or the stage must pull down through a path
+that does not depend on INJ's rest level. The trim range and the lock budget are then set from
+all eleven corners of the survey, crossings included. The rows that depend on it stay on the
+pending list.
