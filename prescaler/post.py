@@ -43,13 +43,13 @@ def counted_errors(in_edges, out_edges, ratio, start, periods):
     start = max(start, in_edges[0])
     start_count = measure.cycle_counts(in_edges, start)
     later = out_edges[out_edges >= start]
-    lead = 0
+    missed_before = 0
     if later.size == 0:
         return periods
     first = measure.cycle_counts(in_edges, later[0])
     if first - start_count >= ratio + 0.5:
-        lead = int(math.floor((first - start_count) / ratio))
-    return lead + measure.pulse_errors(in_edges, out_edges, ratio, start, periods)
+        missed_before = int(math.floor((first - start_count) / ratio))
+    return missed_before + measure.pulse_errors(in_edges, out_edges, ratio, start, periods)
 
 
 def function(args):

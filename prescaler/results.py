@@ -27,6 +27,26 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def from_logs(figure):
+    """Values of BENCH.NAME as the bench's own logs printed them, by corner, for rows
+    whose runs did not all give a value (signoff then leaves them out of values.csv)."""
+    bench, name = figure.split(".")
+    folder = os.path.join("build/signoff/prescaler/spec", bench)
+    if not os.path.isdir(folder):
+        return None
+    found = {}
+    for corner in sorted(os.listdir(folder)):
+        for log in ("command.log", "post.log", "run.log"):
+            path = os.path.join(folder, corner, log)
+            if os.path.exists(path):
+                with open(path) as handle:
+                    match = re.findall(rf"^{name}\s*=\s*(\S+)", handle.read(), re.M)
+                if match:
+                    found[corner] = match[-1]
+        found.setdefault(corner, None)
+    return found
+
+
 def main():
     rows = []
     for path in (LIMITS, OWN):
@@ -40,17 +60,21 @@ def main():
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
 
+    with open("signoff/pending") as handle:
+        pending = {line.split()[0].split(":")[-1] for line in handle
+                   if line.strip() and not line.startswith("#")}
+
     lines = [BEGIN, "",
              f"From `signoff run signoff/prescaler.toml` on {datetime.date.today()}, schematic "
              "netlists (no layout is drawn yet). The tt figure is the typical corner's; the "
              "corners column gives the worst over every corner and sample that the row runs at.",
              "",
-             "| row | limit | tt | worst over corners | where | from |",
-             "|---|---|---|---|---|---|"]
+             "| row | limit | tt | worst over corners | where | from | status |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], [])
         tt = [r for r in found if r["where"] == "tt"]
-        tt_text = tt[0]["value"] if tt else "not measured"
+        tt_text = tt[0]["value"] if tt else "samples only" if row.get("samples") else "not measured"
         if found:
             numbers = [(float(r["value"]), r["where"]) for r in found
                        if re.match(r"^-?[0-9.eE+-]+$", r["value"])]
@@ -66,9 +90,24 @@ def main():
             worst_text, where = f"{worst[0]:g}", worst[1]
             netlist = found[0]["netlist"]
         else:
-            worst_text, where, netlist = "not built", "", ""
+            logged = from_logs(row["figure"])
+            if logged is None:
+                worst_text, where, netlist = "not built", "", ""
+            else:
+                tt_text = logged.get("tt") or "no value"
+                missing = [corner for corner, value in logged.items() if value is None]
+                worst_text = f"no value at {', '.join(missing)}" if missing else "see logs"
+                where, netlist = "", "schematic"
+        if worst_text == "not built":
+            status = "not built"
+        elif row.get("stretch"):
+            status = "stretch, printed only"
+        elif row["name"] in pending:
+            status = "missed, pending"
+        else:
+            status = "met"
         lines.append(f"| {row['name']} | {limit_text(row)} | {tt_text} | {worst_text} | "
-                     f"{where} | {netlist} |")
+                     f"{where} | {netlist} | {status} |")
     lines += ["", END]
 
     with open("README.md") as handle:

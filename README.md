@@ -20,7 +20,56 @@ or made a plain inverter (/4) by a transmission-gate modulus switch.
 ## Results
 
 <!-- results: written by prescaler/results.py from the last signoff run -->
+
+From `signoff run signoff/prescaler.toml` on 2026-12-22, schematic netlists (no layout is drawn yet). The tt figure is the typical corner's; the corners column gives the worst over every corner and sample that the row runs at.
+
+| row | limit | tt | worst over corners | where | from | status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0 pulses | 0.0 | 0 | tt | schematic | met |
+| function_corners | at most 0 pulses | 0.0 | 291 | ff_hot | schematic | missed, pending |
+| chirp_div4 | at most 0 pulses | 0.0 | 780 | ff_hot | schematic | missed, pending |
+| chirp_div5 | at most 0 pulses | 0.0 | 738 | ff_hot | schematic | missed, pending |
+| chirp_div4_mismatch | at most 0 pulses | samples only | 127 | tt sample 9 | schematic | missed, pending |
+| chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 9 | schematic | met |
+| sensitivity_div4 | at most 150 mV | 174.5 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
+| sensitivity_div5 | at most 150 mV | 133.4 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
+| duty_div4 | at least 35, at most 65 % | 53.396 | 69.5542 | ss_cold | schematic | missed, pending |
+| duty_div5 | at least 35, at most 65 % | 52.7844 | 62.1029 | ff_cold | schematic | met |
+| mc_response | at most 0 periods | 0.0 | 293 | ff_hot | schematic | missed, pending |
+| lock_time | at most 20 ns | 45.0 | 57 | ss_hot | schematic | missed, pending |
+| power | at most 0.7 mW | 0.3726609 | 0.372661 | tt | schematic | met |
+| buffer_startup | at most 10 ns | 3.16141 | 5.66377 | ss_hot | schematic | met |
+| buffer_stability | at most 1 dB | 0.181728 | 3.34321 | ss_cold | schematic | missed, pending |
+| model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
+| jitter | at most 1 ps rms (stretch) | not measured | not built |  |  | not built |
+| wide_lock_div4 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
+| wide_lock_div5 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
+| trim_recorded | at most 0 codes | 0 | no value at ss_cold, ss_hot |  | schematic | missed, pending |
+
 <!-- end of results -->
+
+## How it works
+
+Each stage cell is an inverter whose pull-up is starved by a PMOS on PBIAS and whose pull-down
+runs through an NMOS gated by INJ, the buffered input. A falling edge of an injected stage can
+only happen while INJ is high, so each of the injected stages takes one input cycle per output
+period. With MC high all five stages are injected and the ring divides by 5. With MC low, INJ5
+is held at VDD, stage 5 switches freely, and the ring divides by 4. A weak NBIAS device beside
+each injection device keeps the ring running when INJ rests low. The injection device is kept
+narrow (0.5 um), which shortens the part of the input cycle in which it can complete an edge
+and is what lets one ring bias hold both moduli (see doc/failures.md).
+
+The input buffer is a self-biased inverter behind a MIM coupling capacitor, with a start-up
+switch across its feedback resistor for the first 2.7 ns after EN. The trim DAC mirrors IREF
+through an 8-unit reference diode into a 25-unit base leg and 1, 2 and 4-unit legs, and makes
+PBIAS and NBIAS from that current. The ring's output is taken at stage 1, which rises just
+after stage 5 falls, so a modulus change launched by OUT has most of a period to reach the
+switch. The output buffer squares it and drives the flip-flop, and holds OUT low while EN is
+low. In the off state every DAC leg is open, the ring nodes are held at 0 1 0 1 0 and no node
+floats.
+
+The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id.
+Only the typical code (3) is chosen so far.
 
 ## Use
 
@@ -50,6 +99,25 @@ writes doc/f0.md. It runs outside CI.
 | TRIM2, TRIM1, TRIM0 | input | static 3-bit trim of the ring current, 1.25 uA a step above a 31.25 uA base |
 | IREF | input | 10 uA drawn out of the pin by the user's reference |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Run times
+
+The last whole `signoff run signoff/prescaler.toml` took 2,324 s (39 minutes) on 8 cores,
+against the 30 minutes planned. Its longest benches are the chirps (812 ns simulated, about
+8 minutes a run when eight runs share the cores), and the two chirp mismatch rows alone run
+20 of them. The least-input searches take up to seven 70 ns trials each, and the trim bench
+17 runs of 52 ns. A machine with fewer cores will take several times as long. The CI run's own
+wall time is printed at its end.
+
+## Known limits of this first cut
+
+Every figure above is from schematic netlists with estimated wire loads. Only the typical
+corner has a chosen trim code, so the ss and ff rows fail. The free-running frequency with no
+input is set mostly by the injection devices' rest bias and spreads over 2 to 1 across corners
+and crossings, which eight trim codes cannot cover (doc/f0.md). The trim DAC draws 55.6 uA at
+code 7, over its 50 uA share of the power budget, while the whole IP stays at 0.37 mW. Every
+open item is in signoff/pending with its figure and reason, and each design failure met so far
+is in doc/failures.md.
 
 ## Layout of the repository
 
