@@ -103,11 +103,23 @@ writes doc/f0.md. It runs outside CI.
 ## Run times
 
 The last whole `signoff run signoff/prescaler.toml` took 2,324 s (39 minutes) on 8 cores,
-against the 30 minutes planned. Its longest benches are the chirps (812 ns simulated, about
-8 minutes a run when eight runs share the cores), and the two chirp mismatch rows alone run
-20 of them. The least-input searches take up to seven 70 ns trials each, and the trim bench
-17 runs of 52 ns. A machine with fewer cores will take several times as long. The CI run's own
-wall time is printed at its end.
+against the 30 minutes planned. The longest run of each bench in it, with the cores shared by
+the other runs, was:
+
+| bench | simulated | longest run |
+|---|---|---|
+| chirp4, chirp5 | 812 ns | 576 s, 538 s |
+| trim | 17 runs of 52 ns | 356 s |
+| mc | 450 ns | 291 s |
+| function | 380 ns | 264 s |
+| power | 3 runs of 170 ns | 236 s |
+| sens4, sens5 | up to 7 trials of 70 ns | 207 s, 166 s |
+| lock | 240 ns | 137 s |
+| startup | 32 ns | 15 s |
+| stability | .ac | 2 s |
+
+The two chirp mismatch rows alone add 20 chirp runs. A machine with fewer cores will take
+several times as long. The CI run prints its own wall time at its end.
 
 ## Known limits of this first cut
 

@@ -67,3 +67,12 @@ a defined state (INJ5's hold level, for example), or the stage must pull down th
 that does not depend on INJ's rest level. The trim range and the lock budget are then set from
 all eleven corners of the survey, crossings included. The rows that depend on it stay on the
 pending list.
+
+## The input buffer loses its gain at ss_cold
+
+The self-biased inverter carries about 150 uA at tt but about 17 uA at ss_cold, where 1.08 V
+leaves both devices near threshold at the trip point. Its gain at 3 GHz falls from 8.4 dB at
+tt to -1.7 dB at ss_cold, and the gain curve then peaks 3.3 dB over its 300 MHz value, because
+the stage rolls off below 300 MHz (stability bench, last signoff run). Sizing alone cannot
+recover this inside the 200 uA budget at tt. Not fixed yet: the buffer needs a bias that does
+not collapse with the process corner. buffer_stability is on the pending list.
