@@ -65,9 +65,9 @@ def main():
                    if line.strip() and not line.startswith("#")}
 
     lines = [BEGIN, "",
-             f"From `signoff run signoff/prescaler.toml` on {datetime.date.today()}, schematic "
-             "netlists (no layout is drawn yet). The tt figure is the typical corner's; the "
-             "corners column gives the worst over every corner and sample that the row runs at.",
+             f"From `signoff run signoff/prescaler.toml` on {datetime.date.today()} (`make test`), "
+             "schematic netlists (no layout is drawn yet). The tt figure is the typical "
+             "corner's; the worst column is over every corner and sample that the row runs at.",
              "",
              "| row | limit | tt | worst over corners | where | from | status |",
              "|---|---|---|---|---|---|---|"]

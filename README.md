@@ -21,7 +21,7 @@ or made a plain inverter (/4) by a transmission-gate modulus switch.
 
 <!-- results: written by prescaler/results.py from the last signoff run -->
 
-From `signoff run signoff/prescaler.toml` on 2026-12-22, schematic netlists (no layout is drawn yet). The tt figure is the typical corner's; the corners column gives the worst over every corner and sample that the row runs at.
+From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`), schematic netlists (no layout is drawn yet). The tt figure is the typical corner's; the worst column is over every corner and sample that the row runs at.
 
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
@@ -102,9 +102,10 @@ writes doc/f0.md. It runs outside CI.
 
 ## Run times
 
-The last whole `signoff run signoff/prescaler.toml` took 2,324 s (39 minutes) on 8 cores,
-against the 30 minutes planned. The longest run of each bench in it, with the cores shared by
-the other runs, was:
+The CI run (`bash .ci/run` on a clean clone with an empty HOME) took 2,266 s (38 minutes) on
+8 cores, against the 30 minutes planned, and gave the same figures as the results table. An
+earlier whole `signoff run` took 2,324 s. The longest run of each bench in that run, with the
+cores shared by the other runs, was:
 
 | bench | simulated | longest run |
 |---|---|---|
