@@ -4,10 +4,11 @@
 * falling output waits for INJ high. The NBIAS device beside it is only a weak
 * leak that keeps the ring running when INJ rests low.
 .subckt ring_stage IN OUT INJ HOLDN HOLDP PBIAS NBIAS VDD VSS
-* pull-up: starved
+* pull-up: starved, 3.4 um puts the tt bias inside both lock windows
 XMSTARVEP pullup PBIAS VDD VDD sg13_lv_pmos w=3.4u l=0.26u ad=1.156p as=1.156p pd=7.48u ps=7.48u
 XMUP OUT IN pullup VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* pull-down: gated by INJ
+* pull-down: gated by INJ. The injection device is kept narrow, so an edge only
+* completes near the top of the INJ swing, which widens the overlap of /4 and /5.
 XMDOWN OUT IN pulldown VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMINJ pulldown INJ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMLEAK pulldown NBIAS VSS VSS sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
