@@ -1,7 +1,7 @@
 * Modulus switch for stage 5
 
 .subckt modsw INJ MC INJ5 VDD VSS
-* MC inverter
+* MC inverter, small: it drives only the 2 um PMOS of the gate
 XMMCN mcb MC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMMCP mcb MC VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 

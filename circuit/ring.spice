@@ -6,11 +6,13 @@
 .subckt ring_stage IN OUT INJ HOLDN HOLDP PBIAS NBIAS VDD VSS
 * pull-up: starved, 3.4 um puts the tt bias inside both lock windows
 XMSTARVEP pullup PBIAS VDD VDD sg13_lv_pmos w=3.4u l=0.26u ad=1.156p as=1.156p pd=7.48u ps=7.48u
+* switch devices: the starving device, not these, sets the current
 XMUP OUT IN pullup VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * pull-down: gated by INJ. The injection device is kept narrow, so an edge only
 * completes near the top of the INJ swing, which widens the overlap of /4 and /5.
 XMDOWN OUT IN pulldown VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMINJ pulldown INJ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* leak: minimum width, so it stays a few percent of the pull-down
 XMLEAK pulldown NBIAS VSS VSS sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * off-state holds, minimum size
 XMHOLDN OUT HOLDN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -18,7 +20,7 @@ XMHOLDP OUT HOLDP VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.
 .ends ring_stage
 
 .subckt ring INJ INJ5 EN PBIAS NBIAS TAP VDD VSS
-* EN inverter for the holds
+* EN inverter for the holds, small: it drives only three minimum hold gates
 XMENN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMENP enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 

@@ -13,6 +13,8 @@ import re
 import subprocess
 import sys
 
+from prescaler import post
+
 CONFIGS = {
     "signoff/prescaler.toml": ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"],
     "signoff/crossings.toml": ["ff_hot_low", "ff_cold_low", "ss_cold_high", "ss_hot_high",
@@ -32,14 +34,7 @@ def sweep(config, corner, reuse):
     if not os.path.exists(log):
         raise RuntimeError(f"{config} {corner}: no run log")
     with open(log) as handle:
-        text = handle.read()
-    found = dict(((int(level), int(code)), float(value)) for level, code, value in
-                 re.findall(r"^f0_mc([01])_code([0-7])_mhz = ([-+0-9.eE]+)", text, re.M))
-    failed = re.findall(r"ten_periods .*failed", text)
-    if len(found) + len(failed) != 16:
-        raise RuntimeError(f"{config} {corner}: {len(found)} frequencies and "
-                           f"{len(failed)} failed measures, not 16")
-    return {(level, code): found.get((level, code)) for level in (0, 1) for code in range(8)}
+        return post.read_trim_log(handle.read())[1]
 
 
 def mhz(value):

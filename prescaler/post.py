@@ -203,16 +203,26 @@ def stability(args):
 F0_TARGET_MHZ = {0: 456.2, 1: 387.8}
 
 
+def read_trim_log(text):
+    """Recorded code and free-running frequencies, in MHz by (MC level, code), from the
+    trim bench's ngspice log. A code whose measure failed (too few edges) is None."""
+    recorded = re.findall(r"^recorded_code\s*=\s*(\S+)", text, re.M)
+    found = {(int(level), int(code)): float(value) for level, code, value in
+             re.findall(r"^f0_mc([01])_code([0-7])_mhz = (\S+)", text, re.M)}
+    failed = len(re.findall(r"ten_periods .*failed", text))
+    if len(recorded) != 1 or len(found) + failed != 16:
+        raise measure.MeasureError(f"the sweep printed {len(found)} of 16 frequencies "
+                                   f"and {failed} failed measures")
+    f0 = {(level, code): found.get((level, code)) for level in (0, 1) for code in range(8)}
+    return int(round(float(recorded[0]))), f0
+
+
 def trim(args):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as handle:
-        log = handle.read()
-    recorded = re.findall(r"^recorded_code\s*=\s*(\S+)", log, re.M)
-    found = re.findall(r"^f0_mc([01])_code([0-7])_mhz = (\S+)", log, re.M)
-    if len(recorded) != 1 or len(found) != 16:
-        raise measure.MeasureError(f"the sweep printed {len(found)} of 16 frequencies")
-    recorded = int(round(float(recorded[0])))
-    f0 = {(int(level), int(code)): float(value) for level, code, value in found}
+        recorded, f0 = read_trim_log(handle.read())
+    if None in f0.values():
+        raise measure.MeasureError("the ring gave too few edges at some code")
     if not all(math.isfinite(value) and value > 0 for value in f0.values()):
         raise measure.MeasureError("a frequency of the sweep is not a number")
     if None in F0_TARGET_MHZ.values():

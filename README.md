@@ -60,7 +60,8 @@ narrow (0.5 um), which shortens the part of the input cycle in which it can comp
 and is what lets one ring bias hold both moduli (see doc/failures.md).
 
 The input buffer is a self-biased inverter behind a MIM coupling capacitor, with a start-up
-switch across its feedback resistor for the first 2.7 ns after EN. The trim DAC mirrors IREF
+switch across its feedback resistor for the first 2.7 ns after EN (block run of the buffer at
+tt, schematic). The trim DAC mirrors IREF
 through an 8-unit reference diode into a 25-unit base leg and 1, 2 and 4-unit legs, and makes
 PBIAS and NBIAS from that current. The ring's output is taken at stage 1, which rises just
 after stage 5 falls, so a modulus change launched by OUT has most of a period to reach the
@@ -128,7 +129,8 @@ Every figure above is from schematic netlists with estimated wire loads. Only th
 corner has a chosen trim code, so the ss and ff rows fail. The free-running frequency with no
 input is set mostly by the injection devices' rest bias and spreads over 2 to 1 across corners
 and crossings, which eight trim codes cannot cover (doc/f0.md). The trim DAC draws 55.6 uA at
-code 7, over its 50 uA share of the power budget, while the whole IP stays at 0.37 mW. Every
+code 7 (block run of the DAC at tt, schematic), over its 50 uA share of the power budget,
+while the whole IP stays at 0.38 mW at code 7 in the CI run's power bench. Every
 open item is in signoff/pending with its figure and reason, and each design failure met so far
 is in doc/failures.md.
 

@@ -70,7 +70,8 @@ pending list.
 
 ## The input buffer loses its gain at ss_cold
 
-The self-biased inverter carries about 150 uA at tt but about 17 uA at ss_cold, where 1.08 V
+The self-biased inverter carries about 150 uA at tt but about 17 uA at ss_cold (block run of
+the buffer, schematic), where 1.08 V
 leaves both devices near threshold at the trip point. Its gain at 3 GHz falls from 8.4 dB at
 tt to -1.7 dB at ss_cold, and the gain curve then peaks 3.3 dB over its 300 MHz value, because
 the stage rolls off below 300 MHz (stability bench, last signoff run). Sizing alone cannot
