@@ -103,25 +103,27 @@ writes doc/f0.md. It runs outside CI.
 
 ## Run times
 
-The CI run (`bash .ci/run` on a clean clone with an empty HOME) took 2,266 s (38 minutes) on
-8 cores, against the 30 minutes planned, and gave the same figures as the results table. An
-earlier whole `signoff run` took 2,324 s. The longest run of each bench in that run, with the
-cores shared by the other runs, was:
+The last CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23) took
+4,163 s (69 minutes) on 8 cores, against the 30 minutes planned, and gave the same figures as
+the results table. An earlier CI run of the same sources on another machine of 8 cores took
+2,266 s. The longest run of each bench in the last run, with the cores shared by the other
+runs, was:
 
 | bench | simulated | longest run |
 |---|---|---|
-| chirp4, chirp5 | 812 ns | 576 s, 538 s |
-| trim | 17 runs of 52 ns | 356 s |
-| mc | 450 ns | 291 s |
-| function | 380 ns | 264 s |
-| power | 3 runs of 170 ns | 236 s |
-| sens4, sens5 | up to 7 trials of 70 ns | 207 s, 166 s |
-| lock | 240 ns | 137 s |
-| startup | 32 ns | 15 s |
-| stability | .ac | 2 s |
+| chirp4, chirp5 | 812 ns | 1,111 s, 988 s (ff_cold) |
+| trim | 17 runs of 52 ns | 509 s |
+| mc | 450 ns | 504 s |
+| function | 380 ns | 452 s |
+| power | 3 runs of 170 ns | 404 s |
+| sens4, sens5 | up to 7 trials of 70 ns | 351 s, 272 s |
+| lock | 240 ns | 242 s |
+| startup | 32 ns | 29 s |
+| stability | .ac | 3 s |
 
-The two chirp mismatch rows alone add 20 chirp runs. A machine with fewer cores will take
-several times as long. The CI run prints its own wall time at its end.
+The two chirp mismatch rows alone add 20 chirp runs. A machine of 2 cores would take about
+four times as long, past two hours, so the benches' run time has to come down before CI runs
+on such a machine. The CI run prints its own wall time at its end.
 
 ## Known limits of this first cut
 
