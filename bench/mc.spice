@@ -1,4 +1,5 @@
 Modulus control at 2.85, 3.0 and 3.15 GHz, both ways
+* t_three of 1 s: the third frequency holds to the end of the run
 .param amp=0.3 f_one=2.85e9 f_two=3.0e9 f_three=3.15e9 f_four=3.15e9 t_one=150n t_two=300n t_three=1
 .include bench/harness.spice
 .include bench/steps.spice

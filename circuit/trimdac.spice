@@ -86,19 +86,20 @@ XCCOMPT1 IREF SEL1 cap_cmim w=1.24u l=1.24u ; 2 x 1.16 fF
 XCCOMPT2 IREF SEL2 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
 
 * NBIAS diode and the 1/8 copy into the PBIAS diode
-* The ring's own starving PMOS is 3.4 um wide and its leak 0.15 um. Scaled by
-* width alone they carry about 1.3 x I_dac and a tenth of I_dac; neither ratio was
-* simulated on its own in the ring.
-XMND0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
-XMND1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
-XMND2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
-XMND3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
-XMND4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
-XMND5 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
-XMND6 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
-XMND7 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; W/L set for 0.2 x I_dac in a 0.3/0.26 um NMOS, 22 um2 in all
+* The NBIAS diode carries I_dac; one unit of it (MNS) copies I_dac/8 into the PBIAS
+* diode. With the ring's devices as loads at mid-rail (dac_load bench, tt, schematic),
+* a stage's 3.4/0.26 um starving PMOS carries 48 uA and its 0.15/0.26 um leak 5.9 uA at
+* code 3, where I_dac is 35 uA: 1.4 x and 0.17 x I_dac.
+XMND0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
+XMND1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
+XMND2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
+XMND3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
+XMND4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
+XMND5 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
+XMND6 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
+XMND7 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
 XMNS PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; one NBIAS diode unit
-XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=4.4u l=5u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u ; W/L set for 0.78 x I_dac in a 2/0.26 um PMOS, 22 um2
+XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=4.4u l=5u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u ; 22 um2 for matching, carries I_dac/8
 
 * start-up pulses
 * PULL is about 0.5 ns wide and drags PBIAS down from VDD, KICK is about 4 ns wide.

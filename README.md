@@ -131,8 +131,12 @@ Every figure above is from schematic netlists with estimated wire loads. Only th
 corner has a chosen trim code, so the ss and ff rows fail. The free-running frequency with no
 input is set mostly by the injection devices' rest bias and spreads over 2 to 1 across corners
 and crossings, which eight trim codes cannot cover (doc/f0.md). The trim DAC draws 55.6 uA at
-code 7 (block run of the DAC at tt, schematic), over its 50 uA share of the power budget,
-while the whole IP stays at 0.38 mW at code 7 in the CI run's power bench. Every
+code 7 (dac_load bench in signoff/blocks.toml, tt, schematic), over its 50 uA share of the power budget,
+while the whole IP stays at 0.38 mW at code 7 in the CI run's power bench. The lock_time
+figure of 45 ns at tt is the length of the /4 segment at 3.15 GHz, in which the ring did
+not lock; it is a lower bound (doc/failures.md). The function, chirp, mc, lock and power
+benches drive a 300 mV source through 50 ohm, and the pin sees 296 mV at tt (the function
+bench's vpin_mv), a little under the specification's 300 mV. Every
 open item is in signoff/pending with its figure and reason, and each design failure met so far
 is in doc/failures.md.
 
@@ -143,6 +147,6 @@ is in doc/failures.md.
 | circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler |
 | bench/ | ngspice decks, the shared harness and the trim table |
 | prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input search (sens.py) and the f0 survey (f0.py) |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| signoff/ | the signoff configuration, the locked limits, the pending list, the crossings (crossings.toml) and block runs outside CI (blocks.toml) |
 | tests/ | pytest tests of the measurements, with their synthetic waveforms |
 | doc/ | design review table, design failures, f0 survey |

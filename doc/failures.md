@@ -51,7 +51,9 @@ as a narrower pulse. With an ideal 0.55 V sine about 0.55 V on INJ, the core the
 /5 at both band edges over a bias range of 28 to 36 uA, against 24 to 26 uA with the 1 um device at
 the same drive (block run, tt). The starving PMOS was widened to 3.4 um to put the tt bias in
 that range. The full circuit then passed the function and mc benches at tt, and the lock
-bench locked every segment at tt (the /4 segment at 3.15 GHz only after about 30 ns).
+bench then locked every segment at tt (the /4 segment at 3.15 GHz only after about 30 ns).
+That segment no longer locks inside the lock bench's window in the last signoff run; see
+the next note.
 
 ## Free-running frequency is set by the injection devices, not by the trim
 
@@ -77,3 +79,24 @@ tt to -1.7 dB at ss_cold, and the gain curve then peaks 3.3 dB over its 300 MHz 
 the stage rolls off below 300 MHz (stability bench, last signoff run). Sizing alone cannot
 recover this inside the 200 uA budget at tt. Not fixed yet: the buffer needs a bias that does
 not collapse with the process corner. buffer_stability is on the pending list.
+
+## /4 runs out of speed near 3.15 GHz
+
+Three rows miss at tt for one cause: with MC low the ring is only just fast enough to divide
+3.15 GHz by 4, and anything that slows its falling edges moves it towards /5. Each figure is
+from the last signoff run (schematic, tt).
+
+- Lock from enable (lock bench): in the /4 segment at 3.15 GHz the ring divides by 5 for
+  the first 20 ns while PBIAS settles (settle_pbias_ns 19.8), slips between 4 and 5 until
+  about 38 ns while the mean of INJ settles (settle_inj_ns 41.4), and then holds /4 for only
+  the last five periods of the 45 ns window. The measure needs ten locked periods, so the
+  segment counts as unlocked and lock_time is printed as its length, 45 ns, a lower bound.
+- Least input at 3.0 GHz (sens4): below 174.5 mV at the pin the falling edges, which the
+  series injection devices drive, slow enough that /4 slips one input cycle every few
+  periods (trials at 165 and 170 mV).
+- Mismatch (chirp4, samples 5 and 9): /4 slips from 3.14 and 3.10 GHz on, where the chirp
+  passes those frequencies, to the end of the run (82 and 127 errors).
+
+Not fixed yet. The cause lies with the series injection and the ring bias: the /4 edge of
+the window must move up, and PBIAS and INJ must settle within the lock budget. These rows
+are on the pending list.
