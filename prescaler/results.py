@@ -64,8 +64,9 @@ def main():
         pending = {line.split()[0].split(":")[-1] for line in handle
                    if line.strip() and not line.startswith("#")}
 
+    run_date = datetime.date.fromtimestamp(os.path.getmtime(VALUES))
     lines = [BEGIN, "",
-             f"From `signoff run signoff/prescaler.toml` on {datetime.date.today()} (`make test`), "
+             f"From `signoff run signoff/prescaler.toml` on {run_date} (`make test`), "
              "schematic netlists (no layout is drawn yet). The tt figure is the typical "
              "corner's; the worst column is over every corner and sample that the row runs at.",
              "",

@@ -118,6 +118,8 @@ def trim_log(failed=()):
             if (level, code) in failed:
                 lines.append(" meas tran ten_periods trig v(out) val=0.6 rise=5 targ v(out) "
                              "val=0.6 rise=15 failed!")
+                # ngspice then echoes the name with nothing after it
+                lines.append(f"f0_mc{level}_code{code}_mhz = ")
             else:
                 lines.append(f"f0_mc{level}_code{code}_mhz = {400 + 10 * code - 60 * level}")
     return "\n".join(lines) + "\n"
