@@ -36,7 +36,7 @@ XEN en_n EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.
 XEP en_n EN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * start-up delay
-* The 5 um NMOS discharges a 4 x 4 um MIM cap, giving about 2.7 ns at tt and 3.3 ns at ss_cold.
+* The 0.3/5 um NMOS discharges a 4 x 4 um MIM cap, giving about 2.7 ns at tt and 3.4 ns at ss_cold (inbuf_switch bench).
 * ss_cold needs the longer time because the switch is weakest there at mid-rail.
 XD1N delay_ramp EN VSS VSS sg13_lv_nmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * minimum PMOS, it only recharges the ramp while disabled

@@ -31,7 +31,7 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        peaking at ff_hot.
      - blocking
      - A start-up switch across the feedback resistor, closed while EN is low and for
-       about 2.7 ns after (block run, tt). The resistor alone sets the pole.
+       about 2.7 ns after (inbuf_switch block bench, tt). The resistor alone sets the pole.
      - stability (prints pole_mhz), startup
      - yes, every corner
    * - 3

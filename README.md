@@ -60,9 +60,8 @@ narrow (0.5 um), which shortens the part of the input cycle in which it can comp
 and is what lets one ring bias hold both moduli (see doc/failures.md).
 
 The input buffer is a self-biased inverter behind a MIM coupling capacitor, with a start-up
-switch across its feedback resistor for the first 2.7 ns after EN (block run of the buffer at
-tt, schematic). The trim DAC mirrors IREF
-through an 8-unit reference diode into a 25-unit base leg and 1, 2 and 4-unit legs, and makes
+switch across its feedback resistor for the first 2.7 ns after EN (inbuf_switch bench of
+signoff/blocks.toml, tt, schematic). The trim DAC mirrors IREF through an 8-unit reference diode into a 25-unit base leg and 1, 2 and 4-unit legs, and makes
 PBIAS and NBIAS from that current. The ring's output is taken at stage 1, which rises just
 after stage 5 falls, so a modulus change launched by OUT has most of a period to reach the
 switch. The output buffer squares it and drives the flip-flop, and holds OUT low while EN is

@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Runs are
-schematic simulations unless they say otherwise.
+schematic simulations unless they say otherwise. The block runs of the core with an ideal
+INJ drive were exploratory decks and are not kept in the repository; the buffer and DAC
+block runs are the benches of signoff/blocks.toml.
 
 ## Injection in parallel with the pull-down does not select the modulus
 
@@ -72,9 +74,8 @@ pending list.
 
 ## The input buffer loses its gain at ss_cold
 
-The self-biased inverter carries about 150 uA at tt but about 17 uA at ss_cold (block run of
-the buffer, schematic), where 1.08 V
-leaves both devices near threshold at the trip point. Its gain at 3 GHz falls from 8.4 dB at
+The self-biased inverter carries 152 uA at tt but 17 uA at ss_cold (inbuf_switch bench of
+signoff/blocks.toml, schematic), where 1.08 V leaves both devices near threshold at the trip point. Its gain at 3 GHz falls from 8.4 dB at
 tt to -1.7 dB at ss_cold, and the gain curve then peaks 3.3 dB over its 300 MHz value, because
 the stage rolls off below 300 MHz (stability bench, last signoff run). Sizing alone cannot
 recover this inside the 200 uA budget at tt. Not fixed yet: the buffer needs a bias that does
