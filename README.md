@@ -103,22 +103,22 @@ writes doc/f0.md. It runs outside CI.
 ## Run times
 
 The last CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23) took
-4,163 s (69 minutes) on 8 cores, against the 30 minutes planned, and gave the same figures as
-the results table. An earlier CI run of the same sources on another machine of 8 cores took
-2,266 s. The longest run of each bench in the last run, with the cores shared by the other
-runs, was:
+3,875 s (65 minutes) on 8 cores, against the 30 minutes planned, and gave the same figures as
+the results table. Earlier CI runs of the same circuit took 4,163 s on this machine and
+2,266 s on another of 8 cores. The longest run of each bench in the last run, with the cores
+shared by the other runs, was:
 
 | bench | simulated | longest run |
 |---|---|---|
-| chirp4, chirp5 | 812 ns | 1,111 s, 988 s (ff_cold) |
-| trim | 17 runs of 52 ns | 509 s |
-| mc | 450 ns | 504 s |
-| function | 380 ns | 452 s |
-| power | 3 runs of 170 ns | 404 s |
-| sens4, sens5 | up to 7 trials of 70 ns | 351 s, 272 s |
-| lock | 240 ns | 242 s |
-| startup | 32 ns | 29 s |
-| stability | .ac | 3 s |
+| chirp4, chirp5 | 812 ns | 895 s, 862 s (ff_cold) |
+| trim | 17 runs of 52 ns | 569 s |
+| mc | 450 ns | 503 s |
+| power | 3 runs of 170 ns | 393 s |
+| function | 380 ns | 363 s |
+| sens4, sens5 | up to 7 trials of 70 ns | 330 s, 298 s |
+| lock | 240 ns | 226 s |
+| startup | 32 ns | 22 s |
+| stability | .ac | 2 s |
 
 The two chirp mismatch rows alone add 20 chirp runs. A machine of 2 cores would take about
 four times as long, past two hours, so the benches' run time has to come down before CI runs
