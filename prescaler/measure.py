@@ -229,14 +229,19 @@ def _period_weight(lengths, ratio):
 # Pulse errors
 
 def pulse_errors(in_edges, out_edges, ratio, start, periods):
-    """Missing or extra output pulses over a window of periods * ratio input cycles.
+    """Missing and extra output pulses over a window of periods * ratio input cycles.
 
     The window begins at the first output edge at or after start (or at start when there
-    is none). Errors are summed from: each period at least half a cycle off ratio (one per
-    missing pulse when it spans several); each 20-period run that holds no such period but
-    departs from 20 * ratio by half a cycle or more, counted once per run position; each
-    edge after a good period whose phase has moved more than ratio/4 cycles from the first
-    edge; each pulse missing after the last edge.
+    is none), and should hold exactly periods pulses. Errors are charged per event, each
+    event at least one or the whole pulses by which it moves the phase. A slip is a stretch
+    of consecutive periods that are each at least half a cycle off ratio in one direction,
+    so one period of 2 * ratio is one missing pulse and a period of ratio + 1 followed later
+    by one of ratio - 1 is two errors. Between slips, a stretch of 20-period runs that
+    depart from 20 * ratio by half a cycle or more is one event, and so is a phase walk of
+    more than ratio/4 cycles. Drift is judged from a phase reference that moves to the new
+    phase after every event, so no event is charged again by later edges or runs. Last,
+    any shortfall or excess of the pulse count that the events do not account for (within
+    half a pulse) counts one per pulse, so a dead output counts every pulse it misses.
     """
     in_edges = _edges(in_edges, "input edges", 2)
     out_edges = _edges(out_edges, "output edges", 0)
@@ -250,34 +255,59 @@ def pulse_errors(in_edges, out_edges, ratio, start, periods):
     start_count = cycle_counts(in_edges, start)
     counts = counts[times >= start]
 
-    errors = 0
     anchor = counts[0] if counts.size else start_count
     window_end = anchor + periods * ratio
     if window_end > in_edges.size - 1:
         raise MeasureError("the input edges end before the window")
     counts = counts[counts < window_end + ratio / 2]
 
-    # periods
-    lengths = np.diff(counts)
-    weight = _period_weight(lengths, ratio)
-    errors += int(weight.sum())
+    errors = 0
+    shift = 0.0
 
-    # slow drift over runs
-    if lengths.size >= RUN_LENGTH:
-        run_totals = counts[RUN_LENGTH:] - counts[:-RUN_LENGTH]
-        run_bad = np.convolve(weight > 0, np.ones(RUN_LENGTH, dtype=int), "valid") > 0
-        drifted = np.abs(run_totals - RUN_LENGTH * ratio) >= HALF_CYCLE
-        errors += int(np.count_nonzero(drifted & ~run_bad))
+    def charge(moved):
+        nonlocal errors, shift
+        errors += max(1, int(math.floor(abs(moved) / ratio + 0.5)))
+        shift += moved
 
-    # phase walk from the first edge
-    if counts.size > 1:
-        walk = np.abs(_wrap(counts[1:] - anchor, ratio))
-        errors += int(np.count_nonzero((walk > ratio / 4) & (weight == 0)))
+    def phase(first, last):
+        return counts[last] - counts[first] - (last - first) * ratio
 
-    # tail
-    last = counts[-1] if counts.size else anchor
-    errors += max(0, int(math.floor((window_end - last) / ratio + 0.5)))
-    return errors
+    # slips
+    departure = np.diff(counts) - ratio
+    direction = np.sign(departure) * (np.abs(departure) >= HALF_CYCLE)
+    boundaries = np.flatnonzero(np.diff(direction) != 0) + 1
+    for group in np.split(np.arange(direction.size), boundaries):
+        if group.size and direction[group[0]]:
+            charge(departure[group].sum())
+
+    # slow drift between slips
+    reference, drifting = 0, False
+    for index in range(1, counts.size):
+        if direction[index - 1]:
+            if drifting:
+                charge(phase(reference, index - 1))
+                drifting = False
+            reference = index
+            continue
+        if index - reference < RUN_LENGTH:
+            continue
+        run = counts[index] - counts[index - RUN_LENGTH] - RUN_LENGTH * ratio
+        if abs(run) >= HALF_CYCLE:
+            drifting = True
+        elif drifting:
+            charge(phase(reference, index - 1))
+            drifting = False
+            reference = index - 1
+        elif abs(phase(reference, index)) > ratio / 4:
+            charge(phase(reference, index))
+            reference = index
+    if drifting:
+        charge(phase(reference, counts.size - 1))
+
+    # pulse count
+    pulses = int(np.count_nonzero(counts < window_end - ratio / 2))
+    unexplained = abs(periods - pulses - shift / ratio) - 0.5
+    return errors + max(0, int(math.ceil(unexplained - 1e-9)))
 
 
 def locked(in_edges, out_edges, ratio, start, end):

@@ -39,17 +39,25 @@ def _edges(wave, vdd):
 
 
 def counted_errors(in_edges, out_edges, ratio, start, periods):
-    """Pulse errors over a window, with the pulses missed before a late first edge."""
+    """Pulse errors over periods * ratio input cycles from start, with the pulses missed
+    before a late first edge. After a late edge the window holds the periods left, so
+    that it still ends near start + periods * ratio."""
+    in_edges = np.asarray(in_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if in_edges.size < 2:
+        raise measure.MeasureError("fewer than two input edges")
     start = max(start, in_edges[0])
     start_count = measure.cycle_counts(in_edges, start)
-    later = out_edges[out_edges >= start]
-    missed_before = 0
-    if later.size == 0:
-        return periods
-    first = measure.cycle_counts(in_edges, later[0])
-    if first - start_count >= ratio + 0.5:
-        missed_before = int(math.floor((first - start_count) / ratio))
-    return missed_before + measure.pulse_errors(in_edges, out_edges, ratio, start, periods)
+
+    later = out_edges[(out_edges >= start) & (out_edges <= in_edges[-1])]
+    if later.size:
+        delay = measure.cycle_counts(in_edges, later[0]) - start_count
+        missed = int(math.floor(delay / ratio)) if delay >= ratio + 0.5 else 0
+        if missed < periods:
+            return missed + measure.pulse_errors(in_edges, out_edges, ratio, start, periods - missed)
+
+    # dead for the whole window
+    return measure.pulse_errors(in_edges, np.array([]), ratio, start, periods)
 
 
 def function(args):

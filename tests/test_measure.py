@@ -212,14 +212,17 @@ def test_clean_divide_by_four_from_file(tmp_path):
     assert out_edges.size == rises.size
     assert periods == pytest.approx(np.full(periods.size, 4.0), abs=1e-3)
     assert measure.pulse_errors(in_edges, out_edges, 4, 5e-9, 100) == 0
-    assert measure.pulse_errors(in_edges, out_edges, 5, 5e-9, 100) == 125
+    # judged as /5, the 500 cycles of the window hold 125 pulses against 100
+    assert measure.pulse_errors(in_edges, out_edges, 5, 5e-9, 100) == 25
 
 
-@pytest.mark.parametrize("ratio, wrong, count", [(4, 5, 125), (5, 4, 80)])
+@pytest.mark.parametrize("ratio, wrong, count", [(4, 5, 25), (5, 4, 20)])
 def test_clean_output_judged_by_its_own_ratio(ratio, wrong, count):
     in_edges, out_edges = clean(ratio, periods=130)
     assert measure.pulse_errors(in_edges, out_edges, ratio, 0.0, 100) == 0
-    # every output period in the 100 * wrong cycles of the window is wrong
+    # The window is N = 100 * wrong input cycles, which hold N / ratio pulses against
+    # N / wrong expected: /4 judged as /5 gives 125 against 100 (25 extra), and /5
+    # judged as /4 gives 80 against 100 (20 missing).
     assert measure.pulse_errors(in_edges, out_edges, wrong, 0.0, 100) == count
 
 
@@ -268,13 +271,86 @@ def test_missing_pulse_counts_once():
     assert errors(lengths, 4) == 1
 
 
+@pytest.mark.parametrize("ratio", [4, 5])
+@pytest.mark.parametrize("step", [1, -1])
+@pytest.mark.parametrize("where", [3, 40, 97])
+def test_one_slip_counts_once(ratio, step, where):
+    lengths = [ratio] * 110
+    lengths[where] = ratio + step
+    assert errors(lengths, ratio) == 1
+
+
+@pytest.mark.parametrize("ratio", [4, 5])
+def test_slip_is_not_charged_again_by_later_edges(ratio):
+    # the phase reference moves to the new phase, so the edges after a slip are judged afresh
+    lengths = [ratio] * 40 + [ratio + 1] + [ratio + 0.004] * 69
+    assert errors(lengths, ratio) == 1
+
+    lengths = [ratio] * 40 + [ratio + 2] + [ratio] * 69
+    assert errors(lengths, ratio) == 1
+
+    lengths = [ratio] * 30 + [ratio + 1] + [ratio] * 30 + [ratio + 1] + [ratio] * 49
+    assert errors(lengths, ratio) == 2
+
+
+@pytest.mark.parametrize("ratio", [4, 5])
+@pytest.mark.parametrize("first", [1, -1])
+def test_opposite_slips_count_twice(ratio, first):
+    # the pulse count balances, but the phase stepped twice
+    lengths = [ratio] * 110
+    lengths[30] = ratio + first
+    lengths[61] = ratio - first
+    assert errors(lengths, ratio) == 2
+
+
+@pytest.mark.parametrize("ratio", [4, 5])
+def test_extra_pulse_counts_once(ratio):
+    lengths = [ratio] * 110
+    lengths[40:41] = [1, ratio - 1]
+    assert errors(lengths, ratio) == 1
+
+
+@pytest.mark.parametrize("ratio", [4, 5])
+def test_slip_over_several_periods_counts_once(ratio):
+    lengths = [ratio] * 110
+    lengths[40:44] = [ratio + 0.25] * 4
+    assert errors(lengths, ratio) == 1
+
+
+@pytest.mark.parametrize("ratio, offset, count", [
+    (4, 0.05, 1), (4, -0.05, 1), (5, 0.05, 1), (5, -0.05, 1),
+    (4, 0.2, 5), (4, -0.2, 5), (5, 0.2, 4), (5, -0.2, 4),
+])
+def test_slow_frequency_error_counts_its_pulses(ratio, offset, count):
+    # Every period is within half a cycle of ratio and every 20-period run departs, so the
+    # whole window is one departure, charged the pulses it loses or gains. At 0.05 cycles
+    # a period the window holds 99 or 101 pulses against 100. At 0.2 cycles, /4 gives 95
+    # or 105 and /5 gives 96 or 104.
+    assert errors([ratio + offset] * 130, ratio) == count
+
+
+@pytest.mark.parametrize("ratio", [4, 5])
+def test_phase_wander_inside_lock_range_is_clean(ratio):
+    # the phase swings by ratio/8 either way, as it does while a chirp crosses the lock range
+    in_edges = synth.sine_edges(300e-9)
+    number = np.arange(110)
+    counts = 10 + ratio * number + ratio / 8 * np.sin(2 * np.pi * number / 200)
+    out_edges = synth.edges_at_counts(in_edges, counts)
+    assert measure.pulse_errors(in_edges, out_edges, ratio, out_edges[0], 100) == 0
+
+    counts = 10 + ratio * number + ratio / 2 * np.sin(2 * np.pi * number / 200)
+    out_edges = synth.edges_at_counts(in_edges, counts)
+    assert measure.pulse_errors(in_edges, out_edges, ratio, out_edges[0], 100) > 0
+
+
 def test_dead_output_counts_every_missed_pulse():
     in_edges = synth.sine_edges(300e-9)
     assert measure.pulse_errors(in_edges, np.array([]), 4, 10e-9, 100) == 100
     assert measure.pulse_errors(in_edges, np.array([]), 5, 10e-9, 100) == 100
 
+    # 41 pulses, at 0 to 160 cycles, of the 100 that the window expects
     stopped = synth.output_from_periods(in_edges, [4] * 40)
-    assert measure.pulse_errors(in_edges, stopped, 4, 0.0, 100) == 60
+    assert measure.pulse_errors(in_edges, stopped, 4, 0.0, 100) == 59
 
     gap = synth.output_from_periods(in_edges, [4] * 40 + [4 * 31] + [4] * 29)
     assert measure.pulse_errors(in_edges, gap, 4, 0.0, 100) == 30
@@ -297,6 +373,26 @@ def test_chirped_input_counts_measured_cycles():
     assert measure.pulse_errors(in_edges, out_edges, 5, 0.0, 100) == 0
     nominal = synth.sine_edges(t_end)
     assert measure.pulse_errors(nominal, out_edges[out_edges < nominal[-1]], 5, 0.0, 100) > 0
+
+
+@pytest.mark.parametrize("name", ["absent", "text field", "truncated"])
+def test_pulse_errors_of_bad_wave_file_fail(tmp_path, name):
+    path = tmp_path / "wave.txt"
+    rises = synth.sine_edges(100e-9)[9::4]
+    synth.prescaler_wave(path, rises, 100e-9)
+    if name == "absent":
+        path.unlink()
+    elif name == "text field":
+        lines = path.read_text().splitlines()
+        lines[200] = lines[200].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        path.write_text(path.read_text()[:-40])
+    with pytest.raises(MeasureError):
+        wave = measure.read_wave(path)
+        in_edges = measure.input_edges(wave["time"], wave["src"])
+        out_edges = measure.output_edges(wave["time"], wave["clk"], synth.VDD)
+        measure.pulse_errors(in_edges, out_edges, 4, 5e-9, 50)
 
 
 @pytest.mark.parametrize("case", ["no input", "nan input", "nan output", "ratio", "periods",

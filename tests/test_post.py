@@ -22,6 +22,16 @@ def test_late_start_counts_the_missing_pulses():
     assert post.counted_errors(in_edges, late, 4, 0.0, 100) == 10
 
 
+def test_late_start_keeps_the_window_end():
+    # the window spans 880 of the 899 input cycles, so it must not move with the late edge
+    in_edges = synth.sine_edges(300e-9)
+    late = synth.output_from_periods(in_edges, [4] * 230, first=42.0)
+    assert post.counted_errors(in_edges, late, 4, 0.0, 220) == 10
+
+    slipped = synth.output_from_periods(in_edges, [4] * 100 + [5] + [4] * 129, first=42.0)
+    assert post.counted_errors(in_edges, slipped, 4, 0.0, 220) == 11
+
+
 def test_dead_output_counts_every_period():
     in_edges = synth.sine_edges(300e-9)
     assert post.counted_errors(in_edges, np.array([]), 5, 10e-9, 100) == 100
@@ -147,3 +157,4 @@ def test_trim_picks_nearest_code(monkeypatch, tmp_path, capsys):
     status, figures = run_post(monkeypatch, tmp_path, capsys, ["trim"])
     assert status == 0
     assert figures["code"] == 5 and figures["code_error"] == 2
+
