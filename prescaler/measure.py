@@ -28,6 +28,17 @@ class NotLocked(MeasureError):
     pass
 
 
+class Wave(dict):
+    """Columns of a waveform file. A column that the file lacks raises WaveformError."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def __missing__(self, name):
+        raise WaveformError(f"{self.path}: no column {name} (saved and written by the deck?)")
+
+
 # Waveform files
 
 def read_wave(path):
@@ -65,7 +76,7 @@ def read_wave(path):
     repeated = np.diff(data[:, 0]) == 0
     data = data[np.append(~repeated, True)]
 
-    wave = {}
+    wave = Wave(path)
     for index, name in enumerate(header):
         wave[name] = data[:, index]
     for name in header:

@@ -88,6 +88,13 @@ def test_read_wave_keeps_later_of_repeated_time(tmp_path):
     assert list(wave["clk"]) == [0.0, 0.3]
 
 
+def test_read_wave_lacking_column_raises(tmp_path):
+    rises = synth.sine_edges(50e-9)[5::4]
+    wave = measure.read_wave(synth.prescaler_wave(tmp_path / "wave.txt", rises, 50e-9))
+    with pytest.raises(WaveformError):
+        wave["out"]
+
+
 def test_read_wave_rejects_missing_file(tmp_path):
     with pytest.raises(WaveformError):
         measure.read_wave(tmp_path / "absent.txt")

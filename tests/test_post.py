@@ -82,6 +82,65 @@ def test_function_missing_wave_fails(monkeypatch, tmp_path, capsys):
     assert figures == {}
 
 
+# chirp bench figures from a file
+
+def chirp_wave(path, lengths, duty=0.5, columns="emf out"):
+    """A 2.85 to 3.15 GHz chirp at emf and an output whose periods are lengths of its
+    own cycles. columns names the saved nodes in their order."""
+    t_end = 300e-9
+
+    def source(t):
+        return synth.chirp(t, 2.85e9, 3.15e9, 250e-9, dc=0.0)
+
+    coarse = synth.time_grid(t_end)
+    in_edges = measure.input_edges(coarse, source(coarse))
+    rises = synth.output_from_periods(in_edges, lengths, first=12.0)
+    _, breakpoints = synth.clock(np.zeros(1), rises, duty)
+    t = synth.time_grid(t_end, breakpoints=breakpoints)
+    nodes = {
+        "emf": source(t),
+        "out": synth.clock(t, rises, duty)[0],
+        "pin_in": 0.6 + 0.296 / 0.3 * source(t),
+        "inj": np.full(t.size, 0.4),
+    }
+    synth.write_wave(path, {"time": t} | {f"v({name})": nodes[name] for name in columns.split()})
+
+
+CHIRP4 = ["chirp", "--ratio", "4", "--start", "25"]
+
+
+@pytest.mark.parametrize("columns", ["emf out", "emf pin_in out", "out inj pin_in emf"])
+def test_chirp_with_extra_columns(monkeypatch, tmp_path, capsys, columns):
+    chirp_wave(tmp_path / "wave.txt", [4] * 240, duty=0.42, columns=columns)
+    status, figures = run_post(monkeypatch, tmp_path, capsys, CHIRP4)
+    assert status == 0
+    assert figures["errors"] == 0
+    assert figures["duty_worst_pct"] == pytest.approx(42.0, abs=0.5)
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_chirp_counts_one_slip_once(monkeypatch, tmp_path, capsys, step):
+    lengths = [4] * 240
+    lengths[120] = 4 + step
+    chirp_wave(tmp_path / "wave.txt", lengths, columns="emf pin_in out")
+    status, figures = run_post(monkeypatch, tmp_path, capsys, CHIRP4)
+    assert status == 0
+    assert figures["errors"] == 1
+
+
+@pytest.mark.parametrize("case", ["absent", "no output column", "truncated"])
+def test_chirp_bad_wave_fails(monkeypatch, tmp_path, capsys, case):
+    path = tmp_path / "wave.txt"
+    chirp_wave(path, [4] * 240, columns="emf pin_in" if case == "no output column" else "emf out")
+    if case == "absent":
+        path.unlink()
+    elif case == "truncated":
+        path.write_text(path.read_text()[:-30])
+    status, figures = run_post(monkeypatch, tmp_path, capsys, CHIRP4)
+    assert status == 1
+    assert figures == {}
+
+
 # stability figures from an .ac sweep
 
 def gain_file(path, pole, peak_db=0.0):
