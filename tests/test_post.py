@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from prescaler import measure, post  # noqa: E402
+from prescaler import measure, post, results  # noqa: E402
 from cases import synth  # noqa: E402
 
 
@@ -217,3 +217,149 @@ def test_trim_picks_nearest_code(monkeypatch, tmp_path, capsys):
     assert status == 0
     assert figures["code"] == 5 and figures["code_error"] == 2
 
+
+# results table
+
+LIMITS_TOML = """kind = "models"
+
+[[spec]]
+name = "duty"
+figure = "chirp4.duty_worst_pct"
+min = 35
+max = 65
+unit = "%"
+
+[[spec]]
+name = "power"
+figure = "power.p_mw"
+max = 0.7
+unit = "mW"
+
+[[spec]]
+name = "margin"
+figure = "edges4.wide_margin_mhz"
+min = 0
+unit = "MHz"
+
+[[spec]]
+name = "sensitivity"
+figure = "sens4.vmin_mv"
+max = 150
+unit = "mV"
+"""
+
+README_TEXT = f"# Prescaler\n\n## Results\n\n{results.BEGIN}\nold\n{results.END}\n\n## Use\n"
+
+CELLS = {
+    "core.schematic.spice": "* core\n.subckt core A B\nR1 A B 1k\n.ends core\n",
+    "outbuf.schematic.spice": "* outbuf\n.subckt outbuf A B\nR1 A B 2k\n.ends outbuf\n",
+    "inbuf.spice": "* inbuf, extracted by Magic\n.subckt inbuf A B\nR1 A B 3k\n.ends inbuf\n",
+}
+
+
+def project(root, values):
+    """A project tree with the limits above, an empty pending list and values.csv."""
+    (root / "signoff").mkdir()
+    (root / "signoff/prescaler.limits.toml").write_text(LIMITS_TOML)
+    (root / "signoff/prescaler.toml").write_text('include = "signoff/prescaler.limits.toml"\n')
+    (root / "signoff/pending").write_text("# open items\n")
+    (root / "README.md").write_text(README_TEXT)
+    build = root / results.BUILD
+    (build / "spec").mkdir(parents=True)
+    (build / "netlists").mkdir()
+    for name, text in CELLS.items():
+        (build / "netlists" / name).write_text(text)
+    if values is not None:
+        (root / results.VALUES).write_text(values)
+    return build
+
+
+def sens_run(build, corner, pieces, log="vmin_mv = 140.5\n"):
+    folder = build / "spec" / "sens4" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(log)
+    if pieces is not None:
+        (folder / "cells.spice").write_text("* The cells of bench sens4\n" + "\n".join(pieces))
+
+
+def table_rows(root):
+    text = (root / "README.md").read_text()
+    assert text.startswith("# Prescaler\n") and text.endswith("\n## Use\n")
+    rows = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("| ") and cells[0] != "row":
+            rows[cells[0]] = dict(zip(["limit", "tt", "worst", "where", "from", "status"], cells[1:]))
+    return rows
+
+
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+
+
+def test_results_carry_the_netlist_column(tmp_path):
+    project(tmp_path, VALUES_HEADER
+            + "duty,tt,52.1,%,configured\nduty,ss_cold,60.2,%,configured\n"
+            + "power,tt,0.37,mW,schematic\n")
+    assert results.main(tmp_path) == 0
+    rows = table_rows(tmp_path)
+    assert rows["duty"]["from"] == "configured"
+    assert rows["duty"]["tt"] == "52.1" and rows["duty"]["worst"] == "60.2"
+    assert rows["power"]["from"] == "schematic"
+    assert rows["margin"]["worst"] == "not built" and rows["margin"]["from"] == ""
+
+
+def test_results_log_rows_read_the_run_folders(tmp_path):
+    build = project(tmp_path, VALUES_HEADER + "power,tt,0.37,mW,schematic\n")
+    sens_run(build, "tt", [CELLS["core.schematic.spice"], CELLS["inbuf.spice"]])
+    sens_run(build, "ss_cold", [CELLS["outbuf.schematic.spice"]], log="no lock\n")
+    assert results.main(tmp_path) == 0
+    row = table_rows(tmp_path)["sensitivity"]
+    assert row["tt"] == "140.5" and row["worst"] == "no value at ss_cold"
+    assert row["from"] == "schematic"
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("extracted only", "configured"),
+    ("foreign line", "unknown"),
+    ("no cells file", "unknown"),
+    ("runs differ", "unknown"),
+])
+def test_results_log_rows_never_guess_the_netlist(tmp_path, case, expected):
+    build = project(tmp_path, VALUES_HEADER + "power,tt,0.37,mW,schematic\n")
+    pieces = [CELLS["inbuf.spice"]]
+    if case == "foreign line":
+        pieces.append("XM1 d g s b sg13_lv_nmos w=1u l=0.13u")
+    sens_run(build, "tt", None if case == "no cells file" else pieces)
+    if case == "runs differ":
+        sens_run(build, "ss_cold", [CELLS["core.schematic.spice"]])
+    assert results.main(tmp_path) == 0
+    assert table_rows(tmp_path)["sensitivity"]["from"] == expected
+
+
+@pytest.mark.parametrize("values", [
+    None,
+    "row,where,value,unit\nduty,tt,52.1,%\n",
+    VALUES_HEADER + "duty,tt,52.1,%\n",
+    VALUES_HEADER + "duty,tt,fifty,%,schematic\n",
+])
+def test_results_bad_values_file_fails(tmp_path, capsys, values):
+    project(tmp_path, values)
+    assert results.main(tmp_path) == 1
+    assert "prescaler.results" in capsys.readouterr().err
+    assert (tmp_path / "README.md").read_text() == README_TEXT
+
+
+@pytest.mark.parametrize("row, values, expected", [
+    ({"min": 35, "max": 65}, [40.0, 63.0], (63.0, "b")),
+    ({"min": 35, "max": 65}, [63.0, 40.0], (63.0, "a")),
+    ({"min": 35, "max": 65}, [37.0, 60.0], (37.0, "a")),
+    ({"min": 35, "max": 65}, [60.0, 37.0], (37.0, "b")),
+    ({"min": 35, "max": 65}, [30.0, 64.0], (30.0, "a")),
+    ({"max": 0.7}, [0.5, 0.6], (0.6, "b")),
+    ({"max": 0.7}, [0.6, 0.5], (0.6, "a")),
+    ({"min": 0}, [-20.0, 30.0], (-20.0, "a")),
+    ({"min": 0}, [30.0, -20.0], (-20.0, "b")),
+])
+def test_results_worst_in_both_orders(row, values, expected):
+    records = [{"value": value, "where": where} for value, where in zip(values, "ab")]
+    assert results.worst(row, records) == expected
