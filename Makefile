@@ -3,7 +3,7 @@
 CONFIG := signoff/prescaler.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: sim test pytest signoff f0 results
+.PHONY: sim test pytest signoff f0 crossings results
 
 # the function bench at tt, with its figures
 sim:
@@ -21,6 +21,10 @@ signoff:
 # free-running frequency at every corner and crossing with one code, into doc/f0.md
 f0:
 	python3 -m prescaler.f0 --output doc/f0.md
+
+# trim search, start-up and function at every crossing, two corners at a time, into doc/crossings.md
+crossings:
+	python3 -m prescaler.crossings --output doc/crossings.md
 
 # the README's results table, from the last signoff run
 results:
