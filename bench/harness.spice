@@ -2,14 +2,18 @@
 
 .include circuit/prescaler.spice
 .include bench/trim.spice
-.options method=gear reltol=1e-4
+.options method=gear
+.options reltol=1e-4
 
 * supplies: the IP, its flip-flop load and the bench's drivers apart
 Vdd vdd 0 {vdd}
 Vff vff 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* input from a 50 ohm source; each deck drives emf
+* input from a 50 ohm source; each deck drives emf at source_gain times the pin amplitude
+* The buffer's coupling capacitor loads the pin by about 2 % in the band, so the source is
+* set 3 % high to keep the pin at or above the stated amplitude. Every bench prints vpin_mv.
+.param source_gain = 1.03
 Rsource emf pin_in 50
 
 * reference current drawn out of IREF

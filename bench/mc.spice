@@ -1,20 +1,28 @@
 Modulus control at 2.85, 3.0 and 3.15 GHz, both ways
 * t_three of 1 s: the third frequency holds to the end of the run
-.param amp=0.3 f_one=2.85e9 f_two=3.0e9 f_three=3.15e9 f_four=3.15e9 t_one=150n t_two=300n t_three=1
+.param amp=0.3 f_one=2.85e9 f_two=3.0e9 f_three=3.15e9 f_four=3.15e9 t_one=57n t_two=92.5n t_three=1
 .include bench/harness.spice
 .include bench/steps.spice
 
 Ven en_req 0 pwl(0 0 2n 0 2.05n {vdd})
 
-* in each 150 ns block, six MC request edges 17 ns apart from 40 ns on,
-* about ten output periods each
+* at each frequency one MC request edge up and one down, each new modulus held about
+* ten output periods; the first up edge follows the latest lock (22 ns), and each later
+* frequency gets 5 ns to settle after its step before its first edge
 Vmc mc_req 0 pwl(0 0
-+ 40n 0 40.05n {vdd} 57n {vdd} 57.05n 0 74n 0 74.05n {vdd} 91n {vdd} 91.05n 0 108n 0 108.05n {vdd} 125n {vdd} 125.05n 0
-+ 190n 0 190.05n {vdd} 207n {vdd} 207.05n 0 224n 0 224.05n {vdd} 241n {vdd} 241.05n 0 258n 0 258.05n {vdd} 275n {vdd} 275.05n 0
-+ 340n 0 340.05n {vdd} 357n {vdd} 357.05n 0 374n 0 374.05n {vdd} 391n {vdd} 391.05n 0 408n 0 408.05n {vdd} 425n {vdd} 425.05n 0)
++ 25n 0 25.05n {vdd} 43n {vdd} 43.05n 0
++ 62n 0 62.05n {vdd} 79n {vdd} 79.05n 0
++ 97.5n 0 97.55n {vdd} 113.5n {vdd} 113.55n 0)
 
-.save v(emf) v(out) v(mc) v(xdut.xcore.xmodsw.mcb)
-.tran 20p 450n
+.save v(emf) v(pin_in) v(out) v(mc) v(xdut.xcore.xmodsw.mcb)
+.tran 20p 127n
+
+* pin peak over 20 ns at each end of the band, the lowest of both polarities
+.meas tran vpin_start_high max v(pin_in) from=35n to=55n
+.meas tran vpin_start_low min v(pin_in) from=35n to=55n
+.meas tran vpin_stop_high max v(pin_in) from=105n to=125n
+.meas tran vpin_stop_low min v(pin_in) from=105n to=125n
+.meas tran vpin_mv param='1000 * min(min(vpin_start_high, -vpin_start_low), min(vpin_stop_high, -vpin_stop_low))'
 
 .control
 set wr_singlescale

@@ -1,0 +1,196 @@
+import re
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from prescaler.tolerance import spice_number  # noqa: E402
+
+NS = 1e-9
+ENABLE = 2 * NS
+LOCKED = ENABLE + 20 * NS
+
+
+# deck reading
+
+def deck(name):
+    """A bench deck with continuation lines joined."""
+    text = (ROOT / "bench" / f"{name}.spice").read_text()
+    return re.sub(r"\n\+", " ", text)
+
+
+def params(text):
+    values = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{]+)(?=\s|$)", line[6:]):
+                values[name] = spice_number(value)
+    return values
+
+
+def tran_stop(text):
+    stops = re.findall(r"^\.tran\s+\S+\s+(\S+)", text, re.M)
+    assert len(stops) == 1
+    return spice_number(stops[0])
+
+
+def steps(text, source):
+    """Rising and falling step times of a pwl source that moves between 0 and {vdd}."""
+    line = re.search(rf"^{source}\s+\S+\s+\S+\s+pwl\((.*)\)", text, re.M | re.I)
+    assert line, f"no pwl source {source}"
+    words = line.group(1).split()
+    points = [(spice_number(words[i]), 0 if words[i + 1] == "0" else 1)
+              for i in range(0, len(words), 2)]
+    rises = [t for (t, v), (_, after) in zip(points, points[1:]) if v == 0 and after == 1]
+    falls = [t for (t, v), (_, after) in zip(points, points[1:]) if v == 1 and after == 0]
+    return rises, falls
+
+
+def post_args(bench):
+    with open(ROOT / "signoff" / "prescaler.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    entry = next(item for item in config["bench"] if item["name"] == bench)
+    return shlex.split(entry["post"])
+
+
+def option(args, name):
+    index = args.index(name)
+    return args[index + 1]
+
+
+def frequency_at(values, t):
+    """Frequency of a steps.spice source at time t."""
+    for name, until in (("f_one", "t_one"), ("f_two", "t_two"), ("f_three", "t_three")):
+        if t < values[until]:
+            return values[name]
+    return values["f_four"]
+
+
+# every deck that drives IN
+
+@pytest.mark.parametrize("name", ["function", "chirp4", "chirp5", "mc", "lock", "power"])
+def test_source_is_set_from_the_pin_amplitude_and_the_pin_printed(name):
+    text = deck(name)
+    source = text + (ROOT / "bench" / "chirp.spice").read_text() + (
+        ROOT / "bench" / "steps.spice").read_text()
+    assert "{source_gain * amp}" in source
+    assert re.search(r"\{amp\}|[^_ ]amp\b \*", source) is None
+    assert params(text)["amp"] == pytest.approx(0.3)
+    assert "vpin_mv" in text
+
+
+def test_harness_source_gain():
+    text = (ROOT / "bench" / "harness.spice").read_text()
+    gain = params(text)["source_gain"]
+    assert 1.0 < gain < 1.06
+
+
+# chirp
+
+@pytest.mark.parametrize("name", ["chirp4", "chirp5"])
+def test_chirp_timing(name):
+    text = deck(name)
+    values = params(text)
+    assert values["t_dwell"] == pytest.approx(LOCKED + 100 * NS)
+    assert values["t_sweep"] == pytest.approx(300 * NS)
+    assert values["f_start"] == pytest.approx(2.85e9) and values["f_stop"] == pytest.approx(3.15e9)
+    assert tran_stop(text) - values["t_dwell"] - values["t_sweep"] == pytest.approx(150 * NS)
+    assert float(option(post_args(name), "--start")) * NS == pytest.approx(LOCKED)
+
+
+# function
+
+def test_function_windows():
+    text = deck("function")
+    args = post_args("function")
+    start4, start5 = (float(option(args, flag)) * NS for flag in ("--start4", "--start5"))
+    enables, disables = steps(text, "Ven")
+    (mc_request,), _ = steps(text, "Vmc")
+    cycle = 1 / 3e9
+    assert start4 == pytest.approx(enables[0] + 20 * NS)
+    assert start5 == pytest.approx(enables[1] + 20 * NS)
+
+    # 100 periods counted from the first edge after the start, which may come a period late
+    assert start4 + (100 + 1) * 4 * cycle <= mc_request < disables[0] < enables[1]
+    assert start5 + (100 + 1) * 5 * cycle + cycle <= tran_stop(text)
+    assert tran_stop(text) - (start5 + 101 * 5 * cycle) < 1 * NS
+
+
+# lock
+
+def test_lock_segments_follow_the_deck():
+    text = deck("lock")
+    values = params(text)
+    args = post_args("lock")
+    segments = [args[i + 1:i + 4] for i, word in enumerate(args) if word == "--segment"]
+    enables, disables = steps(text, "Ven")
+    (mc_request,), _ = steps(text, "Vmc")
+    ends = disables + [tran_stop(text)]
+    assert len(segments) == len(enables) == 4
+    seen = set()
+    for (ratio, enable, end), enable_deck, end_deck in zip(segments, enables, ends):
+        ratio, enable, end = int(ratio), float(enable) * NS, float(end) * NS
+        frequency = frequency_at(values, enable)
+        assert frequency_at(values, end) == frequency
+        seen.add((ratio, frequency))
+        assert enable == pytest.approx(enable_deck)
+        assert end <= end_deck
+
+        # a lock at 20 ns still leaves ten locked periods and one to spare, and no more
+        period = ratio / frequency
+        assert end - enable >= 20 * NS + 11 * period
+        assert end - enable < 20 * NS + 11 * period + 1 * NS
+
+        # MC request rises between the /4 and /5 segments, while enabled
+        assert (mc_request < enable) == (ratio == 5)
+        assert not enable < mc_request < end
+    assert seen == {(4, 2.85e9), (4, 3.15e9), (5, 2.85e9), (5, 3.15e9)}
+    assert any(start < mc_request < stop for start, stop in zip(enables, disables))
+
+
+# mc
+
+def test_mc_edges_and_blocks_follow_the_deck():
+    text = deck("mc")
+    values = params(text)
+    args = post_args("mc")
+    rises, falls = steps(text, "Vmc")
+    blocks = [float(word) * NS for word in args[args.index("--block") + 1:]]
+    assert int(option(args, "--changes")) == len(rises) + len(falls) == 6
+    assert blocks[0] >= LOCKED
+    assert blocks[-1] < tran_stop(text)
+
+    frequencies = set()
+    for start, end in zip(blocks[0::2], blocks[1::2]):
+        frequency = frequency_at(values, start)
+        assert frequency_at(values, end - 1e-12) == frequency
+        frequencies.add(frequency)
+        up = [t for t in rises if start < t < end]
+        down = [t for t in falls if start < t < end]
+        assert len(up) == len(down) == 1
+
+        # each new modulus held about ten output periods, up to the block's end
+        assert up[0] < down[0]
+        assert 9.5 <= (down[0] - up[0]) * frequency / 5 <= 11
+        assert 9.5 <= (end - down[0]) * frequency / 4 <= 11
+    assert frequencies == {2.85e9, 3.0e9, 3.15e9}
+
+
+# power
+
+def test_power_windows():
+    text = (ROOT / "bench" / "power.spice").read_text()
+    windows = {name: (spice_number(start), spice_number(stop)) for name, start, stop in
+               re.findall(r"meas tran (p[45]\w*) avg supply from=(\S+) to=(\S+)", text)}
+    cycle = 1 / 3e9
+    for name, (start, stop) in windows.items():
+        ratio = int(name[1])
+        periods = 40 if name in ("p4", "p5") else 10
+        assert start >= LOCKED - 1e-12
+        assert (stop - start) / (ratio * cycle) == pytest.approx(periods, abs=0.01)
+    assert len(windows) == 6
