@@ -1,4 +1,4 @@
-"""Least input amplitude for lock at 3.0 GHz, by bisection of the pin amplitude.
+"""Least pin amplitude for lock at 3.0 GHz, by bisection over enabled trials.
 
 Run by signoff as a command bench: `python3 -m prescaler.sens --ratio 4`.
 """
@@ -7,25 +7,33 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 from prescaler import measure, spice
 
 NS = 1e-9
+FIN = 3e9
 ENABLE = 2 * NS
-JUDGE_FROM = 24 * NS
-STOP = 70 * NS
+JUDGE_FROM = ENABLE + 20 * NS
+PIN_CYCLES = 60
 
-TRIAL = """Least-input trial, /{ratio} at {amp_mv:.2f} mV
+BRACKET = (0.100, 0.160)
+CEILING = 0.300
+RESOLUTION = 0.005
+TRIALS = 10
+
+TRIAL = """Least-input trial, /{ratio} at {amp_mv:.2f} mV at the pin
 .include {header}
 .include {netlist}
-.param fin=3e9 amp={amp:.6g}
+.param fin={fin:.6g} amp={amp:.6g}
 .include bench/harness.spice
 
-Vsrc emf 0 sin(0 {{amp}} {{fin}} 0)
+Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
 Ven en_req 0 pwl(0 0 2n 0 2.05n {{vdd}})
 Vmc mc_req 0 {mc}
 
 .save v(emf) v(pin_in) v(out)
-.tran 20p 70n
+.tran 20p {stop_ns:.4f}n
 
 .control
 set wr_singlescale
@@ -38,58 +46,108 @@ quit
 """
 
 
+def judge_end(ratio):
+    """End of the lock window. measure.locked needs 22 periods of ratio inside it, and one
+    input cycle more keeps the window off that bound."""
+    return JUDGE_FROM + ((measure.RUN_LENGTH + 2) * ratio + 1) / FIN
+
+
+def stop_time(ratio):
+    # two input cycles past the window, so an input edge closes it
+    return judge_end(ratio) + 2 / FIN
+
+
+def pin_amplitude(t, v, start, end):
+    """Peak at the pin over [start, end], the lower of its two polarities."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= end)
+    if t.size == 0 or t[0] > start or t[-1] < end or np.count_nonzero(inside) < 2:
+        raise measure.WaveformError("the pin waveform does not cover its window")
+    return float(min(v[inside].max(), -v[inside].min()))
+
+
+def judge(path, ratio, vdd):
+    """Lock decision and pin amplitude (V) of one trial's waveform file."""
+    wave = measure.read_wave(path)
+    for name in ("emf", "pin_in", "out"):
+        if name not in wave:
+            raise measure.WaveformError(f"{path}: no column {name}")
+    t = wave["time"]
+    pin = pin_amplitude(t, wave["pin_in"], JUDGE_FROM, JUDGE_FROM + PIN_CYCLES / FIN)
+    in_edges = measure.input_edges(t, wave["emf"])
+    out_edges = measure.output_edges(t, wave["out"], vdd)
+    return measure.locked(in_edges, out_edges, ratio, JUDGE_FROM, judge_end(ratio)), pin
+
+
 def trial(folder, header, netlist, vdd, ratio, amp, index):
     """Simulate one enable with the input present; return (locked, pin amplitude in V)."""
     name = f"trial{index:02d}"
-    wave_name = name + ".txt"
     spice.run(folder, name, TRIAL.format(
-        ratio=ratio, amp_mv=amp * 1e3, header=header, netlist=netlist, amp=amp,
-        mc="{vdd}" if ratio == 5 else "0", wave=wave_name))
-    wave = measure.read_wave(os.path.join(folder, wave_name))
-    t = wave["time"]
-    settled = t > JUDGE_FROM
-    pin = 0.5 * (wave["pin_in"][settled].max() - wave["pin_in"][settled].min())
-    in_edges = measure.input_edges(t, wave["emf"])
-    out_edges = measure.output_edges(t, wave["out"], vdd)
-    return measure.locked(in_edges, out_edges, ratio, JUDGE_FROM, STOP - 1 * NS), pin
+        ratio=ratio, amp_mv=amp * 1e3, header=header, netlist=netlist, fin=FIN, amp=amp,
+        mc="{vdd}" if ratio == 5 else "0", stop_ns=stop_time(ratio) / NS, wave=name + ".txt"))
+    return judge(os.path.join(folder, name + ".txt"), ratio, vdd)
+
+
+def search(lock_trial, bracket=BRACKET, ceiling=CEILING, resolution=RESOLUTION,
+           trials=TRIALS):
+    """Lowest locking amplitude to within resolution, as (amplitude, pin amplitude).
+
+    lock_trial(amplitude, index) returns (locked, pin amplitude). The bracket's top must lock,
+    or else the ceiling; its bottom must not, or the search goes on down to zero.
+    """
+    done = []
+
+    def attempt(amplitude):
+        if len(done) == trials:
+            raise measure.MeasureError(f"no result within {trials} trials")
+        locked, pin = lock_trial(amplitude, len(done))
+        done.append((amplitude, locked, pin))
+        print(f"trial {len(done) - 1}: {amplitude * 1e3:.2f} mV, {pin * 1e3:.2f} mV at the pin, "
+              f"{'locked' if locked else 'not locked'}")
+        return locked, pin
+
+    low, high = bracket
+    locked, pin = attempt(high)
+    if locked:
+        best = (high, pin)
+        locked, pin = attempt(low)
+        if locked:
+            high, best, low = low, (low, pin), 0.0
+    else:
+        low, high = high, ceiling
+        locked, pin = attempt(high)
+        if not locked:
+            raise measure.MeasureError(f"no lock at {ceiling * 1e3:.0f} mV, the top of the search")
+        best = (high, pin)
+
+    # bisection
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        locked, pin = attempt(middle)
+        if locked:
+            high, best = middle, (middle, pin)
+        else:
+            low = middle
+    return best
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="prescaler.sens")
     parser.add_argument("--ratio", type=int, choices=(4, 5), required=True)
-    parser.add_argument("--high", type=float, default=0.3, help="V, must lock")
-    parser.add_argument("--resolution", type=float, default=0.005, help="V")
     args = parser.parse_args(argv)
 
     try:
         header, netlist, folder, vdd = spice.environment()
         spice.write_spiceinit(folder)
-        low, high = 0.0, args.high
-        index = 0
-        locked, pin_high = trial(folder, header, netlist, vdd, args.ratio, high, index)
-        print(f"trial {index}: {high * 1e3:.1f} mV {'locked' if locked else 'not locked'}")
-        if not locked:
-            raise measure.MeasureError(f"no lock at {high * 1e3:.0f} mV, the top of the search")
-
-        # bisection, bounded by count
-        for index in range(1, 12):
-            if high - low <= args.resolution:
-                break
-            middle = 0.5 * (low + high)
-            locked, pin = trial(folder, header, netlist, vdd, args.ratio, middle, index)
-            print(f"trial {index}: {middle * 1e3:.1f} mV {'locked' if locked else 'not locked'}")
-            if locked:
-                high, pin_high = middle, pin
-            else:
-                low = middle
-        if high - low > args.resolution:
-            raise measure.MeasureError("bisection did not close")
+        _, pin = search(lambda amp, index: trial(folder, header, netlist, vdd, args.ratio,
+                                                 amp, index))
     except measure.MeasureError as error:
         print(f"prescaler.sens: {error}", file=sys.stderr)
         return 1
 
-    print(f"vpin_mv = {pin_high * 1e3:.4g}")
-    print(f"vmin_mv = {pin_high * 1e3:.4g}")
+    print(f"vpin_mv = {pin * 1e3:.4g}")
+    print(f"vmin_mv = {pin * 1e3:.4g}")
     return 0
 
 
