@@ -3,7 +3,7 @@
 CONFIG := signoff/prescaler.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: sim test pytest signoff f0 results
+.PHONY: sim test pytest signoff f0 results tolerance
 
 # the function bench at tt, with its figures
 sim:
@@ -25,3 +25,7 @@ f0:
 # the README's results table, from the last signoff run
 results:
 	python3 -m prescaler.results
+
+# every bench at tt at reltol 1e-4 and 1e-3, two simulations at a time, into doc/tolerance.md
+tolerance:
+	python3 -m prescaler.tolerance --output doc/tolerance.md

@@ -1,0 +1,361 @@
+"""Every bench at tt with the harness at reltol 1e-4 and at 1e-3, compared in doc/tolerance.md.
+
+Run from the project's root: `python3 -m prescaler.tolerance` (make tolerance).
+"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+HARNESS = "bench/harness.spice"
+CONFIG = "signoff/prescaler.toml"
+RELTOL_LINE = re.compile(r"^\.options[ \t]+reltol[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
+
+# Agreement: counts equal, any other figure within RELATIVE of the tighter run or within
+# the floor of its unit, whichever is larger.
+COUNTS = ("errors", "bad_periods", "unlocked_segments", "code", "code_error", "recorded_code")
+RELATIVE = 0.01
+FLOORS = {"_ns": (0.05, "0.05 ns"), "_mv": (1.0, "1 mV"), "_mw": (0.01, "0.01 mW"),
+          "_pct": (0.5, "0.5 points of duty"), "_db": (0.05, "0.05 dB"), "_mhz": (1.0, "1 MHz"),
+          "_v": (0.001, "1 mV on figures in volts")}
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+         "g": 1e9, "t": 1e12}
+
+
+class ToleranceError(RuntimeError):
+    pass
+
+
+# Project copies
+
+def set_reltol(text, reltol):
+    """The harness text with its one reltol line set to reltol."""
+    found = RELTOL_LINE.findall(text)
+    if len(found) != 1:
+        raise ToleranceError(f"{HARNESS} holds {len(found)} '.options reltol=' lines, expected one")
+    return RELTOL_LINE.sub(f".options reltol={reltol}", text)
+
+
+def copy_project(root, folder, reltol):
+    """Copy the project's working tree to folder, with only the harness's reltol changed."""
+    ignore = shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache")
+    shutil.copytree(root, folder, ignore=ignore)
+    path = os.path.join(folder, HARNESS)
+    with open(path) as handle:
+        text = handle.read()
+    changed = set_reltol(text, reltol)
+    before, after = text.splitlines(), changed.splitlines()
+    if len(before) != len(after) or sum(a != b for a, b in zip(before, after)) > 1:
+        raise ToleranceError("the reltol change touched more than one line")
+    with open(path, "w") as handle:
+        handle.write(changed)
+
+
+# Simulated time
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ToleranceError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def simulated_time(deck):
+    """Transient time in seconds that a deck asks for, and its number of transient runs.
+
+    Each control-block `run` repeats the .tran line, each `tran` command adds its own stop
+    time, and foreach loops multiply what they hold. Any other loop fails.
+    """
+    default = None
+    other = False
+    total, runs = 0.0, 0
+    loops = []
+    control = False
+    for line in deck.splitlines():
+        words = line.strip().lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif words[0] == ".tran":
+            if len(words) < 3:
+                raise ToleranceError(f"unread .tran line: {line.strip()}")
+            default = spice_number(words[2])
+        elif words[0] in (".ac", ".dc", ".op", ".noise", ".tf", ".pz", ".sp"):
+            other = True
+        elif control:
+            repeat = 1
+            for count in loops:
+                repeat *= count
+            if words[0] == "foreach":
+                if len(words) < 3:
+                    raise ToleranceError(f"unread foreach line: {line.strip()}")
+                loops.append(len(words) - 2)
+            elif words[0] in ("while", "repeat", "dowhile", "if"):
+                raise ToleranceError(f"cannot count the runs of a '{words[0]}' block")
+            elif words[0] == "end":
+                if not loops:
+                    raise ToleranceError("'end' without foreach")
+                loops.pop()
+            elif words[0] == "run":
+                if default is None:
+                    if other:
+                        continue
+                    raise ToleranceError("'run' with no analysis line")
+                total += repeat * default
+                runs += repeat
+            elif words[0] == "tran":
+                if len(words) < 3:
+                    raise ToleranceError(f"unread tran command: {line.strip()}")
+                total += repeat * spice_number(words[2])
+                runs += repeat
+    if default is not None and runs == 0 and ".control" not in deck.lower():
+        total, runs = default, 1
+    return total, runs
+
+
+def run_folder_time(folder):
+    """Simulated time and time points of every deck that ngspice ran under folder, checked
+    against the count of transient solutions in each deck's log."""
+    total = 0.0
+    points = 0
+    decks = 0
+    for directory, _, names in os.walk(folder):
+        for name in sorted(names):
+            stem, extension = os.path.splitext(name)
+            log = os.path.join(directory, stem + ".log")
+            if extension not in (".sp", ".spice") or not os.path.isfile(log):
+                continue
+            with open(os.path.join(directory, name)) as handle:
+                seconds, runs = simulated_time(handle.read())
+            with open(log) as handle:
+                text = handle.read()
+            solved = text.count("Initial Transient Solution")
+            if solved != runs:
+                raise ToleranceError(f"{name}: {runs} transient runs planned, {solved} in its log")
+            rows = [int(count) for count in re.findall(r"^No\. of Data Rows : (\d+)", text, re.M)]
+            if len(rows) < runs:
+                raise ToleranceError(f"{name}: {runs} transient runs but {len(rows)} row counts")
+            total += seconds
+            points += sum(rows) if runs else 0
+            decks += 1
+    if decks == 0:
+        raise ToleranceError(f"no deck with a log under {folder}")
+    return total, points
+
+
+# Runs
+
+def read_figures(output, bench, corner):
+    """Figures from signoff sim's line 'BENCH CORNER: name=value, ...'."""
+    lines = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
+    if len(lines) != 1:
+        raise ToleranceError(f"{bench}: {len(lines)} figure lines in signoff's output, expected one")
+    figures = {}
+    for item in lines[0].split(", "):
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise ToleranceError(f"{bench}: unread figure {item!r}")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise ToleranceError(f"{bench}: figure {name.strip()} is {value!r}") from None
+    if not figures:
+        raise ToleranceError(f"{bench}: no figures")
+    return figures
+
+
+def simulate(folder, bench, corner):
+    """One `signoff sim` in a project copy: figures, CPU seconds and simulated seconds."""
+    out = os.path.join("build", "tolerance", bench)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", out]
+    log_path = os.path.join(folder, "build", f"tolerance.{bench}.log")
+    os.makedirs(os.path.dirname(log_path), exist_ok=True)
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log_path) as log:
+        output = log.read()
+    result = {"cpu": usage.ru_utime + usage.ru_stime, "status": process.returncode,
+              "log": log_path}
+    try:
+        result["figures"] = read_figures(output, bench, corner)
+        result["simulated"], result["points"] = run_folder_time(os.path.join(folder, out))
+    except ToleranceError as error:
+        result["error"] = str(error)
+    return result
+
+
+# Comparison
+
+def margin(name, value):
+    floor = next((floor for suffix, (floor, _) in FLOORS.items() if name.endswith(suffix)), 0.0)
+    return max(RELATIVE * abs(value), floor)
+
+
+def is_count(name):
+    return name in COUNTS or name.startswith("errors")
+
+
+def agrees(name, tight, loose):
+    if is_count(name):
+        return tight == loose
+    return abs(tight - loose) <= margin(name, tight)
+
+
+def compare(tight, loose):
+    """Per figure (name, tight, loose, agrees), and whether the bench agrees as a whole."""
+    rows = []
+    for name in sorted(set(tight) | set(loose)):
+        if name in tight and name in loose:
+            rows.append((name, tight[name], loose[name], agrees(name, tight[name], loose[name])))
+        else:
+            rows.append((name, tight.get(name), loose.get(name), False))
+    return rows, bool(rows) and all(row[3] for row in rows)
+
+
+# Report
+
+def number(value):
+    return "missing" if value is None else f"{value:.5g}"
+
+
+def report(results, settings, corner, commit):
+    tight, loose = settings
+    lines = [
+        "# Integration tolerance",
+        "",
+        f"The harness integrates with gear at reltol {tight}. A looser reltol of {loose} is "
+        f"faster, and a bench may use it only where every figure that it prints at {corner} "
+        f"agrees with the run at {tight}. The runs below were made by `make tolerance` on two "
+        "copies of the project that differ only in the harness's reltol line, at commit "
+        f"{commit}. Each is one `signoff sim` at {corner} without mismatch samples, with two "
+        "runs sharing the machine at a time. CPU time is that of signoff and its ngspice runs, "
+        "and it grows with the machine's other load, so the count of accepted time points is "
+        "given too.",
+        "",
+        "Pulse counts and codes must be equal. Every other figure must agree within "
+        f"{RELATIVE:.0%} of its value at reltol {tight}, or within an absolute floor where that "
+        "is larger (" + ", ".join(text for _, text in FLOORS.values()) + ").",
+        "",
+        "## Benches",
+        "",
+        f"| bench | simulated | CPU at {tight} | CPU at {loose} | time points at {tight} "
+        f"| time points at {loose} | figures agree |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for bench, (first, second, rows, same) in results.items():
+        if "error" in first or "error" in second:
+            verdict = "no comparison, a run failed"
+        else:
+            verdict = "yes" if same else "no"
+        simulated = first.get("simulated")
+        lines.append(f"| {bench} | {'unknown' if simulated is None else f'{simulated * 1e9:.0f} ns'} "
+                     f"| {first['cpu']:.0f} s | {second['cpu']:.0f} s | {first.get('points', 'unknown')} "
+                     f"| {second.get('points', 'unknown')} | {verdict} |")
+    total_first = sum(item[0]["cpu"] for item in results.values())
+    total_second = sum(item[1]["cpu"] for item in results.values())
+    lines += [f"| all | | {total_first:.0f} s | {total_second:.0f} s | | | |", ""]
+
+    lines += ["## Figures", ""]
+    for bench, (first, second, rows, same) in results.items():
+        lines += [f"### {bench}", ""]
+        for result, reltol in ((first, tight), (second, loose)):
+            if "error" in result:
+                lines += [f"The run at reltol {reltol} failed: {result['error']}.", ""]
+        if not rows:
+            continue
+        lines += [f"| figure | reltol {tight} | reltol {loose} | agrees |", "|---|---|---|---|"]
+        for name, value_first, value_second, same_figure in rows:
+            lines.append(f"| {name} | {number(value_first)} | {number(value_second)} | "
+                         f"{'yes' if same_figure else 'no'} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def bench_names(root):
+    with open(os.path.join(root, CONFIG), "rb") as handle:
+        config = tomllib.load(handle)
+    return [bench["name"] for bench in config.get("bench", [])]
+
+
+def commit_of(root):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="prescaler.tolerance")
+    parser.add_argument("--bench", action="append", help="default: every bench of the configuration")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--tight", default="1e-4")
+    parser.add_argument("--loose", default="1e-3")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
+    parser.add_argument("--scratch", help="folder for the copies, outside the repository")
+    parser.add_argument("--output", default="doc/tolerance.md")
+    args = parser.parse_args(argv)
+
+    root = os.getcwd()
+    try:
+        benches = args.bench or bench_names(root)
+        if not benches:
+            raise ToleranceError(f"{CONFIG} lists no bench")
+        scratch = os.path.realpath(args.scratch or tempfile.mkdtemp(prefix="prescaler-tolerance-"))
+        if os.path.commonpath([scratch, os.path.realpath(root)]) == os.path.realpath(root):
+            raise ToleranceError(f"{scratch} is inside the repository")
+        copies = {}
+        for reltol in (args.tight, args.loose):
+            copies[reltol] = os.path.join(scratch, f"reltol_{reltol}")
+            copy_project(root, copies[reltol], reltol)
+    except (ToleranceError, OSError) as error:
+        print(f"prescaler.tolerance: {error}", file=sys.stderr)
+        return 1
+    print(f"copies in {scratch}")
+
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for bench in benches:
+            for reltol in (args.tight, args.loose):
+                jobs[(bench, reltol)] = pool.submit(simulate, copies[reltol], bench, args.corner)
+        for (bench, reltol), job in jobs.items():
+            result = job.result()
+            print(f"{bench} at reltol {reltol}: {result['cpu']:.0f} s CPU"
+                  + (f", {result['error']}" if "error" in result else ""))
+
+    results = {}
+    failed = False
+    for bench in benches:
+        first, second = jobs[(bench, args.tight)].result(), jobs[(bench, args.loose)].result()
+        if "error" in first or "error" in second:
+            failed = True
+            rows, same = [], False
+        else:
+            rows, same = compare(first["figures"], second["figures"])
+        results[bench] = (first, second, rows, same)
+
+    with open(args.output, "w") as handle:
+        handle.write(report(results, (args.tight, args.loose), args.corner, commit_of(root)) + "\n")
+    print(f"wrote {args.output}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
