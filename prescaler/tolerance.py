@@ -157,7 +157,8 @@ def run_folder_time(folder):
 # Runs
 
 def read_figures(output, bench, corner):
-    """Figures from signoff sim's line 'BENCH CORNER: name=value, ...'."""
+    """Figures from signoff sim's line 'BENCH CORNER: name=value, ...'. A figure printed
+    more than once comes as 'low..high' and is kept as the pair."""
     lines = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.M)
     if len(lines) != 1:
         raise ToleranceError(f"{bench}: {len(lines)} figure lines in signoff's output, expected one")
@@ -167,7 +168,8 @@ def read_figures(output, bench, corner):
         if not equals:
             raise ToleranceError(f"{bench}: unread figure {item!r}")
         try:
-            figures[name.strip()] = float(value)
+            ends = tuple(float(end) for end in value.split(".."))
+            figures[name.strip()] = ends[0] if len(ends) == 1 else ends
         except ValueError:
             raise ToleranceError(f"{bench}: figure {name.strip()} is {value!r}") from None
     if not figures:
@@ -210,6 +212,9 @@ def is_count(name):
 
 
 def agrees(name, tight, loose):
+    if isinstance(tight, tuple) or isinstance(loose, tuple):
+        return (isinstance(tight, tuple) and isinstance(loose, tuple) and len(tight) == len(loose)
+                and all(agrees(name, a, b) for a, b in zip(tight, loose)))
     if is_count(name):
         return tight == loose
     return abs(tight - loose) <= margin(name, tight)
@@ -229,7 +234,11 @@ def compare(tight, loose):
 # Report
 
 def number(value):
-    return "missing" if value is None else f"{value:.5g}"
+    if value is None:
+        return "missing"
+    if isinstance(value, tuple):
+        return "..".join(f"{end:.5g}" for end in value)
+    return f"{value:.5g}"
 
 
 def report(results, settings, corner, commit):
@@ -314,6 +323,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     root = os.getcwd()
+    commit = commit_of(root)
     try:
         benches = args.bench or bench_names(root)
         if not benches:
@@ -352,7 +362,7 @@ def main(argv=None):
         results[bench] = (first, second, rows, same)
 
     with open(args.output, "w") as handle:
-        handle.write(report(results, (args.tight, args.loose), args.corner, commit_of(root)) + "\n")
+        handle.write(report(results, (args.tight, args.loose), args.corner, commit) + "\n")
     print(f"wrote {args.output}")
     return 1 if failed else 0
 

@@ -171,7 +171,14 @@ def test_read_figures():
         "vpin_mv": 302.11, "errors4": 0, "errors5": 0, "errors": 0}
 
 
+def test_read_figures_keeps_a_range():
+    figures = tolerance.read_figures("trim tt: code=3, ten_periods=2.052e-08..2.7266e-08\n",
+                                     "trim", "tt")
+    assert figures == {"code": 3, "ten_periods": (2.052e-08, 2.7266e-08)}
+
+
 @pytest.mark.parametrize("output", ["", OUTPUT + OUTPUT, "function tt: errors=none\n",
+                                    "function tt: errors=1..x\n",
                                     "function tt: errors 0\n", "function tt: \n"])
 def test_read_figures_missing_or_garbled_fails(output):
     with pytest.raises(ToleranceError):
@@ -206,6 +213,24 @@ def test_read_figures_of_another_bench_fails():
 ])
 def test_agrees(name, tight, loose, same):
     assert tolerance.agrees(name, tight, loose) is same
+
+
+@pytest.mark.parametrize("tight, loose, same", [
+    ((20.52, 27.266), (20.52, 27.27), True),
+    ((20.52, 27.266), (20.52, 28.0), False),
+    ((20.52, 28.0), (20.52, 27.266), False),
+    ((20.52, 27.266), 20.52, False),
+    (20.52, (20.52, 27.266), False),
+])
+def test_agrees_on_ranges(tight, loose, same):
+    assert tolerance.agrees("ten_periods", tight, loose) is same
+
+
+def test_report_prints_a_range():
+    run = {"cpu": 1.0, "figures": {}, "simulated": 1e-9, "points": 10}
+    rows, _ = tolerance.compare({"ten_periods": (20.52, 27.266)}, {"ten_periods": (20.52, 27.27)})
+    text = tolerance.report({"trim": (run, run, rows, True)}, ("1e-4", "1e-3"), "tt", "abc123")
+    assert "| ten_periods | 20.52..27.266 | 20.52..27.27 | yes |" in text
 
 
 def test_compare_missing_figure_disagrees():
