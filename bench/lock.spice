@@ -3,10 +3,10 @@ Lock from enable at 2.85 and 3.15 GHz, /4 and /5
 .include bench/harness.spice
 .include bench/steps.spice
 
-* four enables after 7 ns each with EN low, the frequency stepped while EN is low. Each segment runs
-* 20 ns and then eleven output periods, so a lock within 20 ns is followed by the ten
-* locked periods that the measurement needs. MC request rises at 79.5 ns while enabled,
-* so the flip-flop holds MC high through the last two enables.
+* four enables, each after 7 ns with EN low, the frequency stepped while EN is low
+* Each segment runs 20 ns and then eleven output periods, so a lock within 20 ns is
+* followed by the ten locked periods that the measurement needs. MC request rises at
+* 79.5 ns while enabled, so the flip-flop holds MC high through the last two enables.
 Ven en_req 0 pwl(0 0 2n 0 2.05n {vdd} 38n {vdd} 38.05n 0 45n 0 45.05n {vdd} 82n {vdd} 82.05n 0
 + 89n 0 89.05n {vdd} 129n {vdd} 129.05n 0 136n 0 136.05n {vdd})
 Vmc mc_req 0 pwl(0 0 79.5n 0 79.55n {vdd})
