@@ -80,7 +80,7 @@ def bisect(holds, low_codes_hold, trials=TRIALS_PER_SEARCH):
     order = CODES if low_codes_hold else CODES[::-1]
 
     # Three trials tell eight outcomes apart, not nine, so the first code of the order is
-    # taken to hold and is never tried. A search that ends on it has shown no bound.
+    # tried only when the bisection ends on it: one more trial, the search's last.
     good, bad = 0, len(order)
     tried = {}
     for _ in range(trials):
@@ -96,9 +96,11 @@ def bisect(holds, low_codes_hold, trials=TRIALS_PER_SEARCH):
         raise MeasureError(f"the bisection did not close in {trials} trials")
 
     bound = order[good]
-    if not tried.get(bound, False):
-        raise NoBound(f"no code is shown to hold: code {order[bad]} fails, and code {bound} "
-                      f"at the end of the range is not tried within {trials} trials")
+    if bound not in tried:
+        tried[bound] = holds(bound)
+    if not tried[bound]:
+        raise NoBound(f"no code holds: code {order[bad]} fails, and so does code {bound} "
+                      f"at the end of the range")
     return bound
 
 
@@ -114,7 +116,7 @@ TRIAL = """Trim trial {index}, /{ratio} at {ghz:.2f} GHz, code {code}
 .param fin={frequency:.6g} amp={amplitude:g}
 .include bench/harness.spice
 
-Vsrc emf 0 sin(0 {{amp}} {{fin}} 0)
+Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
 Ven en_req 0 pwl(0 0 {enable:g}n 0 {enable_end:g}n {{vdd}})
 Vmc mc_req 0 {mc}
 Vcode code_probe 0 {{trim_code}}
@@ -271,7 +273,10 @@ def run_search(number, search, trial, say):
     recorded, pins = [], []
 
     def holds(code):
-        index = number * TRIALS_PER_SEARCH + next(steps) + 1
+        # the end-of-range trial, when there is one, is numbered after all the others
+        step = next(steps)
+        index = (number * TRIALS_PER_SEARCH + step + 1 if step < TRIALS_PER_SEARCH else
+                 len(SEARCHES) * TRIALS_PER_SEARCH + number + 1)
         recorded_code, verdict = trial(search, code, index)
         recorded.append(recorded_code)
         pins.append(verdict.pin_mv)

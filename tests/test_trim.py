@@ -278,18 +278,17 @@ def test_bisect_every_code_holds(low_codes_hold):
 @pytest.mark.parametrize("low_codes_hold", [True, False])
 def test_bisect_no_code_holds(low_codes_hold):
     trial, calls = counted(lambda code: False)
-    with pytest.raises(trim.NoBound, match="no code is shown to hold"):
+    with pytest.raises(trim.NoBound, match="no code holds"):
         trim.bisect(trial, low_codes_hold)
-    assert len(calls) == 3
+    assert len(calls) == 4
 
 
 @pytest.mark.parametrize("low_codes_hold, end", [(True, 0), (False, 7)])
-def test_bisect_end_code_is_never_tried(low_codes_hold, end):
-    # three trials cannot tell 'only the end code holds' from 'none holds'
+def test_bisect_end_code_is_tried_last(low_codes_hold, end):
+    # three trials cannot tell 'only the end code holds' from 'none holds', so a fourth does
     trial, calls = counted(lambda code: code == end)
-    with pytest.raises(trim.NoBound, match=f"code {end} at the end of the range is not tried"):
-        trim.bisect(trial, low_codes_hold)
-    assert end not in calls and len(calls) == 3
+    assert trim.bisect(trial, low_codes_hold) == end
+    assert calls[-1] == end and len(calls) == 4
 
 
 # The whole search
@@ -383,7 +382,7 @@ def test_no_bound_fails_and_names_its_search():
     assert status == 1
     assert "code_high_div5" not in figures and "code_high" not in figures
     assert figures["code_high_div4"] == 5 and figures["code_low"] == 1
-    assert len(problems) == 1 and problems[0].startswith("/5 at 2.75 GHz: no code is shown to hold")
+    assert len(problems) == 1 and problems[0].startswith("/5 at 2.75 GHz: no code holds")
 
 
 def test_broken_trial_fails_and_others_print():
