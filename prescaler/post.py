@@ -112,6 +112,7 @@ def lock(args):
     in_edges, out_edges = _edges(wave, vdd)
     worst = 0.0
     unlocked = 0
+    unsettled = 0
     settle = {"inj": 0.0, "pbias": 0.0, "nbias": 0.0}
     for segment in args.segment:
         ratio, enable, end = int(segment[0]), segment[1] * NS, segment[2] * NS
@@ -127,12 +128,23 @@ def lock(args):
         period = float(np.median(np.diff(in_edges[(in_edges > enable) & (in_edges < end)])))
         grid, inj_mean = _moving_mean(t, wave["inj"], period)
         final = inj_mean[(grid > end - 5 * NS) & (grid < end)].mean()
-        settle["inj"] = max(settle["inj"], _settle(grid, inj_mean, final, 0.01, enable, end))
+        # a net still moving at the segment's end is reported at the segment's length, a
+        # lower bound, and counted
+        try:
+            inj = _settle(grid, inj_mean, final, 0.01, enable, end)
+        except measure.MeasureError:
+            inj, unsettled = end - enable, unsettled + 1
+        settle["inj"] = max(settle["inj"], inj)
         for net in ("pbias", "nbias"):
             final = wave[net][(t > end - 5 * NS) & (t < end)].mean()
-            settle[net] = max(settle[net], _settle(t, wave[net], final, 0.005, enable, end))
+            try:
+                value = _settle(t, wave[net], final, 0.005, enable, end)
+            except measure.MeasureError:
+                value, unsettled = end - enable, unsettled + 1
+            settle[net] = max(settle[net], value)
     _print("t_lock_ns", worst / NS)
     _print("unlocked_segments", unlocked)
+    _print("unsettled_nets", unsettled)
     for net, value in settle.items():
         _print(f"settle_{net}_ns", value / NS)
 
@@ -166,8 +178,9 @@ def mc(args):
     bad = 0
     for start, end in zip(args.block[0::2], args.block[1::2]):
         inside = [s for s in switches if start * NS < s[0] < end * NS]
-        if inside:
-            bad += measure.mc_bad_periods(in_edges, out_edges, inside, end * NS)
+        if not inside:
+            raise measure.MeasureError(f"no MC switch in the block {start} to {end} ns")
+        bad += measure.mc_bad_periods(in_edges, out_edges, inside, end * NS)
     _print("bad_periods", bad)
     _print("switch_delay_ns", delay / NS)
 
@@ -205,48 +218,6 @@ def stability(args):
     _print("pole_mhz", pole / 1e6)
 
 
-# Free-running frequency with no input, MC low and high, that puts both lock ranges on the
-# band. Read from the trim bench at tt, code 3, the code with which the function and mc
-# benches passed there (schematic). Every corner is held to the same targets.
-F0_TARGET_MHZ = {0: 456.2, 1: 387.8}
-
-
-def read_trim_log(text):
-    """Recorded code and free-running frequencies, in MHz by (MC level, code), from the
-    trim bench's ngspice log. A code whose measure failed (too few edges) is None."""
-    recorded = re.findall(r"^recorded_code\s*=\s*(\S+)", text, re.M)
-    found = {(int(level), int(code)): float(value) for level, code, value in
-             re.findall(r"^f0_mc([01])_code([0-7])_mhz = (\S+)", text, re.M)}
-    failed = len(re.findall(r"ten_periods .*failed", text))
-    if len(recorded) != 1 or len(found) + failed != 16:
-        raise measure.MeasureError(f"the sweep printed {len(found)} of 16 frequencies "
-                                   f"and {failed} failed measures")
-    f0 = {(level, code): found.get((level, code)) for level in (0, 1) for code in range(8)}
-    return int(round(float(recorded[0]))), f0
-
-
-def trim(args):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, "run.log")) as handle:
-        recorded, f0 = read_trim_log(handle.read())
-    if None in f0.values():
-        raise measure.MeasureError("the ring gave too few edges at some code")
-    if not all(math.isfinite(value) and value > 0 for value in f0.values()):
-        raise measure.MeasureError("a frequency of the sweep is not a number")
-    if None in F0_TARGET_MHZ.values():
-        raise measure.MeasureError("no target frequency is set")
-
-    def error(code):
-        return max(abs(f0[(level, code)] / F0_TARGET_MHZ[level] - 1) for level in (0, 1))
-
-    best = min(range(8), key=error)
-    _print("code", best)
-    _print("code_error", abs(best - recorded))
-    _print("residue_pct", 100 * error(recorded))
-    _print("f0_mc0_mhz", f0[(0, recorded)])
-    _print("f0_mc1_mhz", f0[(1, recorded)])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="prescaler.post")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -271,9 +242,6 @@ def main(argv=None):
     item.add_argument("--changes", type=int, required=True)
     item.add_argument("--block", type=float, nargs="+", required=True, help="start end pairs, ns")
     item.set_defaults(run=mc)
-
-    item = commands.add_parser("trim")
-    item.set_defaults(run=trim)
 
     item = commands.add_parser("startup")
     item.set_defaults(run=startup)

@@ -178,44 +178,22 @@ def test_stability_short_sweep_fails(monkeypatch, tmp_path, capsys):
     assert status == 1
 
 
-# trim bench log
+# modulus control figures
 
-def trim_log(failed=()):
-    lines = ["recorded_code       =  3.000000e+00"]
-    for level in (0, 1):
-        for code in range(8):
-            if (level, code) in failed:
-                lines.append(" meas tran ten_periods trig v(out) val=0.6 rise=5 targ v(out) "
-                             "val=0.6 rise=15 failed!")
-                # ngspice then echoes the name with nothing after it
-                lines.append(f"f0_mc{level}_code{code}_mhz = ")
-            else:
-                lines.append(f"f0_mc{level}_code{code}_mhz = {400 + 10 * code - 60 * level}")
-    return "\n".join(lines) + "\n"
-
-
-def test_trim_log_read():
-    recorded, f0 = post.read_trim_log(trim_log())
-    assert recorded == 3
-    assert f0[(0, 7)] == 470 and f0[(1, 0)] == 340
-
-
-def test_trim_log_failed_measure_is_none_not_zero():
-    _, f0 = post.read_trim_log(trim_log(failed={(1, 2)}))
-    assert f0[(1, 2)] is None
-
-
-def test_trim_log_short_fails():
-    with pytest.raises(measure.MeasureError):
-        post.read_trim_log(trim_log().replace("f0_mc1_code7_mhz", "garbled"))
-
-
-def test_trim_picks_nearest_code(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(post, "F0_TARGET_MHZ", {0: 450.0, 1: 390.0})
-    (tmp_path / "run.log").write_text(trim_log())
-    status, figures = run_post(monkeypatch, tmp_path, capsys, ["trim"])
-    assert status == 0
-    assert figures["code"] == 5 and figures["code_error"] == 2
+def test_mc_block_without_switch_fails(monkeypatch, tmp_path, capsys):
+    t_end = 60e-9
+    in_edges = synth.sine_edges(t_end)
+    rises = synth.output_from_periods(in_edges, [4] * 40, first=2.0)
+    _, breakpoints = synth.clock(np.zeros(1), rises)
+    t = synth.time_grid(t_end, breakpoints=breakpoints)
+    vclk, _ = synth.clock(t, rises)
+    low = np.zeros_like(t)
+    synth.write_wave(tmp_path / "wave.txt", {"time": t, "v(emf)": synth.sine(t, dc=0.0),
+                                             "v(out)": vclk, "v(mc)": low, "mcb": low + synth.VDD})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synth.VDD))
+    assert post.main(["mc", "--changes", "0", "--block", "5", "50"]) == 1
+    assert "no MC switch in the block" in capsys.readouterr().err
 
 
 # results table
