@@ -3,7 +3,7 @@
 CONFIG := signoff/prescaler.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: sim test pytest signoff f0 crossings results tolerance
+.PHONY: sim test pytest signoff crossings results tolerance offcode
 
 # the function bench at tt, with its figures
 sim:
@@ -18,10 +18,6 @@ pytest:
 signoff:
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# free-running frequency at every corner and crossing with one code, into doc/f0.md
-f0:
-	python3 -m prescaler.f0 --output doc/f0.md
-
 # trim search, start-up and function at every crossing, two corners at a time, into doc/crossings.md
 crossings:
 	python3 -m prescaler.crossings --output doc/crossings.md
@@ -33,3 +29,7 @@ results:
 # every bench at tt at reltol 1e-4 and 1e-3, two simulations at a time, into doc/tolerance.md
 tolerance:
 	python3 -m prescaler.tolerance --output doc/tolerance.md
+
+# chirp4 and chirp5 at tt with the trim code one step off each way, into doc/offcode.md
+offcode:
+	python3 -m prescaler.offcode --output doc/offcode.md

@@ -43,19 +43,24 @@ def set_reltol(text, reltol):
     return RELTOL_LINE.sub(f".options reltol={reltol}", text)
 
 
-def copy_project(root, folder, reltol):
-    """Copy the project's working tree to folder, with only the harness's reltol changed."""
+def copy_changed(root, folder, path, change):
+    """Copy the project's working tree to folder, with one line of path changed by change."""
     ignore = shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache")
     shutil.copytree(root, folder, ignore=ignore)
-    path = os.path.join(folder, HARNESS)
-    with open(path) as handle:
+    target = os.path.join(folder, path)
+    with open(target) as handle:
         text = handle.read()
-    changed = set_reltol(text, reltol)
+    changed = change(text)
     before, after = text.splitlines(), changed.splitlines()
     if len(before) != len(after) or sum(a != b for a, b in zip(before, after)) > 1:
-        raise ToleranceError("the reltol change touched more than one line")
-    with open(path, "w") as handle:
+        raise ToleranceError(f"the change to {path} touched more than one line")
+    with open(target, "w") as handle:
         handle.write(changed)
+
+
+def copy_project(root, folder, reltol):
+    """Copy the project's working tree to folder, with only the harness's reltol changed."""
+    copy_changed(root, folder, HARNESS, lambda text: set_reltol(text, reltol))
 
 
 # Simulated time
