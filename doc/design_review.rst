@@ -2,7 +2,9 @@ Design review
 =============
 
 The architecture was reviewed before design work, by reading and hand calculation. A
-second review of the plan added case 12. Each row gives the failing case, its severity,
+second review of the plan added case 12, and a review of the revised plan after the first
+circuit added cases 13 to 17. Cases R1 to R9 were found by reading the first circuit's
+netlists, benches and runs. Each row gives the failing case, its severity,
 the fix taken or the reason for none, the bench or run that covers it, and whether that
 has run. "Ran at tt" means a schematic run at the typical corner through
 ``signoff sim``. Corner runs are those of the last ``signoff run`` recorded in the README.
@@ -100,9 +102,120 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The five corners pair slow process with low supply and fast with high, so the
        trim range sized from them misses the crossings, where f0 spreads about 1.5 to 1.
      - serious
-     - f0 is measured at the crossings (ss at 1.32 V, ff at 1.08 V, both temperatures, and
-       each process with the opposite passives) in the same survey as the corners. The range
-       is to be set from all of them. The survey found the spread far wider than the case
-       assumed, because the injection devices set f0, so the range is still open.
-     - ``make f0`` (doc/f0.md)
+     - The crossings run from signoff/crossings.toml with their own corner_id (5 to 14, the
+       skewed processes sf and fs at both temperature ends included) and a trim search each,
+       by ``make crossings``. An f0 survey of the first circuit found the spread far wider
+       than the case assumed, because the injection devices set f0, so the trim no longer
+       uses f0 (see R2).
+     - trim and function at each crossing (``make crossings``)
+     - trim at sf_cold and fs_hot only: no code found
+   * - 13
+     - INJ's mean settles only through the buffer's R_f C, and a window set by a threshold
+       moves with that mean, from about 0.1 of the cycle at ss_cold to 0.4 at ff_hot.
+     - blocking
+     - A pulse former sets the window by a delay after INJ's rising crossing. A candidate
+       (circuit/inbuf_pulse.spice) gives 131, 116 and 100 ps at ss_cold, tt and ff_hot,
+       following the gate speed rather than PBIAS, because the ring's rise is mostly limited
+       by its switch device at the design current. It draws 0.57 mW at tt and gives no pulse
+       from 150 mV at ss_cold, so it is not in the IP yet (design failures).
+     - pulse_former and core_window block benches; lock (settle_inj_ns)
+     - block benches at tt, ss_cold, ff_hot; not in the IP
+   * - 14
+     - A trim trial of about 18 ns after lock passes a code whose edge lies inside its probe,
+       and the chirp watched its low end for too short a time.
+     - blocking
+     - The trim search probes 2.75 GHz (both moduli) and 3.25 GHz (/4), each trial watched 62
+       ns after the 20 ns allowed for lock, and says whether a failing trial ran long or
+       short. The chirp holds 2.85 GHz until 100 ns after lock and 3.15 GHz for 150 ns.
+     - trim at every corner; chirp4, chirp5; the chirp with the code one step off (not built)
+     - trim and chirps at every corner
+   * - 15
+     - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
+     - serious
+     - Benches cut to what their rows need (README run times). The tolerance comparison
+       (doc/tolerance.md) was made at tt on the first circuit; no bench runs looser than
+       reltol 1e-4 yet, so the budget is not met.
+     - .ci/run prints its wall and CPU time
+     - yes
+   * - 16
+     - The core's own row fed INJ from kit inverters, a square wave with w of 0.45 to 0.5,
+       which tests a core unlike the one the IP runs.
+     - serious
+     - The core bench is to be fed from the buffer with its pulse former and biased from the
+       DAC at the recorded code.
+     - core.toml's row
+     - not built (no layout yet)
+   * - 17
+     - An Adler range around N f0 from a no-input run puts N f0 more than 1 GHz below the
+       band, and /5 has no upper edge from the ring.
+     - serious
+     - The model's parameters are block runs of d_r, d_f, d_ff, w and the buffer's gain, and
+       the edge searches reach 7 GHz.
+     - model, edges5
+     - not built
+   * - R1
+     - The /4 and /5 windows barely overlap at tt because w is about half the input cycle.
+     - blocking
+     - See 13. With ideal pulses the first-cut core holds both moduli at 2.75 and 3.25 GHz at
+       tt (120 ps at code 7, 160 ps at code 0), but no case holds at ss_cold.
+     - core_window block bench
+     - tt, ss_cold, ff_hot
+   * - R2
+     - The trim was chosen from the free-running frequency, which the injection devices set.
+     - blocking
+     - Trim search over the lock bounds that bind (prescaler/trim.py), with a fourth trial
+       only where the bisection ends on the untried end code. The DAC's base and legs are not
+       resized yet, because the search finds no code at ss_cold and ff_hot.
+     - trim (trim_recorded)
+     - every corner
+   * - R3
+     - The self-biased buffer carries 152 uA at tt but 17 uA at ss_cold.
+     - blocking
+     - The candidate buffer takes its first stage's current from a 10 uA reference leg (100
+       uA at every corner). Not in the IP yet.
+     - pulse_former block bench; stability, startup
+     - block bench; IP unchanged
+   * - R4
+     - PBIAS settled in 19.8 ns and INJ's mean moved for 41 ns with the input present.
+     - serious
+     - The lock bench prints settle_inj_ns, settle_pbias_ns and settle_nbias_ns with the
+       input present, and counts nets still moving at a segment's end. The bias nets are not
+       changed yet.
+     - lock
+     - every corner
+   * - R5
+     - Stage 1 drives the tap and the other stages drive nothing extra.
+     - minor
+     - Tried: the tap inverter in every stage cell slowed the first-cut ring out of /4 at tt
+       (design failures). Left until the ring is faster.
+     - function, mc at tt on the variant
+     - yes, not kept
+   * - R6
+     - The benches drove a 300 mV EMF and the pin saw 296 mV.
+     - minor
+     - Every bench that drives IN sets its source 3 % above the stated amplitude and prints
+       vpin_mv (302 to 306 mV at the corners).
+     - function, chirp4, chirp5, mc, lock, power, sens4, sens5
+     - every corner
+   * - R7
+     - After a slip the pulse error count charged every later edge whose phase had walked.
+     - serious
+     - Errors are charged once per slip or drift event and the phase reference moves after
+       each; known-answer tests cover one slip, /5 judged as /4 and a dead output.
+     - tests/test_measure.py
+     - yes
+   * - R8
+     - The PBIAS diode (4.4/5 um) and the starving devices (3.4/0.26 um) have different L, so
+       their copy ratio spreads 1.24 to 1 over the corners.
+     - minor
+     - Not changed yet. It is small beside the ring's speed at ss_cold.
+     - dac_load block bench (starving current at each code)
+     - not run for this case
+   * - R9
+     - results.py wrote 'schematic' without reading the run's netlist column, and trim_sweep
+       measured at a fixed 0.6 V.
+     - minor
+     - results.py reads the netlist column, or the run folders' cells, and writes 'unknown'
+       otherwise. trim_sweep was removed with the old trim bench.
+     - tests/test_post.py
      - yes

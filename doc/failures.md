@@ -59,18 +59,21 @@ the next note.
 
 ## Free-running frequency is set by the injection devices, not by the trim
 
-The f0 survey (`make f0`, code 3, no input, schematic; doc/f0.md) found f0 2.0 times tt's at
+An f0 survey of the first circuit (code 3, no input, schematic) found f0 2.0 times tt's at
 ff_hot, and at ss_cold, ss_hot and two crossings the ring hardly ran at all. With no input INJ
 rests at the buffer's trip point, about 0.53 V at ss and 0.63 V at ff. That puts the series
 injection devices near their threshold at ss and well on at ff, so the falling edges, and with
 them f0, follow the injection devices far more than the ring current. The 3-bit trim moves f0
 by only 1.8 % a code, so eight codes cannot cover a 2 to 1 spread.
 
-Not fixed yet. The f0 that the trim search uses must be measured with the injection devices in
-a defined state (INJ5's hold level, for example), or the stage must pull down through a path
-that does not depend on INJ's rest level. The trim range and the lock budget are then set from
-all eleven corners of the survey, crossings included. The rows that depend on it stay on the
-pending list.
+Fix: the trim no longer looks at f0. The trim bench is now a search that tests the lock
+bounds that bind (prescaler/trim.py): the highest code at which both moduli hold at 2.75 GHz
+and the lowest at which /4 holds at 3.25 GHz, each trial watched for 60 ns after the 20 ns
+allowed for lock. The survey and its script were removed with the old trim bench. At tt the
+search finds codes 5 to 6 (5 to 7 at 2.75 GHz /4), so tt's recorded code moved from 3 to 5.
+At ss_cold every trial runs long (/8 to /11) and at ff_hot every trial runs short (/3), so no
+code is found there (trim bench of the signoff runs at those corners). The cause is the ring
+and the buffer, not the trim; see the next notes.
 
 ## The input buffer loses its gain at ss_cold
 
@@ -101,3 +104,57 @@ from the last signoff run (schematic, tt).
 Not fixed yet. The cause lies with the series injection and the ring bias: the /4 edge of
 the window must move up, and PBIAS and INJ must settle within the lock budget. These rows
 are on the pending list.
+
+## The first-cut ring has no window at ss_cold, even with ideal pulses
+
+To separate the ring from the buffer, the core was driven with ideal INJ pulses of 80, 120 and
+160 ps through 50 ohm, biased by the trim DAC at codes 0 and 7 (core_window bench of
+signoff/blocks.toml, schematic). At tt it holds both moduli at 2.75 and 3.25 GHz with 120 ps
+pulses at code 7 and with 160 ps at code 0. At ff_hot only 80 ps pulses at code 0 hold all
+four cases, and wider pulses or more current make two falls in one pulse (/3). At ss_cold no
+case holds: even 160 ps pulses at code 7 give /5 to /6 at 2.75 GHz with MC low, so the
+ring is too slow there whatever INJ does. Its 0.5 um injection device and pull-down in
+series, at 1.08 V and -40 C, and the 3.4 um starving device at about 48 uA, set that speed.
+
+Not fixed yet. The ring needs a stronger gated pull-down and more current at the slow corners,
+which a trim range of 1.28 to 1 cannot give. This note is the first of the recorded attempts on
+the rows that fail at ss: function_corners, the chirp rows, sensitivity, mc_response,
+lock_time and trim_recorded.
+
+## Equal stage loads slow the first-cut ring out of /4
+
+Stages 2 to 5 were given the same load as stage 1, which drives the output buffer: the output
+buffer's first inverter (0.22/0.44 um) moved into the stage cell, and every stage drove its own
+copy. Stages 2 to 5 then carried about 1.3 fF more each. At tt and code 3 the function bench
+counted 46 pulse errors at /4 and none at /5, and the mc bench 49 bad periods (schematic, the
+committed benches on that variant of ring.spice and outbuf.spice, which is not kept). The
+first-cut ring has too little speed at /4 near the top of the band to carry the extra load.
+
+Not fixed. The stage cells stay unequal until the ring is made faster; the item is on the
+pending list.
+
+## A pulse-forming input buffer: window right, power and sensitivity not
+
+A candidate buffer with an edge-triggered pulse former (circuit/inbuf_pulse.spice, not in the
+top level yet) sets the INJ window by a delay instead of a threshold. Its first stage takes a
+fixed 100 uA from a 10 uA reference leg, two inverters square its output, and INJ is the AND
+of that edge and its inverse delayed by one loaded inverter, so the window follows the gate
+speed of the corner. Driving five 2 um injection gates, the modulus switch and 8 fF of wire
+(pulse_former bench of signoff/blocks.toml, schematic, 300 mV at the pin):
+
+| corner | width at 3.0 GHz | INJ peak | buffer supply |
+|---|---|---|---|
+| ss_cold | 131 ps | 0.89 V | 361 uA |
+| tt | 116 ps | 1.05 V | 479 uA |
+| ff_hot | 100 ps | 1.27 V | 606 uA |
+
+The widths fall from ss to ff as the ring needs, but the buffer alone draws 0.57 mW at tt,
+against 0.24 mW in the power budget, and at ss_cold 150 mV at the pin gives no pulse at all
+(INJ peaks at 4 mV). Most of the current goes into switching INJ's 30 fF and the squaring
+chain at 3 GHz. An earlier form that ended the pulse with a PBIAS-starved inverter and a NOR
+gate gave runt pulses or none at all once the delay came close to the NOR's slow rise, so the
+window jumped between nothing and most of a half cycle.
+
+Not fixed. The buffer stays the first-cut self-biased inverter in the IP. A pulse former that
+fits the power budget needs a smaller INJ load (narrower injection devices on a faster ring)
+and a first stage with more gain at ss_cold.
