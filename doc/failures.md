@@ -70,8 +70,10 @@ Fix: the trim no longer looks at f0. The trim bench is now a search that tests t
 bounds that bind (prescaler/trim.py): the highest code at which both moduli hold at 2.75 GHz
 and the lowest at which /4 holds at 3.25 GHz, each trial watched for 60 ns after the 20 ns
 allowed for lock. The survey and its script were removed with the old trim bench. At tt the
-search finds codes 5 to 6 (5 to 7 at 2.75 GHz /4), so tt's recorded code moved from 3 to 5.
-At ss_cold every trial runs long (/8 to /11) and at ff_hot every trial runs short (/3), so no
+search finds codes 5 to 6 (5 to 7 at 2.75 GHz /4), but code 5 slips in the /5 chirp, which the
+search does not probe: 2 pulse errors at tt and errors in 4 of the 10 mismatch samples
+(`signoff sim` of chirp5 at tt with code 5 recorded, schematic). Code 3 stays recorded, so
+trim_recorded misses at tt by 2 codes until the ring and buffer are redesigned. At ss_cold every trial runs long (/8 to /11) and at ff_hot every trial runs short (/3), so no
 code is found there (trim bench of the signoff runs at those corners). The cause is the ring
 and the buffer, not the trim; see the next notes.
 
