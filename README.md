@@ -68,8 +68,12 @@ switch. The output buffer squares it and drives the flip-flop, and holds OUT low
 low. In the off state every DAC leg is open, the ring nodes are held at 0 1 0 1 0 and no node
 floats.
 
-The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id.
-Only the typical code (3) is chosen so far.
+The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
+trim bench searches for it: it bisects the code for the highest one at which both moduli hold
+at 2.75 GHz and the lowest at which /4 holds at 3.25 GHz, watching each trial for 62 ns after
+the 20 ns allowed for lock, and the recorded code must be their middle. On this first-cut
+circuit the search finds codes 5 to 6 at tt, where code 3 is still recorded because code 5
+slips in the /5 chirp, and no code at the ss and ff corners (doc/failures.md).
 
 ## Use
 
@@ -85,8 +89,18 @@ ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff r
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which CI prints.
 
-`make f0` measures the free-running frequency at every corner and crossing with one code and
-writes doc/f0.md. It runs outside CI.
+Longer runs are make targets outside CI, each writing its record to doc/:
+
+| command | what it does |
+|---|---|
+| `make crossings` | the trim search, start-up and function benches at every corner of signoff/crossings.toml (doc/crossings.md) |
+| `make tolerance` | every bench at tt at reltol 1e-4 and 1e-3, compared (doc/tolerance.md) |
+| `make offcode` | chirp4 and chirp5 at tt with the trim code one step off each way (doc/offcode.md) |
+| `make results` | the results table of this README, from the last signoff run |
+
+Block benches, which characterise one block and back the figures quoted in doc/failures.md,
+are in signoff/blocks.toml and run with `signoff sim signoff/blocks.toml BENCH --corner tt
+--samples 0`.
 
 ## Pins
 
@@ -102,50 +116,53 @@ writes doc/f0.md. It runs outside CI.
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-23) took
-3,875 s (65 minutes) on 8 cores, against the 30 minutes planned, and gave the same figures as
-the results table. Earlier CI runs of the same circuit took 4,163 s on this machine and
-2,266 s on another of 8 cores. The longest run of each bench in the last run, with the cores
-shared by the other runs, was:
+The last whole `signoff run signoff/prescaler.toml` on this 8-core machine (2026-12-23,
+before the CI run) took 1,625 s of wall time and 209 CPU minutes, against a budget of 30
+minutes and 150 CPU minutes. `.ci/run` prints both for its own run. Every bench runs at
+reltol 1e-4 with gear. A bench may move to 1e-3, which halves its time, only where every
+figure at tt agrees at both settings, and doc/tolerance.md records that comparison for the
+current circuit. No bench has moved yet, because the comparison fails for chirp5, lock, power
+and both least-input searches and the saving from the others does not reach the budget.
 
-| bench | simulated | longest run |
-|---|---|---|
-| chirp4, chirp5 | 812 ns | 895 s, 862 s (ff_cold) |
-| trim | 17 runs of 52 ns | 569 s |
-| mc | 450 ns | 503 s |
-| power | 3 runs of 170 ns | 393 s |
-| function | 380 ns | 363 s |
-| sens4, sens5 | up to 7 trials of 70 ns | 330 s, 298 s |
-| lock | 240 ns | 226 s |
-| startup | 32 ns | 22 s |
-| stability | .ac | 2 s |
+| bench | runs in CI | simulated a run | CPU a run at tt |
+|---|---|---|---|
+| function | 5 | 356 ns | 183 s |
+| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 572 ns | 296 s, 280 s |
+| mc | 5 | 127 ns | 70 s |
+| lock | 5 | 174 ns | 81 s |
+| power | 1 | 147 ns and 2 of 57 ns | 142 s |
+| sens4, sens5 | 5 each | 2 to 10 trials of 52 to 60 ns | 168 s, 119 s |
+| trim | 5 | 9 to 12 trials of 85 ns | 281 s |
+| startup | 5 | 32 ns | 12 s |
+| stability | 5 | .ac | 3 s |
 
-The two chirp mismatch rows alone add 20 chirp runs. A machine of 2 cores would take about
-four times as long, past two hours, so the benches' run time has to come down before CI runs
-on such a machine. The CI run prints its own wall time at its end.
+The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md, with two runs
+sharing the machine, and they grow with its load. The 30 chirp runs are about half the total.
+A machine of 2 cores would take about 105 minutes, inside the 120-minute CI limit but with
+little room.
 
 ## Known limits of this first cut
 
-Every figure above is from schematic netlists with estimated wire loads. Only the typical
-corner has a chosen trim code, so the ss and ff rows fail. The free-running frequency with no
-input is set mostly by the injection devices' rest bias and spreads over 2 to 1 across corners
-and crossings, which eight trim codes cannot cover (doc/f0.md). The trim DAC draws 55.6 uA at
-code 7 (dac_load bench in signoff/blocks.toml, tt, schematic), over its 50 uA share of the power budget,
-while the whole IP stays at 0.38 mW at code 7 in the CI run's power bench. The lock_time
-figure of 45 ns at tt is the length of the /4 segment at 3.15 GHz, in which the ring did
-not lock; it is a lower bound (doc/failures.md). The function, chirp, mc, lock and power
-benches drive a 300 mV source through 50 ohm, and the pin sees 296 mV at tt (the function
-bench's vpin_mv), a little under the specification's 300 mV. Every
-open item is in signoff/pending with its figure and reason, and each design failure met so far
-is in doc/failures.md.
+Every figure above is from schematic netlists with estimated wire loads. The circuit is the
+first cut, and it meets its rows at tt only. At the ss corners its ring is too slow and at the
+ff corners it races, so no trim code holds there, and the block runs of the core with ideal
+INJ pulses show the same at ss_cold whatever the buffer does (doc/failures.md). At tt the
+trim search finds codes 5 to 6, but code 5 slips in the /5 chirp, so code 3 stays recorded
+and trim_recorded misses by 2 codes. The lock_time figure of 34 ns at tt is the length of the
+/4 segment at 3.15 GHz, in which the ring did not lock, so it is a lower bound. The benches
+drive the pin at 302 to 306 mV for the stated 300 mV (vpin_mv). A candidate input buffer that
+sets the injection window with a pulse former is in circuit/inbuf_pulse.spice, with its block
+bench, but it is not in the IP because it draws 0.57 mW at tt and gives no pulse from 150 mV
+at ss_cold. Every open item is in signoff/pending with its figure and reason, and each design
+failure met so far is in doc/failures.md.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler |
+| circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler; inbuf_pulse, a candidate buffer not in the top level yet |
 | bench/ | ngspice decks, the shared harness and the trim table |
-| prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input search (sens.py) and the f0 survey (f0.py) |
+| prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input and trim searches (sens.py, trim.py), the README's results (results.py) and the scripts of the make targets outside CI |
 | signoff/ | the signoff configuration, the locked limits, the pending list, the crossings (crossings.toml) and block runs outside CI (blocks.toml) |
 | tests/ | pytest tests of the measurements, with their synthetic waveforms |
-| doc/ | design review table, design failures, f0 survey |
+| doc/ | design review table, design failures, the tolerance comparison and the records of the make targets |

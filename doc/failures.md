@@ -89,19 +89,22 @@ not collapse with the process corner. buffer_stability is on the pending list.
 ## /4 runs out of speed near 3.15 GHz
 
 Three rows miss at tt for one cause: with MC low the ring is only just fast enough to divide
-3.15 GHz by 4, and anything that slows its falling edges moves it towards /5. Each figure is
-from the last signoff run (schematic, tt).
+3.15 GHz by 4, and anything that slows its falling edges moves it towards /5. The figures in
+brackets are from the first signoff run with the 45 ns lock segments, 812 ns chirps and the
+first pulse count; the others from the last signoff run (schematic, tt).
 
-- Lock from enable (lock bench): in the /4 segment at 3.15 GHz the ring divides by 5 for
-  the first 20 ns while PBIAS settles (settle_pbias_ns 19.8), slips between 4 and 5 until
-  about 38 ns while the mean of INJ settles (settle_inj_ns 41.4), and then holds /4 for only
-  the last five periods of the 45 ns window. The measure needs ten locked periods, so the
-  segment counts as unlocked and lock_time is printed as its length, 45 ns, a lower bound.
-- Least input at 3.0 GHz (sens4): below 174.5 mV at the pin the falling edges, which the
+- Lock from enable (lock bench): in the /4 segment at 3.15 GHz the ring divides by 5 while
+  PBIAS settles (settle_pbias_ns 19.0) and slips between 4 and 5 while the mean of INJ
+  settles (settle_inj_ns 30.8, 41.4 in the longer window). It never holds ten locked periods
+  in the 34 ns segment, so lock_time is printed as the segment's length, 34 ns, a lower bound
+  (45 ns before).
+- Least input at 3.0 GHz (sens4): below 174.4 mV at the pin the falling edges, which the
   series injection devices drive, slow enough that /4 slips one input cycle every few
-  periods (trials at 165 and 170 mV).
-- Mismatch (chirp4, samples 5 and 9): /4 slips from 3.14 and 3.10 GHz on, where the chirp
-  passes those frequencies, to the end of the run (82 and 127 errors).
+  periods.
+- Mismatch (chirp4, samples 5 and 9): /4 slips near the top of the chirp (58 pulse errors in
+  sample 9; 82 and 127 under the first count, which charged every edge after a slip).
+- The same slow lock costs chirp_div5_mismatch: sample 6 still runs periods of 4.2 input
+  cycles 24 ns after enable, inside the chirp's window, which now opens 20 ns after enable.
 
 Not fixed yet. The cause lies with the series injection and the ring bias: the /4 edge of
 the window must move up, and PBIAS and INJ must settle within the lock budget. These rows
