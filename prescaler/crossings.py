@@ -60,12 +60,7 @@ def corner_runs(corner):
         elif not row["trim"].get("code_error"):
             row["notes"].append(f"trim: {summary}")
 
-    status, summary, netlist, _ = sim("startup", corner)
-    row["netlists"].add(netlist)
-    row["startup"] = summary_figures(summary)
-    if status != 0 or "settle_ns" not in row["startup"]:
-        row["failed"] = True
-        row["notes"].append(f"startup: {summary}")
+    row["startup"] = figures_of(row, "startup", corner, "settle_ns")
 
     found, recorded = row["trim"].get("code"), row["trim"].get("recorded_code")
     row["function"] = {}
@@ -76,13 +71,19 @@ def corner_runs(corner):
         row["notes"].append(f"function not run, as the recorded code {recorded:g} "
                             f"is not the code {found:g} that the search found")
     else:
-        status, summary, netlist, _ = sim("function", corner)
-        row["netlists"].add(netlist)
-        row["function"] = summary_figures(summary)
-        if status != 0 or "errors" not in row["function"]:
-            row["failed"] = True
-            row["notes"].append(f"function: {summary}")
+        row["function"] = figures_of(row, "function", corner, "errors")
     return row
+
+
+def figures_of(row, bench, corner, needed):
+    """Run one plain bench for a corner's row; a failed run or a missing figure marks the row."""
+    status, summary, netlist, _ = sim(bench, corner)
+    row["netlists"].add(netlist)
+    figures = summary_figures(summary)
+    if status != 0 or needed not in figures:
+        row["failed"] = True
+        row["notes"].append(f"{bench}: {summary}")
+    return figures
 
 
 def cell(figures, name, form="{:g}"):
