@@ -21,30 +21,30 @@ or made a plain inverter (/4) by a transmission-gate modulus switch.
 
 <!-- results: written by prescaler/results.py from the last signoff run -->
 
-From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`), schematic netlists (no layout is drawn yet). The tt figure is the typical corner's; the worst column is over every corner and sample that the row runs at.
+From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt figure is the typical corner's, and the worst column is over every corner and sample that the row runs at. The from column names the netlists that signoff simulated, as its values file gives them, or as the run folders show them for rows that only the logs hold.
 
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0 pulses | 0.0 | 0 | tt | schematic | met |
-| function_corners | at most 0 pulses | 0.0 | 291 | ff_hot | schematic | missed, pending |
-| chirp_div4 | at most 0 pulses | 0.0 | 780 | ff_hot | schematic | missed, pending |
-| chirp_div5 | at most 0 pulses | 0.0 | 738 | ff_hot | schematic | missed, pending |
-| chirp_div4_mismatch | at most 0 pulses | samples only | 127 | tt sample 9 | schematic | missed, pending |
-| chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 9 | schematic | met |
-| sensitivity_div4 | at most 150 mV | 174.5 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
-| sensitivity_div5 | at most 150 mV | 133.4 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 53.396 | 69.5542 | ss_cold | schematic | missed, pending |
-| duty_div5 | at least 35, at most 65 % | 52.7844 | 62.1029 | ff_cold | schematic | met |
-| mc_response | at most 0 periods | 0.0 | 293 | ff_hot | schematic | missed, pending |
-| lock_time | at most 20 ns | 45.0 | 57 | ss_hot | schematic | missed, pending |
-| power | at most 0.7 mW | 0.3726609 | 0.372661 | tt | schematic | met |
+| function_typical | at most 0 pulses | 0 | 0 | tt | schematic | met |
+| function_corners | at most 0 pulses | 0 | 120 | ss_cold | schematic | missed, pending |
+| chirp_div4 | at most 0 pulses | 0 | 237 | ss_cold | schematic | missed, pending |
+| chirp_div5 | at most 0 pulses | 0 | 202 | ss_cold | schematic | missed, pending |
+| chirp_div4_mismatch | at most 0 pulses | samples only | 58 | tt sample 9 | schematic | missed, pending |
+| chirp_div5_mismatch | at most 0 pulses | samples only | 1 | tt sample 6 | schematic | missed, pending |
+| sensitivity_div4 | at most 150 mV | 174.4 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
+| sensitivity_div5 | at most 150 mV | 135.1 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
+| duty_div4 | at least 35, at most 65 % | 53.5339 | 68.9353 | ss_cold | schematic | missed, pending |
+| duty_div5 | at least 35, at most 65 % | 53.1006 | 61.036 | ff_cold | schematic | met |
+| mc_response | at most 0 periods | 0 | 78 | ff_hot | schematic | missed, pending |
+| lock_time | at most 20 ns | 34 | 40 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.372442 | 0.372442 | tt | schematic | met |
 | buffer_startup | at most 10 ns | 3.16141 | 5.66377 | ss_hot | schematic | met |
 | buffer_stability | at most 1 dB | 0.181728 | 3.34321 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
 | jitter | at most 1 ps rms (stretch) | not measured | not built |  |  | not built |
 | wide_lock_div4 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
 | wide_lock_div5 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
-| trim_recorded | at most 0 codes | 0 | no value at ss_cold, ss_hot |  | schematic | missed, pending |
+| trim_recorded | at most 0 codes | 2 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
 
 <!-- end of results -->
 
@@ -116,9 +116,9 @@ are in signoff/blocks.toml and run with `signoff sim signoff/blocks.toml BENCH -
 
 ## Run times
 
-The last whole `signoff run signoff/prescaler.toml` on this 8-core machine (2026-12-23,
-before the CI run) took 1,625 s of wall time and 209 CPU minutes, against a budget of 30
-minutes and 150 CPU minutes. `.ci/run` prints both for its own run. Every bench runs at
+The last CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23),
+which gave the results table above, took 1,537 s of wall time and 198 CPU minutes, against a
+budget of 30 minutes and 150 CPU minutes. `.ci/run` prints both at its end. Every bench runs at
 reltol 1e-4 with gear. A bench may move to 1e-3, which halves its time, only where every
 figure at tt agrees at both settings, and doc/tolerance.md records that comparison for the
 current circuit. No bench has moved yet, because the comparison fails for chirp5, lock, power
@@ -138,7 +138,7 @@ and both least-input searches and the saving from the others does not reach the 
 
 The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md, with two runs
 sharing the machine, and they grow with its load. The 30 chirp runs are about half the total.
-A machine of 2 cores would take about 105 minutes, inside the 120-minute CI limit but with
+A machine of 2 cores would take about 100 minutes, inside the 120-minute CI limit but with
 little room.
 
 ## Known limits of this first cut
