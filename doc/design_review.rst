@@ -108,7 +108,7 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        than the case assumed, because the injection devices set f0, so the trim no longer
        uses f0 (see R2).
      - trim and function at each crossing (``make crossings``)
-     - trim at sf_cold and fs_hot only: no code found
+     - every crossing (doc/crossings.md): a code only at ff_cold_low
    * - 13
      - INJ's mean settles only through the buffer's R_f C, and a window set by a threshold
        moves with that mean, from about 0.1 of the cycle at ss_cold to 0.4 at ff_hot.
@@ -127,8 +127,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The trim search probes 2.75 GHz (both moduli) and 3.25 GHz (/4), each trial watched 62
        ns after the 20 ns allowed for lock, and says whether a failing trial ran long or
        short. The chirp holds 2.85 GHz until 100 ns after lock and 3.15 GHz for 150 ns.
-     - trim at every corner; chirp4, chirp5; the chirp with the code one step off (not built)
-     - trim and chirps at every corner
+     - trim at every corner; chirp4, chirp5; chirps with the code one step off (``make
+       offcode``, doc/offcode.md: code 2 counts 43 errors at /4, code 4 one at /5)
+     - trim and chirps at every corner; off-code chirps at tt
    * - 15
      - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
      - serious

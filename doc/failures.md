@@ -74,8 +74,9 @@ search finds codes 5 to 6 (5 to 7 at 2.75 GHz /4), but code 5 slips in the /5 ch
 search does not probe: 2 pulse errors at tt and errors in 4 of the 10 mismatch samples
 (`signoff sim` of chirp5 at tt with code 5 recorded, schematic). Code 3 stays recorded, so
 trim_recorded misses at tt by 2 codes until the ring and buffer are redesigned. At ss_cold every trial runs long (/8 to /11) and at ff_hot every trial runs short (/3), so no
-code is found there (trim bench of the signoff runs at those corners). The cause is the ring
-and the buffer, not the trim; see the next notes.
+code is found there (trim bench of the signoff runs at those corners). At the crossings (`make
+crossings`, doc/crossings.md) it finds a code only at ff_cold_low (code 6). The cause is the
+ring and the buffer, not the trim; see the next notes.
 
 ## The input buffer loses its gain at ss_cold
 
