@@ -30,6 +30,7 @@ XMCLA amp_a EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 XMD3N delay_b edge VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMD3P delay_b edge VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMDC VSS delay_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* NAND, 3 um series NMOS so pulse_b falls within a few tens of ps into the driver's 12 um of gate
 XMAN1 pulse_b edge and_mid VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMAN2 and_mid delay_b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMAP1 pulse_b edge VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -38,7 +39,7 @@ XMAP2 pulse_b delay_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p p
 XMIN INJ pulse_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMIP INJ pulse_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* power gating of the first stage
+* power gating of the first stage, 20 um so the header drops a few mV at 100 uA
 XMH vdd_gated en_b VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 XCV vdd_gated VSS cap_cmim w=10u l=10u
 XMV vdd_gated en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

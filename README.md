@@ -152,8 +152,8 @@ and trim_recorded misses by 2 codes. The lock_time figure of 34 ns at tt is the 
 /4 segment at 3.15 GHz, in which the ring did not lock, so it is a lower bound. The benches
 drive the pin at 302 to 306 mV for the stated 300 mV (vpin_mv). A candidate input buffer that
 sets the injection window with a pulse former is in circuit/inbuf_pulse.spice, with its block
-bench, but it is not in the IP because it draws 0.57 mW at tt and gives no pulse from 150 mV
-at ss_cold. Every open item is in signoff/pending with its figure and reason, and each design
+bench, but it is not in the IP because it draws 0.57 mW at tt and gives no pulse from a 150 mV
+source at ss_cold. Every open item is in signoff/pending with its figure and reason, and each design
 failure met so far is in doc/failures.md.
 
 ## Layout of the repository

@@ -146,7 +146,8 @@ top level yet) sets the INJ window by a delay instead of a threshold. Its first 
 fixed 100 uA from a 10 uA reference leg, two inverters square its output, and INJ is the AND
 of that edge and its inverse delayed by one loaded inverter, so the window follows the gate
 speed of the corner. Driving five 2 um injection gates, the modulus switch and 8 fF of wire
-(pulse_former bench of signoff/blocks.toml, schematic, 300 mV at the pin):
+(pulse_former bench of signoff/blocks.toml, schematic, a 300 mV source through 50 ohm, so
+the pin sees a little less):
 
 | corner | width at 3.0 GHz | INJ peak | buffer supply |
 |---|---|---|---|
@@ -155,7 +156,7 @@ speed of the corner. Driving five 2 um injection gates, the modulus switch and 8
 | ff_hot | 100 ps | 1.27 V | 606 uA |
 
 The widths fall from ss to ff as the ring needs, but the buffer alone draws 0.57 mW at tt,
-against 0.24 mW in the power budget, and at ss_cold 150 mV at the pin gives no pulse at all
+against 0.24 mW in the power budget, and at ss_cold a 150 mV source gives no pulse at all
 (INJ peaks at 4 mV). Most of the current goes into switching INJ's 30 fF and the squaring
 chain at 3 GHz. An earlier form that ended the pulse with a PBIAS-starved inverter and a NOR
 gate gave runt pulses or none at all once the delay came close to the NOR's slow rise, so the
