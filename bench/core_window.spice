@@ -10,7 +10,7 @@ Vt2 trim2 0 {vdd * floor(code / 4)}
 Vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 Iref iref 0 10u
-Xdac iref en trim2 trim1 trim0 pbias nbias vdd 0 trimdac
+Xdac iref en trim2 trim1 trim0 pbias nbias ibuf vdd 0 trimdac
 Vmc mc 0 {mc_level * vdd}
 Vinj inj_src 0 pulse(0 {vdd} 0 15p 15p {width - 15p} {1 / fin})
 Rinj inj_src inj 50

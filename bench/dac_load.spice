@@ -8,7 +8,7 @@ Vt2 trim2 0 {vdd * floor(code / 4)}
 Vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 Iref iref 0 10u
-Xdac iref en trim2 trim1 trim0 pbias nbias vdd 0 trimdac
+Xdac iref en trim2 trim1 trim0 pbias nbias ibuf vdd 0 trimdac
 
 Vmid mid 0 {vdd / 2}
 Vstarve vdd starve_s 0

@@ -1,5 +1,5 @@
 * Trim DAC: binary current legs mirrored from IREF, bias outputs for the starved ring
-.subckt trimdac IREF EN TRIM2 TRIM1 TRIM0 PBIAS NBIAS VDD VSS
+.subckt trimdac IREF EN TRIM2 TRIM1 TRIM0 PBIAS NBIAS IBUF VDD VSS
 
 * enable and leg select
 XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
@@ -60,6 +60,17 @@ XMBASE22 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=1
 XMBASE23 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMBASE24 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMSWBASE NBIAS ENB LEGBASE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 40 uA
+
+* buffer bias leg, 8 units (10 uA), sourced into the input buffer's mirror at IBUF
+XMBUF0 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMBUF1 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMBUF2 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMBUF3 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMBUF4 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMBUF5 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMBUF6 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMBUF7 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMSWBUF IBUF ENB LEGBUF VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; open while disabled
 
 * leg t0, 1 unit
 XMT00 LEGT0 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
