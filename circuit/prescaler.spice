@@ -1,7 +1,7 @@
 * 4/5 injection-locked prescaler, top level
 
 .subckt prescaler IN OUT MC EN TRIM2 TRIM1 TRIM0 IREF VDD VSS
-Xinbuf IN inj EN VDD VSS inbuf
+Xinbuf IN inj EN ibuf VDD VSS inbuf
 Xtrimdac IREF EN TRIM2 TRIM1 TRIM0 pbias nbias ibuf VDD VSS trimdac
 Xcore inj MC EN pbias nbias tap VDD VSS core
 Xoutbuf tap OUT EN VDD VSS outbuf
