@@ -1,4 +1,4 @@
-Input buffer small-signal response, pin to INJ
+Input buffer small-signal response, pin to the gain stage's output
 .include bench/harness.spice
 
 Vsrc emf 0 dc 0 ac 1
@@ -11,7 +11,7 @@ Vmc mc_req 0 0
 set wr_singlescale
 set wr_vecnames
 run
-let gain = db(v(xdut.inj) / v(pin_in))
+let gain = db(v(xdut.xinbuf.amp) / v(pin_in))
 wrdata gain.txt gain
 quit
 .endc

@@ -192,8 +192,8 @@ def startup(args):
     enable = measure.crossings(t, wave["en"], vdd / 2, 0.1 * vdd, "rise")
     if enable.size != 1:
         raise measure.MeasureError(f"{enable.size} EN edges, expected 1")
-    final = wave["inj"][t >= t[-1] - 1 * NS].mean()
-    _print("settle_ns", _settle(t, wave["inj"], final, 0.01, enable[0], t[-1]) / NS)
+    final = wave["amp"][t >= t[-1] - 1 * NS].mean()
+    _print("settle_ns", _settle(t, wave["amp"], final, 0.01, enable[0], t[-1]) / NS)
     _print("bias_v", final)
 
 
