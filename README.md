@@ -59,8 +59,11 @@ each injection device keeps the ring running when INJ rests low. The injection d
 narrow (0.5 um), which shortens the part of the input cycle in which it can complete an edge
 and is what lets one ring bias hold both moduli (see doc/failures.md).
 
-The input buffer is a self-biased inverter behind a MIM coupling capacitor, with a start-up
-switch across its feedback resistor for the first 2.7 ns after EN (inbuf_switch bench of
+The input buffer's gain stage is an AC-coupled inverter whose NMOS copies four times the trim
+DAC's 10 uA buffer leg at IBUF and whose PMOS biases itself through the feedback resistor. An
+AC-coupled squarer and an inverter follow it, and an edge-triggered pulse former makes INJ, a
+pulse that rises at the input's rising crossing and falls three gate delays later. Start-up
+switches across the resistors are closed for the first 3.2 ns after EN (inbuf_switch bench of
 signoff/blocks.toml, tt, schematic). The trim DAC mirrors IREF through an 8-unit reference diode into a 25-unit base leg and 1, 2 and 4-unit legs, and makes
 PBIAS and NBIAS from that current. The ring's output is taken at stage 1, which rises just
 after stage 5 falls, so a modulus change launched by OUT has most of a period to reach the
@@ -150,17 +153,17 @@ INJ pulses show the same at ss_cold whatever the buffer does (doc/failures.md). 
 trim search finds codes 5 to 6, but code 5 slips in the /5 chirp, so code 3 stays recorded
 and trim_recorded misses by 2 codes. The lock_time figure of 34 ns at tt is the length of the
 /4 segment at 3.15 GHz, in which the ring did not lock, so it is a lower bound. The benches
-drive the pin at 302 to 306 mV for the stated 300 mV (vpin_mv). A candidate input buffer that
-sets the injection window with a pulse former is in circuit/inbuf_pulse.spice, with its block
-bench, but it is not in the IP because it draws 0.57 mW at tt and gives no pulse from a 150 mV
-source at ss_cold. Every open item is in signoff/pending with its figure and reason, and each design
+drive the pin at 302 to 306 mV for the stated 300 mV (vpin_mv). The figures above predate the
+input buffer with the pulse former, which is not yet through a signoff run. Its block runs
+show one INJ pulse per cycle at tt and ff_hot, but a window near half the cycle, 0.39 mW at tt
+and no pulse from 150 mV at ss_cold (doc/failures.md). Every open item is in signoff/pending with its figure and reason, and each design
 failure met so far is in doc/failures.md.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler; inbuf_pulse, a candidate buffer not in the top level yet |
+| circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler |
 | bench/ | ngspice decks, the shared harness and the trim table |
 | prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input and trim searches (sens.py, trim.py), the README's results (results.py) and the scripts of the make targets outside CI |
 | signoff/ | the signoff configuration, the locked limits, the pending list, the crossings (crossings.toml) and block runs outside CI (blocks.toml) |

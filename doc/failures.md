@@ -139,29 +139,53 @@ first-cut ring has too little speed at /4 near the top of the band to carry the 
 Not fixed. The stage cells stay unequal until the ring is made faster; the item is on the
 pending list.
 
-## A pulse-forming input buffer: window right, power and sensitivity not
+## The input buffer with its pulse former: pulses at tt and ff_hot, not yet at ss_cold
 
-A candidate buffer with an edge-triggered pulse former (circuit/inbuf_pulse.spice, not in the
-top level yet) sets the INJ window by a delay instead of a threshold. Its first stage takes a
-fixed 100 uA from a 10 uA reference leg, two inverters square its output, and INJ is the AND
-of that edge and its inverse delayed by one loaded inverter, so the window follows the gate
-speed of the corner. Driving five 2 um injection gates, the modulus switch and 8 fF of wire
-(pulse_former bench of signoff/blocks.toml, schematic, a 300 mV source through 50 ohm, so
-the pin sees a little less):
+The buffer in the IP now has a gain stage whose NMOS copies four times the 10 uA at IBUF and
+whose PMOS biases itself through RF, an AC-coupled self-biased squarer, an inverter, and a
+pulse former (a NAND of the edge and its copy three inverters later) that drives INJ. Its
+block runs (pulse_former bench of signoff/blocks.toml, schematic, 1.03 times the stated pin
+amplitude through 50 ohm, INJ loaded by five 2 um gates, the modulus switch and 8 fF) give:
 
-| corner | width at 3.0 GHz | INJ peak | buffer supply |
-|---|---|---|---|
-| ss_cold | 131 ps | 0.89 V | 361 uA |
-| tt | 116 ps | 1.05 V | 479 uA |
-| ff_hot | 100 ps | 1.27 V | 606 uA |
+| corner | pin | width at 3.0 GHz | INJ peak | buffer supply |
+|---|---|---|---|---|
+| tt | 150 mV | 163 ps | 1.22 V | 388 uA |
+| tt | 300 mV | 163 ps | 1.22 V | 417 uA |
+| ss_cold | 150 mV | no pulse | 0.3 mV | 57 uA |
+| ss_cold | 300 mV | no pulse (202 ps at 2.75 GHz) | 5 mV | 128 uA |
+| ff_hot | 150 mV | 126 ps | 1.32 V | 479 uA |
+| ff_hot | 300 mV | 126 ps | 1.32 V | 481 uA |
 
-The widths fall from ss to ff as the ring needs, but the buffer alone draws 0.57 mW at tt,
-against 0.24 mW in the power budget, and at ss_cold a 150 mV source gives no pulse at all
-(INJ peaks at 4 mV). Most of the current goes into switching INJ's 30 fF and the squaring
-chain at 3 GHz. An earlier form that ended the pulse with a PBIAS-starved inverter and a NOR
-gate gave runt pulses or none at all once the delay came close to the NOR's slow rise, so the
-window jumped between nothing and most of a half cycle.
+The window follows the gate speed and does not move with the mean of the gain stage's input
+(w moves from 0.488 to 0.487 while the mean of the PMOS gate moves over 67 mV and that of
+the stage's output over 126 mV, inbuf_window bench, tt), but it is about half the cycle,
+against 0.3. The NAND and the driver take about 50 ps for each edge, which adds to the three
+inverter delays. The supply is twice the budget. The INJ load alone is about 33 fF, which
+costs 100 uA at tt and 3 GHz, and a driver with 30 ps edges needs about 13 fF of gate, so
+200 uA leaves little for the gain stage's 40 uA and the rest of the chain.
 
-Not fixed. The buffer stays the first-cut self-biased inverter in the IP. A pulse former that
-fits the power budget needs a smaller INJ load (narrower injection devices on a faster ring)
-and a first stage with more gain at ss_cold.
+These were met on the way:
+
+- A self-biased inverter whose current was limited by a mirrored NMOS below it had no
+  headroom at ss_cold, where the trip point needs most of 1.08 V, and the mirror fell into
+  triode at 7 to 17 uA. Biasing the NMOS gate from the mirror and only the PMOS through RF
+  gives each device its own Vgs, so the stage draws its 40 uA at every corner.
+- With the NMOS gate coupled from the pin by its own capacitor, the 10 uA at IBUF needed
+  5 ns to charge it after EN, and the transmission gate across RB is near 100 kohm at mid-rail
+  at ss_cold. The NMOS gate is now coupled from the PMOS gate, so its capacitor holds only the
+  0.1 V between the two biases.
+- The gain peaked by 2 to 3 dB below 300 MHz. A decoupling capacitor behind the header made
+  the PMOS's degeneration fall with frequency, and the squarer's Miller input resistance, seen
+  through a 4 um coupling capacitor, loaded the gain stage below about 700 MHz. Without the
+  capacitor and with a 3 um one the peaking is 0.09 to 0.23 dB.
+- A squarer DC-coupled to the gain stage does not work at both ends, because the stage's
+  output sits at 0.41 V at ss_cold and 0.88 V at ff_hot while a logic trip point moves from
+  0.52 to 0.64 V. A class-A squarer with a replica of the stage's PMOS and a mirrored NMOS sink
+  tracks that level but its falling edge at 13 uA took most of a cycle.
+- A delay made by a stack of three minimum NMOS devices was so slow at ss_cold that the NAND
+  never released and INJ stayed high. Three small inverters replace it.
+
+Not fixed. From 150 mV at ss_cold the gain stage swings 0.12 to 0.70 V, but the self-biased
+squarer, whose trip-point current is a few uA per um there, does not follow at 3 GHz. The
+start-up row misses in the IP at tt (21 ns) and ff_hot (20 ns), where the bias drifts by about
+20 mV for 20 ns after the switches open.
