@@ -2,10 +2,9 @@
 .subckt outbuf TAP OUT EN VDD VSS
 
 * squaring chain
-XMN1 SQ1 TAP VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u ; about 1.3 fF on TAP with Miller
-XMP1 SQ1 TAP VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1 ad=0.1496p as=0.1496p pd=1.56u ps=1.56u ; 2x NMOS puts the trip point near VDD/2
-XMN2 SQ2 SQ1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; fanout of about 3
-XMP2 SQ2 SQ1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; fanout of about 3
+* The ring's sense inverter on stage 1 is the chain's first stage.
+XMN2 SQ2 TAP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; fanout of about 3
+XMP2 SQ2 TAP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; fanout of about 3
 XMN3 SQ3 SQ2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives the output NOR
 XMP3 SQ3 SQ2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives the output NOR
 

@@ -33,33 +33,13 @@ XMREF5 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u
 XMREF6 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
 XMREF7 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
 
-* leg base, 25 units
+* leg base, 5 units
 XMBASE0 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMBASE1 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMBASE2 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMBASE3 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMBASE4 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE5 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE6 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE7 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE8 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE9 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE10 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE11 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE12 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE13 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE14 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE15 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE16 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE17 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE18 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE19 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE20 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE21 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE22 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE23 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE24 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWBASE NBIAS ENB LEGBASE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 40 uA
+XMSWBASE NBIAS ENB LEGBASE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
 
 * buffer bias leg, 8 units (10 uA), sourced into the input buffer's mirror at IBUF
 XMBUF0 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
@@ -72,35 +52,40 @@ XMBUF6 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.6
 XMBUF7 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMSWBUF IBUF ENB LEGBUF VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; open while disabled
 
-* leg t0, 1 unit
+* leg t0, 2 units
 XMT00 LEGT0 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT0 NBIAS SEL0B LEGT0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 40 uA
+XMT01 LEGT0 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMSWT0 NBIAS SEL0B LEGT0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
 
-* leg t1, 2 units
+* leg t1, 4 units
 XMT10 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT11 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT1 NBIAS SEL1B LEGT1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 40 uA
+XMT12 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMT13 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMSWT1 NBIAS SEL1B LEGT1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
 
-* leg t2, 4 units
+* leg t2, 8 units
 XMT20 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT21 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT22 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT23 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT2 NBIAS SEL2B LEGT2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 40 uA
+XMT24 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMT25 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMT26 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMT27 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
+XMSWT2 NBIAS SEL2B LEGT2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
 
 * Closing the legs pulls charge out of IREF as their drains fall from VDD.
 * Each leg puts back about 1.16 fF per unit from its own rising select, so the
-* correction follows the code. The 1-unit leg uses the smallest MIM (1.95 fF).
-XCCOMPBASE IREF EN cap_cmim w=4.4u l=4.4u ; 25 x 1.16 fF
-XCCOMPT0 IREF SEL0 cap_cmim w=1.14u l=1.14u ; 1 x 1.16 fF
-XCCOMPT1 IREF SEL1 cap_cmim w=1.24u l=1.24u ; 2 x 1.16 fF
-XCCOMPT2 IREF SEL2 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
+* correction follows the code.
+XCCOMPBASE IREF EN cap_cmim w=1.97u l=1.97u ; 5 x 1.16 fF
+XCCOMPT0 IREF SEL0 cap_cmim w=1.24u l=1.24u ; 2 x 1.16 fF
+XCCOMPT1 IREF SEL1 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
+XCCOMPT2 IREF SEL2 cap_cmim w=2.49u l=2.49u ; 8 x 1.16 fF
 
-* NBIAS diode and the 1/8 copy into the PBIAS diode
-* The NBIAS diode carries I_dac; one unit of it (MNS) copies I_dac/8 into the PBIAS
-* diode. With the ring's devices as loads at mid-rail (dac_load bench, tt, schematic),
-* a stage's 3.4/0.26 um starving PMOS carries 48 uA and its 0.15/0.26 um leak 5.9 uA at
-* code 3, where I_dac is 35 uA: 1.4 x and 0.17 x I_dac.
+* NBIAS diode and the half copy into the PBIAS diode
+* The NBIAS diode carries I_dac, and four of its units (MNS) copy I_dac/2 into the PBIAS
+* diode, which the starving devices copy about 25 times over.
 XMND0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
 XMND1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
 XMND2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
@@ -109,7 +94,10 @@ XMND4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p p
 XMND5 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
 XMND6 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
 XMND7 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMNS PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; one NBIAS diode unit
+XMNS0 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
+XMNS1 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
+XMNS2 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
+XMNS3 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
 XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=4.4u l=5u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u ; 22 um2 for matching, carries I_dac/8
 
 * start-up pulses
@@ -137,8 +125,11 @@ XMKICKIN KICK KICKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 * few mV over the corners. At release the drain switch and both gate switches open
 * together, so the copy's channel charge stays off PBIAS.
 XMPULL PBIAS PULL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 0.3 mA, pulls PBIAS below its target in 0.5 ns
-XMKD KX KPG VDD VDD sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 12x the PBIAS diode current at its Vsg
-XMKS KX KNG VSS VSS sg13_lv_nmos w=2.55u l=1u ng=1 ad=0.867p as=0.867p pd=5.78u ps=5.78u ; 12 NBIAS units of current, trimmed for zero offset at tt
+XMPULLBP PULLB PULL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPULLBN PULLB PULL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMPUSH NBIAS PULLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lifts NBIAS near its target in the same 0.5 ns
+XMKD KX KPG VDD VDD sg13_lv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; six times the PBIAS diode current at its Vsg
+XMKS KX KNG VSS VSS sg13_lv_nmos w=4.6u l=1u ng=1 ad=1.734p as=1.734p pd=10.88u ps=10.88u ; 24 NBIAS units of current
 XMKXN KX KICK PBIAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the kick current
 XMKXP KX KICKB PBIAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the kick current
 XMKPN KPG KICK PBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast enough to track PBIAS
