@@ -105,6 +105,15 @@ def _moving_mean(t, v, span):
     return grid[19:], np.convolve(values, kernel, "valid")
 
 
+def _window_mean(t, v, span, step=10e-12):
+    """Mean of v over the span before each point of a uniform grid, from the exact
+    integral of the piecewise-linear waveform."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    grid = np.arange(t[0] + span, t[-1], step)
+    mean = (np.interp(grid, t, integral) - np.interp(grid - span, t, integral)) / span
+    return grid, mean
+
+
 def lock(args):
     wave = _wave()
     vdd = _vdd()
@@ -146,6 +155,26 @@ def lock(args):
     _print("unlocked_segments", unlocked)
     _print("unsettled_nets", unsettled)
     for net, value in settle.items():
+        _print(f"settle_{net}_ns", value / NS)
+
+
+def bias_settle(args):
+    """Settling of PBIAS and NBIAS after EN, one waveform file per trim code. The ring's
+    ripple is removed by a mean over one output period."""
+    worst = {"pbias": 0.0, "nbias": 0.0}
+    for code in args.code:
+        wave = _wave(f"bias_code{code}.txt")
+        t = wave["time"]
+        if t[-1] < args.enable * NS + args.final * NS + 10 * NS:
+            raise measure.MeasureError(f"code {code}: the run ends at {t[-1] / NS:.1f} ns")
+        for net in ("pbias", "nbias"):
+            grid, mean = _window_mean(t, wave[net], args.span * NS)
+            final = mean[grid >= t[-1] - args.final * NS].mean()
+            settle = _settle(grid, mean, final, args.tolerance * 1e-3, args.enable * NS, t[-1])
+            _print(f"settle_{net}_ns_code{code}", settle / NS)
+            _print(f"{net}_v_code{code}", final)
+            worst[net] = max(worst[net], settle)
+    for net, value in worst.items():
         _print(f"settle_{net}_ns", value / NS)
 
 
@@ -237,6 +266,14 @@ def main(argv=None):
     item.add_argument("--segment", type=float, nargs=3, action="append", required=True,
                       metavar=("RATIO", "ENABLE_NS", "END_NS"))
     item.set_defaults(run=lock)
+
+    item = commands.add_parser("bias_settle")
+    item.add_argument("--code", type=int, nargs="+", required=True)
+    item.add_argument("--enable", type=float, required=True, help="ns")
+    item.add_argument("--span", type=float, default=1.33, help="ns, one output period")
+    item.add_argument("--final", type=float, default=5.0, help="ns at the run's end")
+    item.add_argument("--tolerance", type=float, default=5.0, help="mV")
+    item.set_defaults(run=bias_settle)
 
     item = commands.add_parser("mc")
     item.add_argument("--changes", type=int, required=True)

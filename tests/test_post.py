@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -341,3 +342,48 @@ def test_results_bad_values_file_fails(tmp_path, capsys, values):
 def test_results_worst_in_both_orders(row, values, expected):
     records = [{"value": value, "where": where} for value, where in zip(values, "ab")]
     assert results.worst(row, records) == expected
+
+
+# bias settling with the ring's ripple
+
+def bias_wave(path, start, tau, t_end=35e-9, enable=2e-9, final=0.4):
+    t = synth.time_grid(t_end, step=5e-12)
+    after = np.maximum(t - enable, 0.0)
+    ripple = 0.005 * np.sin(2 * np.pi * synth.F_IN * t)
+    pbias = final + (start - final) * np.exp(-after / tau) + ripple
+    nbias = np.where(t < enable, 0.0, 0.45) + ripple
+    synth.write_wave(path, {"time": t, "v(pbias)": pbias, "v(nbias)": nbias})
+
+
+def window_settle(start, tau, final=0.4, span=1.33e-9, tolerance=0.005):
+    # the window mean of an exponential is the exponential scaled by tau / span (e^(span / tau) - 1)
+    scale = tau / span * (math.exp(span / tau) - 1)
+    return tau * math.log(abs(start - final) * scale / tolerance)
+
+
+@pytest.mark.parametrize("start, tau", [(0.45, 2e-9), (0.3, 3e-9)])
+def test_bias_settle_reads_the_window_mean(monkeypatch, tmp_path, capsys, start, tau):
+    bias_wave(tmp_path / "bias_code3.txt", start, tau)
+    status, figures = run_post(monkeypatch, tmp_path, capsys,
+                               ["bias_settle", "--code", "3", "--enable", "2"])
+    assert status == 0
+    assert figures["settle_pbias_ns_code3"] == pytest.approx(window_settle(start, tau) / 1e-9, abs=0.05)
+    assert figures["pbias_v_code3"] == pytest.approx(0.4, abs=1e-4)
+    # the step at EN is averaged out within one span
+    assert figures["settle_nbias_ns_code3"] == pytest.approx(1.33 * (1 - 5 / 450), abs=0.05)
+    assert figures["settle_pbias_ns"] == figures["settle_pbias_ns_code3"]
+
+
+def test_bias_settle_ripple_alone_is_settled(monkeypatch, tmp_path, capsys):
+    bias_wave(tmp_path / "bias_code0.txt", 0.4, 2e-9)
+    status, figures = run_post(monkeypatch, tmp_path, capsys,
+                               ["bias_settle", "--code", "0", "--enable", "2"])
+    assert status == 0
+    assert figures["settle_pbias_ns_code0"] == 0
+
+
+def test_bias_settle_missing_code_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bias_wave(tmp_path / "bias_code0.txt", 0.45, 2e-9)
+    assert post.main(["bias_settle", "--code", "0", "7", "--enable", "2"]) == 1
+    assert "bias_code7.txt" in capsys.readouterr().err
