@@ -162,6 +162,7 @@ def bias_settle(args):
     """Settling of PBIAS and NBIAS after EN, one waveform file per trim code. The ring's
     ripple is removed by a mean over one output period."""
     worst = {"pbias": 0.0, "nbias": 0.0}
+    unsettled = 0
     for code in args.code:
         wave = _wave(f"bias_code{code}.txt")
         t = wave["time"]
@@ -170,12 +171,18 @@ def bias_settle(args):
         for net in ("pbias", "nbias"):
             grid, mean = _window_mean(t, wave[net], args.span * NS)
             final = mean[grid >= t[-1] - args.final * NS].mean()
-            settle = _settle(grid, mean, final, args.tolerance * 1e-3, args.enable * NS, t[-1])
+            # a net still moving at the run's end is reported at the run's length, a lower
+            # bound, and counted
+            try:
+                settle = _settle(grid, mean, final, args.tolerance * 1e-3, args.enable * NS, t[-1])
+            except measure.MeasureError:
+                settle, unsettled = t[-1] - args.enable * NS, unsettled + 1
             _print(f"settle_{net}_ns_code{code}", settle / NS)
             _print(f"{net}_v_code{code}", final)
             worst[net] = max(worst[net], settle)
     for net, value in worst.items():
         _print(f"settle_{net}_ns", value / NS)
+    _print("unsettled_nets", unsettled)
 
 
 def mc(args):

@@ -387,3 +387,12 @@ def test_bias_settle_missing_code_fails(monkeypatch, tmp_path, capsys):
     bias_wave(tmp_path / "bias_code0.txt", 0.45, 2e-9)
     assert post.main(["bias_settle", "--code", "0", "7", "--enable", "2"]) == 1
     assert "bias_code7.txt" in capsys.readouterr().err
+
+
+def test_bias_settle_counts_a_net_still_moving(monkeypatch, tmp_path, capsys):
+    bias_wave(tmp_path / "bias_code7.txt", 1.0, 20e-9)
+    status, figures = run_post(monkeypatch, tmp_path, capsys,
+                               ["bias_settle", "--code", "7", "--enable", "2"])
+    assert status == 0
+    assert figures["unsettled_nets"] == 1
+    assert figures["settle_pbias_ns_code7"] == pytest.approx(33.0, abs=0.01)
