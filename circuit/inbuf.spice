@@ -1,87 +1,74 @@
-* inbuf: AC-coupled self-biased inverter, squarer and edge-triggered pulse former
+* inbuf: AC-coupled self-biased inverter, squarers and edge-triggered pulse former
 *
-* Operating point at tt with no input, from the inbuf_switch bench of signoff/blocks.toml:
-* IBUF 0.550 V, gate_n 0.549 V, gate_p 0.652 V, amp 0.650 V, square 0.611 V. The gain stage
-* carries 40 uA (four times the IBUF diode). The buffer draws 90 uA in all, because without
-* an input the squarers sit at their trip points. The switches open 3.2 ns after EN.
+* Operating point at tt, 3.0 GHz and 300 mV at the pin (scratch runs of the pulse_former
+* bench's circuit, schematic): the gain stage carries 72 uA, the squarers, delay and gate
+* 114 uA, the INJ driver 211 uA. INJ pulses are 95 ps wide at half swing at tt, 143 ps at
+* ss_cold and 58 ps at ff_hot.
 .subckt inbuf IN INJ EN IBUF VDD VSS
 
-* input coupling
-* The PMOS gate takes the pin through 8 x 8 um (about 100 fF). The NMOS gate is coupled from
-* the PMOS gate, not from the pin, so its capacitor holds only the 0.1 V between the two gate
-* biases and charges within the start-up window from the 10 uA reference.
-XCCP gate_p IN cap_cmim w=8u l=8u
-XCCN gate_n gate_p cap_cmim w=4u l=4u
-
-* gain stage bias
-* The NMOS copies the reference diode four times (40 uA at every corner). The PMOS biases
-* itself through RF, so the stage sits at the PMOS's Vsg for that current and needs no
-* headroom for a stacked current source, which a plain self-biased inverter lacks at ss_cold.
-XMD IBUF IBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 45 um of rhigh with the 24 fF above keeps the NMOS path's corner near 40 MHz at ff_hot
-XRB gate_n IBUF VSS rhigh w=0.5u l=45u b=0
+* input coupling, about 100 fF, several times the gate's own load
+XCC gate IN cap_cmim w=8u l=8u
 * 90 um of rhigh keeps the high-pass corner below 60 MHz at ff_hot, where rhigh is lowest
-XRF amp gate_p VSS rhigh w=0.5u l=90u b=0
+XRF amp gate VSS rhigh w=0.5u l=90u b=0
 
 * gain stage
-XMNA amp gate_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMPA amp gate_p vdd_gated VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* A self-biased inverter, so its output sits at the squarer's trip point at every corner.
+* The footer copies the 10 uA at IBUF eight times and caps the stage near 80 uA at tt and
+* ff. At ss_cold the inverter limits itself first, to about 45 uA.
+XMN1 amp gate foot VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMP1 amp gate vdd_gated VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMD IBUF IBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMFT foot IBUF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* 6 x 6 um holds the footer's node at 3 GHz, so both devices of the stage give gain
+XCFT foot VSS cap_cmim w=6u l=6u
 
-* power gating
-* The header carries the gain stage and the first squarer. It is wide for a small drop and
-* has no decoupling capacitor, because a capacitor behind it makes the PMOS's degeneration
-* fall with frequency, which showed as 2 dB of gain peaking near 1 GHz.
+* power gating of the gain stage
 XMH vdd_gated en_b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 XMVC vdd_gated en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMIC IBUF en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMFC foot en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* holds amp low while disabled, so the squarers rest and INJ stays low
 XMAC amp en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMSC square en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* first squarer
-* AC coupled and self-biased, so its trip point is its own bias at every corner. The gain
-* stage's output sits at VDD minus the PMOS's Vsg, 0.41 V at ss_cold and 0.88 V at ff_hot,
-* too far from a logic trip point for DC coupling. CC2 is small and RF2 short, because the
-* squarer's Miller input resistance seen through CC2 loads the gain stage and showed as
-* peaking below 300 MHz with a larger CC2.
-XCC2 square_in amp cap_cmim w=3u l=3u
-XRF2 square square_in VSS rhigh w=0.5u l=40u b=0
-XMS1N square square_in VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMS1P square square_in vdd_gated VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-
-* second squarer, rises at the input's rising crossing
-XMS2N edge square VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMS2P edge square VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* squarers, with the gain stage's N to P ratio so their trip points match its bias
+XMS1N square amp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMS1P square amp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMS2N edge square VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMS2P edge square VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * pulse delay
-* Three small inverters, so the window follows the gate speed of the corner. A stack of
-* minimum NMOS devices was tried first and was far too slow at ss_cold.
-XMD1N delay_1 edge VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMD1P delay_1 edge VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMD2N delay_2 delay_1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMD2P delay_2 delay_1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMD3N delay_b delay_2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Each inverter is weak for the edge that ends the pulse (0.45 um) and strong for the
+* recovery (1 um), so delay_b is back high within a half cycle even at ss_cold. The weak
+* devices follow gate speed, which widens the window at ss and narrows it at ff as the ring
+* needs. Below about 0.4 um the window outgrows a third of the cycle, and above 0.5 um the
+* pulse is too short to pass the gate and driver.
+XMD1N delay_1 edge VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMD1P delay_1 edge VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMD2N delay_2 delay_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMD2P delay_2 delay_1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XMD3N delay_b delay_2 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMD3P delay_b delay_2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* pulse gate, pulse_b = not (edge and delay_b)
-* 2 um series NMOS pull the driver's 13 fF of gate down within a few tens of ps
-XMAN1 pulse_b edge and_mid VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMAN2 and_mid delay_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMAP1 pulse_b edge VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMAP2 pulse_b delay_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* pulse gate, pulse_b = not (edge and delay_b), small so the window is the delay
+XMAN1 pulse_b edge and_mid VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMAN2 and_mid delay_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMAP1 pulse_b edge VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMAP2 pulse_b delay_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* INJ driver, about 30 fF of injection gates, modulus switch and wire
-XMIN INJ pulse_b VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
-XMIP INJ pulse_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+* INJ driver, tapered about 2.5x into the injection gates, modulus switch and wire
+XMI1N pulse_1 pulse_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMI1P pulse_1 pulse_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMI2N pulse_2 pulse_1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMI2P pulse_2 pulse_1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMIN INJ pulse_2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XMIP INJ pulse_2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 
-* start-up switches across RF, RB and RF2
-* The PMOS across RF is 25 % wider than the NMOS so their channel charge roughly cancels
-* when the switch opens. A kick on gate_p is multiplied by the stage gain and then decays
-* only at the high-pass corner.
-XSN amp close gate_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSP amp close_b gate_p VDD sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
-XSBN IBUF close gate_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSBP IBUF close_b gate_n VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSSN square close square_in VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* start-up switch across RF
+* The PMOS is 25 % wider than the NMOS so their channel charge roughly cancels when the
+* switch opens. A kick on the gate is multiplied by the stage gain and then decays only at
+* the high-pass corner.
+XSN amp close gate VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSP amp close_b gate VDD sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
 
 * enable inverter
 XEN en_b EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -103,5 +90,4 @@ XNA3 close EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XNA4 close en_late VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XCIN close_b close VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCIP close_b close VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-
 .ends inbuf

@@ -7,7 +7,7 @@ Xcore inj MC EN pbias nbias tap VDD VSS core
 Xoutbuf tap OUT EN VDD VSS outbuf
 
 * block-to-block wires
-XCWINJ inj VSS cparasitic c=8f
+XCWINJ inj VSS cparasitic c=3f
 XCWPBIAS pbias VSS cparasitic c=6f
 XCWNBIAS nbias VSS cparasitic c=6f
 XCWTAP tap VSS cparasitic c=2f

@@ -46,7 +46,7 @@ XCW2 node2 VSS cparasitic c=1.5f
 XCW3 node3 VSS cparasitic c=1.5f
 XCW4 node4 VSS cparasitic c=1.5f
 XCW5 node5 VSS cparasitic c=3f
-XCWINJ INJ VSS cparasitic c=5f
+XCWINJ INJ VSS cparasitic c=3f
 XCWP PBIAS VSS cparasitic c=4f
 XCWN NBIAS VSS cparasitic c=4f
 .ends ring

@@ -33,13 +33,11 @@ XMREF5 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u
 XMREF6 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
 XMREF7 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
 
-* leg base, 5 units
+* leg base, 3 units
 XMBASE0 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMBASE1 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMBASE2 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE3 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE4 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWBASE NBIAS ENB LEGBASE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
+XMSWBASE NBIAS ENB LEGBASE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * buffer bias leg, 8 units (10 uA), sourced into the input buffer's mirror at IBUF
 XMBUF0 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
@@ -52,36 +50,29 @@ XMBUF6 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.6
 XMBUF7 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMSWBUF IBUF ENB LEGBUF VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; open while disabled
 
-* leg t0, 2 units
+* leg t0, 1 unit
 XMT00 LEGT0 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT01 LEGT0 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT0 NBIAS SEL0B LEGT0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
+XMSWT0 NBIAS SEL0B LEGT0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
-* leg t1, 4 units
+* leg t1, 2 units
 XMT10 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT11 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT12 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT13 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT1 NBIAS SEL1B LEGT1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
+XMSWT1 NBIAS SEL1B LEGT1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
-* leg t2, 8 units
+* leg t2, 4 units
 XMT20 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT21 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT22 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
 XMT23 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT24 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT25 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT26 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT27 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT2 NBIAS SEL2B LEGT2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 20 uA
+XMSWT2 NBIAS SEL2B LEGT2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * Closing the legs pulls charge out of IREF as their drains fall from VDD.
 * Each leg puts back about 1.16 fF per unit from its own rising select, so the
 * correction follows the code.
-XCCOMPBASE IREF EN cap_cmim w=1.97u l=1.97u ; 5 x 1.16 fF
-XCCOMPT0 IREF SEL0 cap_cmim w=1.24u l=1.24u ; 2 x 1.16 fF
-XCCOMPT1 IREF SEL1 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
-XCCOMPT2 IREF SEL2 cap_cmim w=2.49u l=2.49u ; 8 x 1.16 fF
+XCCOMPBASE IREF EN cap_cmim w=1.52u l=1.52u ; 3 x 1.16 fF
+XCCOMPT0 IREF SEL0 cap_cmim w=1.14u l=1.14u ; 1 x 1.16 fF, the smallest MIM (1.95 fF)
+XCCOMPT1 IREF SEL1 cap_cmim w=1.24u l=1.24u ; 2 x 1.16 fF
+XCCOMPT2 IREF SEL2 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
 
 * NBIAS diode and the half copy into the PBIAS diode
 * The NBIAS diode carries I_dac, and four of its units (MNS) copy I_dac/2 into the PBIAS
@@ -120,16 +111,17 @@ XMKICKIP KICK KICKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p
 XMKICKIN KICK KICKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
 
 * PBIAS kick
-* While KICK is high a 12x copy of the PBIAS branch (diode MKD, sink MKS) sits on
-* PBIAS and settles it in about 1 ns. Its L of 1 um tracks the long diodes to a
-* few mV over the corners. At release the drain switch and both gate switches open
-* together, so the copy's channel charge stays off PBIAS.
+* While KICK is high a six-times copy of the PBIAS branch (diode MKD, sink MKS) sits on
+* PBIAS and drives it most of the way to its target. Its 1 um devices do not track the
+* 5 um diode exactly, so the diode itself settles the last tens of mV (bias_settle bench).
+* At release the drain switch and both gate switches open together, so the copy's
+* channel charge stays off PBIAS.
 XMPULL PBIAS PULL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 0.3 mA, pulls PBIAS below its target in 0.5 ns
 XMPULLBP PULLB PULL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
 XMPULLBN PULLB PULL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMPUSH NBIAS PULLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lifts NBIAS near its target in the same 0.5 ns
+XMPUSH NBIAS PULLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; lifts NBIAS near its target in the same 0.5 ns
 XMKD KX KPG VDD VDD sg13_lv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; six times the PBIAS diode current at its Vsg
-XMKS KX KNG VSS VSS sg13_lv_nmos w=4.6u l=1u ng=1 ad=1.734p as=1.734p pd=10.88u ps=10.88u ; 24 NBIAS units of current
+XMKS KX KNG VSS VSS sg13_lv_nmos w=4.6u l=1u ng=1 ad=1.564p as=1.564p pd=9.88u ps=9.88u ; 24 NBIAS units of current
 XMKXN KX KICK PBIAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the kick current
 XMKXP KX KICKB PBIAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the kick current
 XMKPN KPG KICK PBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast enough to track PBIAS

@@ -144,10 +144,13 @@ def lock(args):
         except measure.MeasureError:
             inj, unsettled = end - enable, unsettled + 1
         settle["inj"] = max(settle["inj"], inj)
+        # the ring's switching rides on the bias nets, so they too are judged by their
+        # mean over one output period
         for net in ("pbias", "nbias"):
-            final = wave[net][(t > end - 5 * NS) & (t < end)].mean()
+            grid, mean = _window_mean(t, wave[net], ratio * period)
+            final = mean[(grid > end - 5 * NS) & (grid < end)].mean()
             try:
-                value = _settle(t, wave[net], final, 0.005, enable, end)
+                value = _settle(grid, mean, final, 0.005, enable, end)
             except measure.MeasureError:
                 value, unsettled = end - enable, unsettled + 1
             settle[net] = max(settle[net], value)
