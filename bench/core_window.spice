@@ -11,8 +11,10 @@ Vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 Iref iref 0 10u
 Xdac iref en trim2 trim1 trim0 pbias nbias ibuf vdd 0 trimdac
+* the input buffer's mirror diode on the buffer leg
+XMIBUF ibuf ibuf 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Vmc mc 0 {mc_level * vdd}
-Vinj inj_src 0 pulse(0 {vdd} 0 15p 15p {width - 15p} {1 / fin})
+Vinj inj_src 0 pulse(0 {vdd} 0 20p 20p {width - 20p} {1 / fin})
 Rinj inj_src inj 50
 Xcore inj mc en pbias nbias tap vdd 0 core
 XCT tap 0 cparasitic c=3f
@@ -20,8 +22,8 @@ XCT tap 0 cparasitic c=3f
 .tran 5p 60n
 
 .control
-foreach w 80p 120p 160p
-  foreach c 0 7
+foreach w 60p 95p 120p
+  foreach c 0 2 4 7
     foreach f 2.75e9 3.25e9
       foreach m 0 1
         alterparam fin = $f

@@ -9,14 +9,16 @@ Vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 Iref iref 0 10u
 Xdac iref en trim2 trim1 trim0 pbias nbias ibuf vdd 0 trimdac
+* the input buffer's mirror diode on the buffer leg
+XMIBUF ibuf ibuf 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 Vmid mid 0 {vdd / 2}
 Vstarve vdd starve_s 0
-XMSTARVE mid pbias starve_s vdd sg13_lv_pmos w=3.4u l=0.26u ad=1.156p as=1.156p pd=7.48u ps=7.48u
+XMSTARVE mid pbias starve_s vdd sg13_lv_pmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 Vleak leak_s 0 0
-XMLEAK mid nbias leak_s 0 sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMLEAK mid nbias leak_s 0 sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* the DAC's own supply current: IREF, the legs, the 1/8 PBIAS branch and the logic
+* the DAC's own supply current: IREF, the legs, the buffer leg, the PBIAS branch and the logic
 .control
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
