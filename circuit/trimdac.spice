@@ -76,7 +76,10 @@ XCCOMPT2 IREF SEL2 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
 
 * NBIAS diode and the half copy into the PBIAS diode
 * The NBIAS diode carries I_dac, and four of its units (MNS) copy I_dac/2 into the PBIAS
-* diode, which the starving devices copy about 25 times over.
+* diode, which the starving devices copy about 25 times over. At tt (dac_load bench,
+* schematic) a stage's 8/0.26 um starving PMOS at mid-rail carries 50 uA at code 0,
+* 120 uA at code 4 and 172 uA at code 7, and the DAC draws 26 to 40 uA with the reference
+* and the buffer leg.
 XMND0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
 XMND1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
 XMND2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
