@@ -21,7 +21,7 @@ XMG4 0 inj 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68
 XMG5 0 inj5 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPASSN inj5 vdd inj 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPASSP inj5 0 inj vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCW inj 0 cparasitic c=8f
+XCW inj 0 cparasitic c=6f
 
 .tran 10p 30n
 .meas tran switch_open trig v(en) val={vdd / 2} rise=1 targ v(xbuf.close) val={vdd / 2} fall=1
@@ -31,8 +31,8 @@ XCW inj 0 cparasitic c=8f
 .meas tran off_supply_a avg i(vdd) from=1n to=1.9n
 .meas tran off_supply_na param='-1e9 * off_supply_a'
 .meas tran ibuf_v avg v(ibuf) from=28n to=30n
-.meas tran gate_n_v avg v(xbuf.gate_n) from=28n to=30n
-.meas tran gate_p_v avg v(xbuf.gate_p) from=28n to=30n
+.meas tran gate_v avg v(xbuf.gate) from=28n to=30n
+.meas tran foot_v avg v(xbuf.foot) from=28n to=30n
 .meas tran amp_v avg v(xbuf.amp) from=28n to=30n
 .meas tran square_v avg v(xbuf.square) from=28n to=30n
 .meas tran inj_v avg v(inj) from=28n to=30n

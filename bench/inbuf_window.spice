@@ -1,7 +1,7 @@
 Input buffer: INJ window against the DC mean of the gain stage's input
-* The pulse_former bench's buffer and load at 3.0 GHz. A DC current into the PMOS gate
+* The pulse_former bench's buffer and load at 3.0 GHz. A DC current into the gain stage's gate
 * flows out through RF and moves the gate's mean. For each current the bench prints the
-* means of gate_p and of the gain stage's output, and the window w, INJ's time above half
+* means of the gate and of the gain stage's output, and the window w, INJ's time above half
 * of its peak over the input period. An edge-triggered window stays put while the mean moves.
 .param fin=3e9 amp=0.3 source_gain=1.03 shift=0
 .options method=gear reltol=1e-4
@@ -14,7 +14,7 @@ Vsrc emf 0 sin(0 {source_gain * amp} {fin} 0)
 Rsource emf pin_in 50
 Ibuf 0 ibuf 10u
 Xbuf pin_in inj en ibuf vdd 0 inbuf
-Ishift 0 xbuf.gate_p {shift}
+Ishift 0 xbuf.gate {shift}
 
 * injection gates and the modulus switch
 XMG1 0 inj 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -24,9 +24,9 @@ XMG4 0 inj 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68
 XMG5 0 inj5 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPASSN inj5 vdd inj 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPASSP inj5 0 inj vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCW inj 0 cparasitic c=8f
+XCW inj 0 cparasitic c=6f
 
-.save v(inj) v(xbuf.gate_p) v(xbuf.amp)
+.save v(inj) v(xbuf.gate) v(xbuf.amp)
 .tran 2p 40n
 
 .control
@@ -34,7 +34,7 @@ foreach current -400n -200n 0 200n 400n
   alterparam shift = $current
   reset
   run
-  meas tran gate_mean avg v(xbuf.gate_p) from=30n to=40n
+  meas tran gate_mean avg v(xbuf.gate) from=30n to=40n
   meas tran amp_mean avg v(xbuf.amp) from=30n to=40n
   meas tran inj_peak max v(inj) from=30n to=40n
   let half = inj_peak / 2

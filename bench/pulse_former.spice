@@ -1,7 +1,7 @@
 Input buffer with its pulse former: INJ window, swing and supply current
 * The buffer alone, fed through 50 ohm at 1.03 times the stated pin amplitude, with the
 * trim DAC's buffer leg as a 10 uA source into IBUF. INJ carries five 2 um injection gates,
-* one of them through the modulus switch's transmission gate, and 8 fF of wire. Each case
+* one of them through the modulus switch's transmission gate, and 6 fF of wire. Each case
 * prints INJ's peak, its mean width at half of that peak, the INJ pulses per input cycle,
 * the pin amplitude and the buffer's supply current, over 10 ns after 22 ns.
 .param fin=3e9 amp=0.3 source_gain=1.03
@@ -24,7 +24,7 @@ XMG4 0 inj 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68
 XMG5 0 inj5 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPASSN inj5 vdd inj 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPASSP inj5 0 inj vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XCW inj 0 cparasitic c=8f
+XCW inj 0 cparasitic c=6f
 
 .save v(inj) i(vdd) v(pin_in)
 .tran 2p 32n
