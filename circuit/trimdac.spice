@@ -73,6 +73,9 @@ XCCOMPBASE IREF EN cap_cmim w=1.52u l=1.52u ; 3 x 1.16 fF
 XCCOMPT0 IREF SEL0 cap_cmim w=1.14u l=1.14u ; 1 x 1.16 fF, the smallest MIM (1.95 fF)
 XCCOMPT1 IREF SEL1 cap_cmim w=1.24u l=1.24u ; 2 x 1.16 fF
 XCCOMPT2 IREF SEL2 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
+* The buffer leg needs more, about 1.9 fF a unit, because the buffer's footer copies it and
+* the gain stage's bias follows; 3.2 um was set with the startup bench at tt.
+XCCOMPBUF IREF EN cap_cmim w=3.2u l=3.2u
 
 * NBIAS diode and the half copy into the PBIAS diode
 * The NBIAS diode carries I_dac, and four of its units (MNS) copy I_dac/2 into the PBIAS

@@ -113,13 +113,14 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - INJ's mean settles only through the buffer's R_f C, and a window set by a threshold
        moves with that mean, from about 0.1 of the cycle at ss_cold to 0.4 at ff_hot.
      - blocking
-     - A pulse former sets the window by a delay after INJ's rising crossing. A candidate
-       (circuit/inbuf_pulse.spice) gives 131, 116 and 100 ps at ss_cold, tt and ff_hot,
-       following the gate speed rather than PBIAS, because the ring's rise is mostly limited
-       by its switch device at the design current. It draws 0.57 mW at tt and gives no pulse
-       from 150 mV at ss_cold, so it is not in the IP yet (design failures).
-     - pulse_former and core_window block benches; lock (settle_inj_ns)
-     - block benches at tt, ss_cold, ff_hot; not in the IP
+     - The buffer in the IP ends each INJ pulse a delay after its rising edge. The delay
+       follows the corner's gate speed rather than PBIAS, because the ring's rise is mostly
+       limited by its switch device at the design current, and the ring needs wider pulses
+       at ss and narrower at ff (core_window). The window does not follow the mean of the
+       gain stage's input (inbuf_window). At ss_cold the buffer gives no pulse from 150 mV
+       (design failures).
+     - pulse_former, inbuf_window and core_window block benches; lock (settle_inj_ns)
+     - block benches at tt, ss_cold, ff_hot; lock at every corner
    * - 14
      - A trim trial of about 18 ns after lock passes a code whose edge lies inside its probe,
        and the chirp watched its low end for too short a time.
@@ -157,40 +158,46 @@ has run. "Ran at tt" means a schematic run at the typical corner through
    * - R1
      - The /4 and /5 windows barely overlap at tt because w is about half the input cycle.
      - blocking
-     - See 13. With ideal pulses the first-cut core holds both moduli at 2.75 and 3.25 GHz at
-       tt (120 ps at code 7, 160 ps at code 0), but no case holds at ss_cold.
-     - core_window block bench
-     - tt, ss_cold, ff_hot
+     - See 13. A faster ring (8 um starving, 1 um pull-down, 2 um injection device) driven
+       by pulses of about 95 ps at tt holds both moduli at 2.75 and 3.25 GHz from code 1 to 7
+       (trim search).
+     - core_window block bench; trim; chirp rows
+     - every corner
    * - R2
      - The trim was chosen from the free-running frequency, which the injection devices set.
      - blocking
      - Trim search over the lock bounds that bind (prescaler/trim.py), with a fourth trial
-       only where the bisection ends on the untried end code. The DAC's base and legs are not
-       resized yet, because the search finds no code at ss_cold and ff_hot.
+       only where the bisection ends on the untried end code. The DAC's base and legs were
+       resized from the search (3 units plus legs of 1, 2 and 4). The search finds codes with
+       room at tt, ff_cold and ff_hot, none at ss_cold, and is upset by the slow PBIAS at
+       ss_hot.
      - trim (trim_recorded)
      - every corner
    * - R3
      - The self-biased buffer carries 152 uA at tt but 17 uA at ss_cold.
      - blocking
-     - The candidate buffer takes its first stage's current from a 10 uA reference leg (100
-       uA at every corner). Not in the IP yet.
-     - pulse_former block bench; stability, startup
-     - block bench; IP unchanged
+     - The gain stage's current runs through a footer that copies the DAC's 10 uA buffer leg
+       eight times, so it is capped near 80 uA at tt and ff, and at ss_cold the inverter
+       limits itself to about 45 uA.
+     - pulse_former and inbuf_switch block benches; stability, startup
+     - block benches at tt, ss_cold, ff_hot; stability and startup at every corner
    * - R4
      - PBIAS settled in 19.8 ns and INJ's mean moved for 41 ns with the input present.
      - serious
      - The lock bench prints settle_inj_ns, settle_pbias_ns and settle_nbias_ns with the
-       input present, and counts nets still moving at a segment's end. The bias nets are not
-       changed yet.
-     - lock
-     - every corner
+       input present, the bias nets by their mean over one output period, and counts nets
+       still moving at a segment's end. A stronger pull, a larger copy, smaller diodes,
+       source-side leg switches and a gate-to-drain loop were tried (design failures); none
+       settles PBIAS within 5 ns at the hot corners.
+     - lock; bias_settle block bench
+     - every corner; block bench at tt, ss_cold, ff_hot
    * - R5
      - Stage 1 drives the tap and the other stages drive nothing extra.
      - minor
-     - Tried: the tap inverter in every stage cell slowed the first-cut ring out of /4 at tt
-       (design failures). Left until the ring is faster.
-     - function, mc at tt on the variant
-     - yes, not kept
+     - Every stage cell carries the sense inverter, and stage 1's is the tap. It slowed the
+       first-cut ring out of /4 at tt (design failures); the faster ring carries it.
+     - function, mc
+     - every corner
    * - R6
      - The benches drove a 300 mV EMF and the pin saw 296 mV.
      - minor
@@ -209,9 +216,10 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The PBIAS diode (4.4/5 um) and the starving devices (3.4/0.26 um) have different L, so
        their copy ratio spreads 1.24 to 1 over the corners.
      - minor
-     - Not changed yet. It is small beside the ring's speed at ss_cold.
-     - dac_load block bench (starving current at each code)
-     - not run for this case
+     - The spread is counted in the trim range, which the search sizes at every corner
+       (item trim-range of the pending list while ss_cold has no code).
+     - dac_load block bench (starving current at each code); trim
+     - dac_load at tt; trim at every corner
    * - R9
      - results.py wrote 'schematic' without reading the run's netlist column, and trim_sweep
        measured at a fixed 0.6 V.

@@ -1,9 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Runs are
-schematic simulations unless they say otherwise. The block runs of the core with an ideal
-INJ drive were exploratory decks and are not kept in the repository; the buffer and DAC
-block runs are the benches of signoff/blocks.toml.
+schematic simulations unless they say otherwise. Block runs are the benches of
+signoff/blocks.toml. Where an entry lists circuit variants that were tried and not kept, they
+ran in copies of those benches and are described, not kept.
 
 ## Injection in parallel with the pull-down does not select the modulus
 
@@ -122,10 +122,10 @@ case holds: even 160 ps pulses at code 7 give /5 to /6 at 2.75 GHz with MC low, 
 ring is too slow there whatever INJ does. Its 0.5 um injection device and pull-down in
 series, at 1.08 V and -40 C, and the 3.4 um starving device at about 48 uA, set that speed.
 
-Not fixed yet. The ring needs a stronger gated pull-down and more current at the slow corners,
-which a trim range of 1.28 to 1 cannot give. This note is the first of the recorded attempts on
-the rows that fail at ss: function_corners, the chirp rows, sensitivity, mc_response,
-lock_time and trim_recorded.
+The ring needs a stronger gated pull-down and more current at the slow corners, which a trim
+range of 1.28 to 1 cannot give. This note is the first of the recorded attempts on the rows
+that fail at ss: function_corners, the chirp rows, sensitivity, mc_response, lock_time and
+trim_recorded. The second is the faster ring and wider DAC below.
 
 ## Equal stage loads slow the first-cut ring out of /4
 
@@ -136,56 +136,93 @@ counted 46 pulse errors at /4 and none at /5, and the mc bench 49 bad periods (s
 committed benches on that variant of ring.spice and outbuf.spice, which is not kept). The
 first-cut ring has too little speed at /4 near the top of the band to carry the extra load.
 
-Not fixed. The stage cells stay unequal until the ring is made faster; the item is on the
-pending list.
+The faster ring in the IP carries the sense inverter in every stage (see below), and the
+stage cells are now identical.
 
-## The input buffer with its pulse former: pulses at tt and ff_hot, not yet at ss_cold
+## A pulse-forming buffer: three attempts
 
-The buffer in the IP now has a gain stage whose NMOS copies four times the 10 uA at IBUF and
-whose PMOS biases itself through RF, an AC-coupled self-biased squarer, an inverter, and a
-pulse former (a NAND of the edge and its copy three inverters later) that drives INJ. Its
-block runs (pulse_former bench of signoff/blocks.toml, schematic, 1.03 times the stated pin
-amplitude through 50 ohm, INJ loaded by five 2 um gates, the modulus switch and 8 fF) give:
+The narrow INJ window of the frequency plan needs a buffer that squares the input and ends
+each INJ pulse a fixed delay after its rising edge. Three forms were built.
 
-| corner | pin | width at 3.0 GHz | INJ peak | buffer supply |
-|---|---|---|---|---|
-| tt | 150 mV | 163 ps | 1.22 V | 388 uA |
-| tt | 300 mV | 163 ps | 1.22 V | 417 uA |
-| ss_cold | 150 mV | no pulse | 0.3 mV | 57 uA |
-| ss_cold | 300 mV | no pulse (202 ps at 2.75 GHz) | 5 mV | 128 uA |
-| ff_hot | 150 mV | 126 ps | 1.32 V | 479 uA |
-| ff_hot | 300 mV | 126 ps | 1.32 V | 481 uA |
-
-The window follows the gate speed and does not move with the mean of the gain stage's input
-(w moves from 0.488 to 0.487 while the mean of the PMOS gate moves over 67 mV and that of
-the stage's output over 126 mV, inbuf_window bench, tt), but it is about half the cycle,
-against 0.3. The NAND and the driver take about 50 ps for each edge, which adds to the three
-inverter delays. The supply is twice the budget. The INJ load alone is about 33 fF, which
-costs 100 uA at tt and 3 GHz, and a driver with 30 ps edges needs about 13 fF of gate, so
-200 uA leaves little for the gain stage's 40 uA and the rest of the chain.
-
-These were met on the way:
+The first took the gain stage's NMOS current from four times the 10 uA at IBUF and let the
+PMOS bias itself through RF, then squared the stage's output with an AC-coupled self-biased
+inverter, and ended the pulse with a NAND of the edge and its copy three inverters later,
+which drove INJ directly (pulse_former bench on that version, schematic). At tt it drew
+417 uA and gave 163 ps pulses, 126 ps at ff_hot, and at ss_cold no pulse at all from 150 mV
+and none at 3.0 or 3.25 GHz from 300 mV. These were met on the way:
 
 - A self-biased inverter whose current was limited by a mirrored NMOS below it had no
   headroom at ss_cold, where the trip point needs most of 1.08 V, and the mirror fell into
-  triode at 7 to 17 uA. Biasing the NMOS gate from the mirror and only the PMOS through RF
-  gives each device its own Vgs, so the stage draws its 40 uA at every corner.
+  triode at 7 to 17 uA.
 - With the NMOS gate coupled from the pin by its own capacitor, the 10 uA at IBUF needed
-  5 ns to charge it after EN, and the transmission gate across RB is near 100 kohm at mid-rail
-  at ss_cold. The NMOS gate is now coupled from the PMOS gate, so its capacitor holds only the
-  0.1 V between the two biases.
-- The gain peaked by 2 to 3 dB below 300 MHz. A decoupling capacitor behind the header made
-  the PMOS's degeneration fall with frequency, and the squarer's Miller input resistance, seen
-  through a 4 um coupling capacitor, loaded the gain stage below about 700 MHz. Without the
-  capacitor and with a 3 um one the peaking is 0.09 to 0.23 dB.
-- A squarer DC-coupled to the gain stage does not work at both ends, because the stage's
-  output sits at 0.41 V at ss_cold and 0.88 V at ff_hot while a logic trip point moves from
-  0.52 to 0.64 V. A class-A squarer with a replica of the stage's PMOS and a mirrored NMOS sink
-  tracks that level but its falling edge at 13 uA took most of a cycle.
+  5 ns to charge it after EN.
+- The gain peaked by 2 to 3 dB below 300 MHz while a decoupling capacitor sat behind the
+  header, and while the squarer's Miller input resistance loaded the gain stage through a
+  4 um coupling capacitor.
 - A delay made by a stack of three minimum NMOS devices was so slow at ss_cold that the NAND
-  never released and INJ stayed high. Three small inverters replace it.
+  never released and INJ stayed high.
 
-Not fixed. From 150 mV at ss_cold the gain stage swings 0.12 to 0.70 V, but the self-biased
-squarer, whose trip-point current is a few uA per um there, does not follow at 3 GHz. The
-start-up row misses in the IP at tt (21 ns) and ff_hot (20 ns), where the bias drifts by about
-20 mV for 20 ns after the switches open.
+The squarer was the weak link at ss_cold. An inverter biased at its own trip point carries a
+few uA per um at 1.08 V and -40 C, so its gain at 3 GHz is below one whatever its width. The
+second form therefore added a second class-A stage and drove the squarer from it directly.
+Its output then sat 0.1 V below the squarer's trip point at ss_cold, and from 150 mV the
+squarer still did not switch. Shortening the delay to one inverter gave runt pulses at
+every corner, because a NAND and a three-stage driver pass nothing much shorter than about
+70 ps.
+
+The third form is the one in the IP. The gain stage is a self-biased inverter again, so its
+output sits at the squarers' trip point, but its source runs through a footer that copies
+the 10 uA at IBUF eight times and caps the current at tt and ff. Each inverter of the delay
+is weak (0.45 um) for the edge that ends the pulse and strong (1 um) for the recovery, so the
+delay line is back before the next cycle even at ss_cold, and the weak devices follow the
+corner's gate speed. The NAND is small and drives INJ through a driver tapered about 2.5
+times. Its figures are in the next section.
+
+## The buffer in the IP: no pulse from 150 mV at ss_cold
+
+FIGURES_BUFFER
+
+## The ring needs narrow pulses, and the trim must span four to one
+
+The first-cut ring was too slow at ss_cold. The ring in the IP has an 8 um starving device, a
+1 um pull-down switch and a 2 um injection device, and every stage drives a sense inverter
+(stage 1's is the tap), so the stage cells are identical. Driven by ideal INJ pulses and
+biased by the DAC (core_window bench of signoff/blocks.toml, schematic) it holds both moduli
+at 2.75 and 3.25 GHz over a wide range of codes when the pulse is about 95 ps at tt, 120 ps at
+ss_cold and 60 ps at ff_hot, and a 160 ps pulse at tt or 125 ps at ff_hot makes it divide by
+3 or less, because two falls then fit in one pulse. The window width therefore has to follow
+the corner's gate speed, which the third buffer does.
+
+With the buffer in place the trim search (trim bench) showed that the ring needs about four
+times more current at ss_cold than at ff_hot. The first DAC for this ring (5 units plus legs
+of 2, 4 and 8) gave no code below the top of ff_hot's window. The DAC in the IP has a base of
+3 units and legs of 1, 2 and 4, so a code step is 0.625 uA of PBIAS current, and codes hold
+with room at tt, ff_cold and ff_hot (TRIM_FIGURES). Its top code is below what ss_cold needs,
+and the search at ss_hot is upset by the slow PBIAS below.
+
+## PBIAS settles slowly at the hot corners
+
+PBIAS carries the 22 um2 diode and five 8/0.26 um starving gates, about 300 fF, and the
+diode's gm is some tens of uS, so its own time constant is 6 to 10 ns, and from a large error
+it slews at I_p / C, about 10 mV/ns. At enable a 0.5 ns pulse drags PBIAS down from VDD, NBIAS
+gets a short lift, and for 4 ns a six-times copy of the PBIAS branch in 1 um devices drives
+PBIAS towards its target. At hot corners NBIAS is still low during that copy, so the copy
+sinks too little and PBIAS stays 100 to 600 mV high, then slews for 30 ns and more
+(bias_settle bench of signoff/blocks.toml: BIAS_FIGURES). These were tried and not kept, in
+scratch decks of the same bench circuit:
+
+- a 14-times copy instead of six: tt improves at code 4 but codes 0 and 3 settle later, and
+  the hot corners do not move;
+- a longer and stronger pull: PBIAS lands below its target, and the diode's recovery from
+  below is as slow, because its extra current for 150 mV is about one I_p;
+- diodes of a quarter the area (same W/L): the starving gates, not the diode, then dominate
+  the node, and NBIAS overshoots, because the legs' drains charge to VDD while deselected and
+  dump that charge when enabled;
+- the legs' switches moved to the source side, which stops that dump: NBIAS then rises too
+  slowly for the copy;
+- a loop that drives the diode's gate to its drain's voltage during the copy (two versions):
+  the channel charge of a fast-moving 5 um diode enters through its drain with the wrong
+  sign, so the loop rings and settles no faster than the diode.
+
+Not fixed. A start-up whose landing is accurate to a few mV at every corner is still needed;
+the item is on the pending list with its figures.

@@ -1,6 +1,6 @@
 # Integration tolerance
 
-The harness integrates with gear at reltol 1e-4. A looser reltol of 1e-3 is faster, and a bench may use it only where every figure that it prints at tt agrees with the run at 1e-4. The runs below were made by `make tolerance` on two copies of the project that differ only in the harness's reltol line, at commit 67714a8. Each is one `signoff sim` at tt without mismatch samples, with two runs sharing the machine at a time. CPU time is that of signoff and its ngspice runs, and it grows with the machine's other load, so the count of accepted time points is given too.
+The harness integrates with gear at reltol 1e-4. A looser reltol of 1e-3 is faster, and a bench may use it only where every figure that it prints at tt agrees with the run at 1e-4. The runs below were made by `make tolerance` on two copies of the project that differ only in the harness's reltol line, at commit 18b5d3e with uncommitted changes. Each is one `signoff sim` at tt without mismatch samples, with two runs sharing the machine at a time. CPU time is that of signoff and its ngspice runs, and it grows with the machine's other load, so the count of accepted time points is given too.
 
 Pulse counts and codes must be equal. Every other figure must agree within 1% of its value at reltol 1e-4, or within an absolute floor where that is larger (0.05 ns, 1 mV, 0.01 mW, 0.5 points of duty, 0.05 dB, 1 MHz, 1 mV on figures in volts).
 
@@ -8,18 +8,18 @@ Pulse counts and codes must be equal. Every other figure must agree within 1% of
 
 | bench | simulated | CPU at 1e-4 | CPU at 1e-3 | time points at 1e-4 | time points at 1e-3 | figures agree |
 |---|---|---|---|---|---|---|
-| function | 356 ns | 183 s | 82 s | 28462 | 17863 | yes |
-| chirp4 | 572 ns | 296 s | 124 s | 48140 | 28667 | yes |
-| chirp5 | 572 ns | 280 s | 134 s | 44417 | 28657 | no |
-| mc | 127 ns | 70 s | 31 s | 10291 | 6415 | yes |
-| lock | 174 ns | 81 s | 37 s | 13562 | 8773 | no |
-| power | 261 ns | 142 s | 67 s | 21099 | 13144 | no |
-| startup | 32 ns | 12 s | 9 s | 1964 | 1620 | yes |
-| stability | 0 ns | 3 s | 3 s | 0 | 0 | yes |
-| sens4 | 366 ns | 168 s | 90 s | 26419 | 18473 | no |
-| sens5 | 358 ns | 119 s | 77 s | 22754 | 18029 | no |
-| trim | 884 ns | 281 s | 194 s | 53469 | 44552 | yes |
-| all | | 1635 s | 847 s | | | |
+| function | 356 ns | 278 s | 99 s | 40817 | 17862 | no |
+| chirp4 | 572 ns | 470 s | 168 s | 66913 | 28672 | no |
+| chirp5 | 572 ns | 493 s | 185 s | 65651 | 28660 | no |
+| mc | 127 ns | 111 s | 40 s | 14629 | 6414 | no |
+| lock | 174 ns | 133 s | 50 s | 18807 | 8770 | no |
+| power | 261 ns | 215 s | 80 s | 29969 | 13141 | no |
+| startup | 32 ns | 8 s | 7 s | 1663 | 1619 | yes |
+| stability | 0 ns | 4 s | 4 s | 0 | 0 | yes |
+| sens4 | 366 ns | 228 s | 104 s | 33477 | 18462 | no |
+| sens5 | 418 ns | 247 s | 35 s | 37466 | unknown | no comparison, a run failed |
+| trim | 765 ns | 595 s | 229 s | 87347 | 38473 | no |
+| all | | 2782 s | 1000 s | | | |
 
 ## Figures
 
@@ -27,136 +27,119 @@ Pulse counts and codes must be equal. Every other figure must agree within 1% of
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| errors | 0 | 0 | yes |
+| errors | 0 | 25 | no |
 | errors4 | 0 | 0 | yes |
-| errors5 | 0 | 0 | yes |
-| vpin_high | 0.30287 | 0.30261 | yes |
-| vpin_low | -0.30386 | -0.30372 | yes |
-| vpin_mv | 302.87 | 302.61 | yes |
+| errors5 | 0 | 25 | no |
+| vpin_high | 0.30741 | 0.30729 | yes |
+| vpin_low | -0.30669 | -0.30657 | yes |
+| vpin_mv | 306.69 | 306.57 | yes |
 
 ### chirp4
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| duty_worst_pct | 53.534 | 53.631 | yes |
+| duty_worst_pct | 60.188 | 60.967 | no |
 | errors | 0 | 0 | yes |
-| vpin_mv | 302.51 | 302.28 | yes |
-| vpin_start_high | 0.30304 | 0.30288 | yes |
-| vpin_start_low | -0.30426 | -0.30399 | yes |
-| vpin_stop_high | 0.30251 | 0.30228 | yes |
-| vpin_stop_low | -0.30372 | -0.30355 | yes |
+| vpin_mv | 306.59 | 306.49 | yes |
+| vpin_start_high | 0.3075 | 0.30739 | yes |
+| vpin_start_low | -0.30676 | -0.30665 | yes |
+| vpin_stop_high | 0.30734 | 0.30716 | yes |
+| vpin_stop_low | -0.30659 | -0.30649 | yes |
 
 ### chirp5
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| duty_worst_pct | 53.101 | 61.06 | no |
-| errors | 0 | 1 | no |
-| vpin_mv | 302.61 | 302.79 | yes |
-| vpin_start_high | 0.30343 | 0.30324 | yes |
-| vpin_start_low | -0.30465 | -0.30437 | yes |
-| vpin_stop_high | 0.30261 | 0.30279 | yes |
-| vpin_stop_low | -0.30345 | -0.30382 | yes |
+| duty_worst_pct | 54.687 | 64.763 | no |
+| errors | 0 | 67 | no |
+| vpin_mv | 306.59 | 306.48 | yes |
+| vpin_start_high | 0.30749 | 0.30739 | yes |
+| vpin_start_low | -0.30677 | -0.30663 | yes |
+| vpin_stop_high | 0.30733 | 0.30717 | yes |
+| vpin_stop_low | -0.30659 | -0.30648 | yes |
 
 ### mc
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| bad_periods | 0 | 0 | yes |
-| switch_delay_ns | 0.24047 | 0.24487 | yes |
-| vpin_mv | 303.08 | 302.92 | yes |
-| vpin_start_high | 0.30344 | 0.30323 | yes |
-| vpin_start_low | -0.30441 | -0.30426 | yes |
-| vpin_stop_high | 0.30308 | 0.30292 | yes |
-| vpin_stop_low | -0.30385 | -0.30383 | yes |
+| bad_periods | 0 | 6 | no |
+| switch_delay_ns | 0.24378 | 0.24911 | yes |
+| vpin_mv | 306.59 | 306.5 | yes |
+| vpin_start_high | 0.3075 | 0.3074 | yes |
+| vpin_start_low | -0.30675 | -0.30664 | yes |
+| vpin_stop_high | 0.30734 | 0.30719 | yes |
+| vpin_stop_low | -0.30659 | -0.3065 | yes |
 
 ### lock
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| settle_inj_ns | 30.825 | 30.07 | no |
-| settle_nbias_ns | 4.6899 | 4.6895 | yes |
-| settle_pbias_ns | 19.014 | 19.016 | yes |
-| t_lock_ns | 34 | 34 | yes |
-| unlocked_segments | 1 | 1 | yes |
-| vpin_mv | 303.03 | 302.99 | yes |
-| vpin_start_high | 0.30303 | 0.30299 | yes |
-| vpin_start_low | -0.30443 | -0.30417 | yes |
-| vpin_stop_high | 0.30376 | 0.303 | yes |
-| vpin_stop_low | -0.30382 | -0.30375 | yes |
+| settle_inj_ns | 7.127 | 16.97 | no |
+| settle_nbias_ns | 7.1535 | 5.8135 | no |
+| settle_pbias_ns | 31.244 | 31.574 | no |
+| t_lock_ns | 14.784 | 40 | no |
+| unlocked_segments | 0 | 1 | no |
+| unsettled_nets | 0 | 0 | yes |
+| vpin_mv | 306.59 | 306.5 | yes |
+| vpin_start_high | 0.30749 | 0.30738 | yes |
+| vpin_start_low | -0.30676 | -0.30665 | yes |
+| vpin_stop_high | 0.30735 | 0.30721 | yes |
+| vpin_stop_low | -0.30659 | -0.3065 | yes |
 
 ### power
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| p4 | 0.36972 | 0.37393 | no |
-| p4_code0 | 0.36448 | 0.36895 | no |
-| p4_code7 | 0.37694 | 0.38108 | no |
-| p5 | 0.37244 | 0.37608 | yes |
-| p5_code0 | 0.36716 | 0.37075 | yes |
-| p5_code7 | 0.37947 | 0.38288 | yes |
-| p_code0_mw | 0.36716 | 0.37075 | yes |
-| p_code7_mw | 0.37947 | 0.38288 | yes |
-| p_mw | 0.37244 | 0.37608 | yes |
-| vpin_high | 0.30287 | 0.30261 | yes |
-| vpin_low | -0.30386 | -0.30372 | yes |
-| vpin_mv | 302.87 | 302.61 | yes |
+| p4 | 0.62118 | 0.63771 | no |
+| p4_code0 | 0.60551 | 0.62405 | no |
+| p4_code7 | 0.62895 | 0.64506 | no |
+| p5 | 0.62744 | 0.65184 | no |
+| p5_code0 | 0.61777 | 0.6337 | no |
+| p5_code7 | 0.6365 | 0.67085 | no |
+| p_code0_mw | 0.61777 | 0.6337 | no |
+| p_code7_mw | 0.6365 | 0.67085 | no |
+| p_mw | 0.62744 | 0.65184 | no |
+| vpin_high | 0.30741 | 0.30729 | yes |
+| vpin_low | -0.30669 | -0.30657 | yes |
+| vpin_mv | 306.69 | 306.57 | yes |
 
 ### startup
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| bias_v | 0.58495 | 0.58481 | yes |
-| settle_ns | 3.1614 | 3.1674 | yes |
+| bias_v | 0.64455 | 0.64455 | yes |
+| settle_ns | 12.635 | 12.641 | yes |
 
 ### stability
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| gain_3ghz_db | 8.4456 | 8.4456 | yes |
-| gain_mid_db | 17.793 | 17.793 | yes |
-| peaking_db | 0.18173 | 0.18173 | yes |
-| pole_mhz | 23.511 | 23.511 | yes |
+| gain_3ghz_db | 5.1954 | 5.1954 | yes |
+| gain_mid_db | 15.439 | 15.439 | yes |
+| peaking_db | 1.6925 | 1.6925 | yes |
+| pole_mhz | 29.018 | 29.018 | yes |
 
 ### sens4
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| vmin_mv | 174.4 | 178.7 | no |
-| vpin_mv | 174.4 | 178.7 | no |
+| vmin_mv | 79.9 | 86.26 | no |
+| vpin_mv | 79.9 | 86.26 | no |
 
 ### sens5
 
-| figure | reltol 1e-4 | reltol 1e-3 | agrees |
-|---|---|---|---|
-| vmin_mv | 135.1 | 131.2 | no |
-| vpin_mv | 135.1 | 131.2 | no |
+The run at reltol 1e-3 failed: sens5: unread figure 'the command of bench sens5 exited with 1: prescaler.sens: no lock at 300 mV'.
 
 ### trim
 
 | figure | reltol 1e-4 | reltol 1e-3 | agrees |
 |---|---|---|---|
-| code | 3 | 3 | yes |
-| code_error | 0 | 0 | yes |
-| f0_mc0_code0_mhz | 431.53 | 431.46 | yes |
-| f0_mc0_code1_mhz | 439.67 | 439.67 | yes |
-| f0_mc0_code2_mhz | 448.36 | 448.35 | yes |
-| f0_mc0_code3_mhz | 456.18 | 456.15 | yes |
-| f0_mc0_code4_mhz | 464.49 | 464.5 | yes |
-| f0_mc0_code5_mhz | 471.99 | 471.95 | yes |
-| f0_mc0_code6_mhz | 480.11 | 480.11 | yes |
-| f0_mc0_code7_mhz | 487.33 | 487.32 | yes |
-| f0_mc0_mhz | 456.18 | 456.15 | yes |
-| f0_mc1_code0_mhz | 366.75 | 366.71 | yes |
-| f0_mc1_code1_mhz | 373.74 | 373.72 | yes |
-| f0_mc1_code2_mhz | 380.96 | 380.92 | yes |
-| f0_mc1_code3_mhz | 387.78 | 387.77 | yes |
-| f0_mc1_code4_mhz | 394.83 | 394.83 | yes |
-| f0_mc1_code5_mhz | 401.53 | 401.55 | yes |
-| f0_mc1_code6_mhz | 408.56 | 408.57 | yes |
-| f0_mc1_code7_mhz | 415.11 | 415.08 | yes |
-| f0_mc1_mhz | 387.78 | 387.77 | yes |
-| recorded_code | 3 | 3 | yes |
-| residue_pct | 0.0054801 | 0.011837 | yes |
-| ten_periods | 2.052e-08..2.7266e-08 | 2.052e-08..2.727e-08 | yes |
+| code | 4 | 2 | no |
+| code_error | 0 | 2 | no |
+| code_high | 7 | 3 | no |
+| code_high_div4 | 7 | 6 | no |
+| code_high_div5 | 7 | 3 | no |
+| code_low | 1 | 1 | yes |
+| recorded_code | 4 | 4 | yes |
+| vpin_mv | 306.9 | 306.8 | yes |
 
