@@ -1,9 +1,9 @@
 * inbuf: AC-coupled self-biased inverter, squarers and edge-triggered pulse former
 *
-* Operating point at tt, 3.0 GHz and 300 mV at the pin (scratch runs of the pulse_former
-* bench's circuit, schematic): the gain stage carries 72 uA, the squarers, delay and gate
-* 114 uA, the INJ driver 211 uA. INJ pulses are 95 ps wide at half swing at tt, 143 ps at
-* ss_cold and 58 ps at ff_hot.
+* Operating point at tt without input (inbuf_switch bench): gate and amp 0.646 V, foot
+* 0.073 V, IBUF 0.550 V, 77 uA in all. At 3.0 GHz and 300 mV at the pin (pulse_former
+* bench) it draws 408 uA, most of it in the INJ driver, and INJ pulses are 107 ps wide at
+* half swing, 152 ps at ss_cold and 70 ps at ff_hot.
 .subckt inbuf IN INJ EN IBUF VDD VSS
 
 * input coupling, about 100 fF, several times the gate's own load
@@ -14,7 +14,8 @@ XRF amp gate VSS rhigh w=0.5u l=90u b=0
 * gain stage
 * A self-biased inverter, so its output sits at the squarer's trip point at every corner.
 * The footer copies the 10 uA at IBUF eight times and caps the stage near 80 uA at tt and
-* ff. At ss_cold the inverter limits itself first, to about 45 uA.
+* ff. At ss_cold the inverter sits near threshold and limits itself to a few uA without
+* input, which is why it gives no pulse from 150 mV there.
 XMN1 amp gate foot VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMP1 amp gate vdd_gated VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMD IBUF IBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -135,8 +135,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
      - serious
      - Benches cut to what their rows need (README run times). The tolerance comparison
-       (doc/tolerance.md) was made at tt on the first circuit; no bench runs looser than
-       reltol 1e-4 yet, so the budget is not met.
+       (doc/tolerance.md), rerun at tt on the circuit with the pulse former, lets no bench
+       loosen reltol: at 1e-3 the function bench counts 25 errors where 1e-4 counts none. The
+       budget is not met.
      - .ci/run prints its wall and CPU time
      - yes
    * - 16

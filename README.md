@@ -50,33 +50,36 @@ From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt fi
 
 ## How it works
 
-Each stage cell is an inverter whose pull-up is starved by a PMOS on PBIAS and whose pull-down
-runs through an NMOS gated by INJ, the buffered input. A falling edge of an injected stage can
-only happen while INJ is high, so each of the injected stages takes one input cycle per output
-period. With MC high all five stages are injected and the ring divides by 5. With MC low, INJ5
-is held at VDD, stage 5 switches freely, and the ring divides by 4. A weak NBIAS device beside
-each injection device keeps the ring running when INJ rests low. The injection device is kept
-narrow (0.5 um), which shortens the part of the input cycle in which it can complete an edge
-and is what lets one ring bias hold both moduli (see doc/failures.md).
+Each stage cell is an inverter whose pull-up is starved by an 8 um PMOS on PBIAS and whose
+pull-down runs through a 2 um NMOS gated by INJ, the buffered input. A falling edge of an
+injected stage can only happen while INJ is high, so each injected stage takes one input cycle
+per output period. With MC high all five stages are injected and the ring divides by 5. With
+MC low, INJ5 is held at VDD, stage 5 switches freely, and the ring divides by 4. A weak NBIAS
+device beside each injection device keeps the ring running when INJ rests low. Every stage
+drives a sense inverter, and stage 1's is the tap, so the five cells are identical.
 
-The input buffer's gain stage is an AC-coupled inverter whose NMOS copies four times the trim
-DAC's 10 uA buffer leg at IBUF and whose PMOS biases itself through the feedback resistor. An
-AC-coupled squarer and an inverter follow it, and an edge-triggered pulse former makes INJ, a
-pulse that rises at the input's rising crossing and falls three gate delays later. Start-up
-switches across the resistors are closed for the first 3.2 ns after EN (inbuf_switch bench of
-signoff/blocks.toml, tt, schematic). The trim DAC mirrors IREF through an 8-unit reference diode into a 25-unit base leg and 1, 2 and 4-unit legs, and makes
-PBIAS and NBIAS from that current. The ring's output is taken at stage 1, which rises just
-after stage 5 falls, so a modulus change launched by OUT has most of a period to reach the
-switch. The output buffer squares it and drives the flip-flop, and holds OUT low while EN is
-low. In the off state every DAC leg is open, the ring nodes are held at 0 1 0 1 0 and no node
-floats.
+INJ is a short pulse, not the buffered sine. The input buffer's gain stage is an AC-coupled
+self-biased inverter whose current runs through a footer copying the trim DAC's 10 uA buffer
+leg, so it sits at the squarers' trip point and is capped at tt and ff. Two inverters square
+its output, and a pulse former makes INJ: it rises at the input's rising crossing and falls a
+delay later, set by three inverters that are weak for that edge. The delay follows the
+corner's gate speed, which the ring needs (about 150 ps at ss_cold, 107 ps at tt and 70 ps
+at ff_hot, pulse_former bench), and it does not move with the buffer's bias. A start-up switch
+across the feedback resistor is closed for the first 3 ns after EN. The trim DAC mirrors IREF
+through an 8-unit reference diode into a 3-unit base leg and 1, 2 and 4-unit legs, and makes
+NBIAS and, from half of that current, PBIAS. The ring's output is taken at stage 1, which
+rises just after stage 5 falls, so a modulus change launched by OUT has most of a period to
+reach the switch. The output buffer squares it and drives the flip-flop, and holds OUT low
+while EN is low. In the off state every DAC leg is open, the ring nodes are held at 0 1 0 1 0
+and no node floats.
 
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
 trim bench searches for it: it bisects the code for the highest one at which both moduli hold
 at 2.75 GHz and the lowest at which /4 holds at 3.25 GHz, watching each trial for 62 ns after
-the 20 ns allowed for lock, and the recorded code must be their middle. On this first-cut
-circuit the search finds codes 5 to 6 at tt, where code 3 is still recorded because code 5
-slips in the /5 chirp, and no code at the ss and ff corners (doc/failures.md).
+the 20 ns allowed for lock, and the recorded code must be their middle. The search finds codes
+1 to 7 at tt (code 4), 0 to 7 at ff_cold (3) and 1 to 3 at ff_hot (2). At ss_cold no code holds
+/4 at 3.25 GHz, and at ss_hot the search is upset by PBIAS, which is still slewing during its
+trials (doc/failures.md).
 
 ## Use
 
@@ -113,7 +116,7 @@ are in signoff/blocks.toml and run with `signoff sim signoff/blocks.toml BENCH -
 | OUT | output | divided clock, drives one sg13g2_dfrbp_1 clock pin; low while disabled |
 | MC | input | modulus control from the counters' flip-flop: 0 divides by 4, 1 by 5 |
 | EN | input | high enables; low opens every DAC leg, holds the ring and pulls OUT low |
-| TRIM2, TRIM1, TRIM0 | input | static 3-bit trim of the ring current, 1.25 uA a step above a 31.25 uA base |
+| TRIM2, TRIM1, TRIM0 | input | static 3-bit trim of the ring current, 1.25 uA a step above a 3.75 uA base |
 | IREF | input | 10 uA drawn out of the pin by the user's reference |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -144,20 +147,18 @@ sharing the machine, and they grow with its load. The 30 chirp runs are about ha
 A machine of 2 cores would take about 100 minutes, inside the 120-minute CI limit but with
 little room.
 
-## Known limits of this first cut
+## Known limits
 
-Every figure above is from schematic netlists with estimated wire loads. The circuit is the
-first cut, and it meets its rows at tt only. At the ss corners its ring is too slow and at the
-ff corners it races, so no trim code holds there, and the block runs of the core with ideal
-INJ pulses show the same at ss_cold whatever the buffer does (doc/failures.md). At tt the
-trim search finds codes 5 to 6, but code 5 slips in the /5 chirp, so code 3 stays recorded
-and trim_recorded misses by 2 codes. The lock_time figure of 34 ns at tt is the length of the
-/4 segment at 3.15 GHz, in which the ring did not lock, so it is a lower bound. The benches
-drive the pin at 302 to 306 mV for the stated 300 mV (vpin_mv). The figures above predate the
-input buffer with the pulse former, which is not yet through a signoff run. Its block runs
-show one INJ pulse per cycle at tt and ff_hot, but a window near half the cycle, 0.39 mW at tt
-and no pulse from 150 mV at ss_cold (doc/failures.md). Every open item is in signoff/pending with its figure and reason, and each design
-failure met so far is in doc/failures.md.
+Every figure above is from schematic netlists with estimated wire loads. The rows hold at tt,
+ff_cold and ff_hot and mostly at ss_cold, with these exceptions. At ss_cold the buffer gives
+no pulse from 150 mV, so the least input there is 289 mV, and the lock takes longer than
+20 ns at both ss corners. At ss_hot PBIAS is still slewing 30 ns after enable, which costs a
+few pulses in the function and /4 chirp benches and stops the least-input and trim searches.
+At tt two of the ten mismatch samples slip in the /5 chirp. The buffer's gain stage rolls off
+from about 100 MHz, so buffer_stability misses at tt and the ss corners. The benches drive
+the pin at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open item is in
+signoff/pending with its figure and reason, and each design failure met so far is in
+doc/failures.md.
 
 ## Layout of the repository
 

@@ -180,7 +180,31 @@ times. Its figures are in the next section.
 
 ## The buffer in the IP: no pulse from 150 mV at ss_cold
 
-FIGURES_BUFFER
+The pulse_former bench of signoff/blocks.toml (schematic, the pin at 153 and 307 mV, INJ
+loaded by five 2 um injection gates, the modulus switch and 6 fF) gives:
+
+| corner | pin | width at 2.75 / 3.0 / 3.25 GHz | INJ peak | buffer supply at 3.0 GHz |
+|---|---|---|---|---|
+| tt | 153 mV | 107 / 108 / 109 ps | 1.19 V | 401 uA |
+| tt | 307 mV | 106 / 107 / 108 ps | 1.19 V | 408 uA |
+| ss_cold | 153 mV | no pulse | below 1 mV | 38 uA |
+| ss_cold | 307 mV | 158 / 152 / 128 ps | 1.07 V | 327 uA |
+| ff_hot | 153 mV | 69 / 70 / 68 ps | 1.22 V | 487 uA |
+| ff_hot | 307 mV | 69 / 70 / 69 ps | 1.22 V | 475 uA |
+
+The window follows the gate speed and not the mean of the gain stage's input: at tt, w
+stays between 0.31 and 0.32 while a DC current moves the mean of the gate by 54 mV and that
+of the stage's output by 168 mV (inbuf_window bench). The IP's power at tt is 0.627 mW
+(power bench), inside the specification's 0.7 mW, although the buffer alone is over the
+plan's 200 uA. At ss_cold the gain stage is again a self-biased inverter near threshold:
+without input the buffer draws 9.6 uA there against 77 uA at tt (inbuf_switch bench), and
+from 150 mV its output does not swing far enough to move the squarers. The gain stage also
+rolls off from about 100 MHz because of the Miller load of its 4/8 um pair, so its 300 MHz
+gain is 1.7 dB below its peak at tt and 5.2 dB at ss_cold (stability bench), and
+buffer_stability misses there.
+
+Not fixed: the ss_cold sensitivity, the window at tt and ss_cold, and the stage's
+bandwidth. All are on the pending list.
 
 ## The ring needs narrow pulses, and the trim must span four to one
 
@@ -193,11 +217,13 @@ ss_cold and 60 ps at ff_hot, and a 160 ps pulse at tt or 125 ps at ff_hot makes 
 3 or less, because two falls then fit in one pulse. The window width therefore has to follow
 the corner's gate speed, which the third buffer does.
 
-With the buffer in place the trim search (trim bench) showed that the ring needs about four
-times more current at ss_cold than at ff_hot. The first DAC for this ring (5 units plus legs
-of 2, 4 and 8) gave no code below the top of ff_hot's window. The DAC in the IP has a base of
+With the buffer in place the trim search (trim bench) showed that at ss_cold no code up to
+the first DAC's top holds /4 at 3.25 GHz (the periods run long), while at ff_hot codes above
+3 make /5 at 2.75 GHz run short. The first DAC for this ring (5 units plus legs
+of 2, 4 and 8) held only its lowest code at ff_hot, with no room below it. The DAC in the IP has a base of
 3 units and legs of 1, 2 and 4, so a code step is 0.625 uA of PBIAS current, and codes hold
-with room at tt, ff_cold and ff_hot (TRIM_FIGURES). Its top code is below what ss_cold needs,
+with room at tt (1 to 7, code 4), ff_cold (0 to 7, code 3) and ff_hot (1 to 3, code 2) in
+the last signoff run. Its top code is below what ss_cold needs,
 and the search at ss_hot is upset by the slow PBIAS below.
 
 ## PBIAS settles slowly at the hot corners
@@ -208,7 +234,9 @@ it slews at I_p / C, about 10 mV/ns. At enable a 0.5 ns pulse drags PBIAS down f
 gets a short lift, and for 4 ns a six-times copy of the PBIAS branch in 1 um devices drives
 PBIAS towards its target. At hot corners NBIAS is still low during that copy, so the copy
 sinks too little and PBIAS stays 100 to 600 mV high, then slews for 30 ns and more
-(bias_settle bench of signoff/blocks.toml: BIAS_FIGURES). These were tried and not kept, in
+(bias_settle bench of signoff/blocks.toml: PBIAS within 5 mV of its final mean 5 to 17 ns
+after EN at tt, 19 to 24 ns at ss_cold and 27 to 28 ns at ff_hot over codes 0, 3 and 7; the
+lock bench in the IP gives 31 ns at tt, 27 to 35 ns at ff and 40 ns or more at ss). These were tried and not kept, in
 scratch decks of the same bench circuit:
 
 - a 14-times copy instead of six: tt improves at code 4 but codes 0 and 3 settle later, and
