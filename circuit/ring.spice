@@ -1,7 +1,8 @@
 * Five-stage current-starved ring with series injection
 
 * One stage. The injection device sits in series with the pull-down, so a falling output
-* waits for INJ high. The NBIAS device beside it is a weak leak that keeps the ring running
+* waits for INJ high. At tt and the recorded code 4 the starving PMOS carries 120 uA with its
+* drain at mid-rail (dac_load bench). The NBIAS device beside it is a weak leak that keeps the ring running
 * while INJ rests low. Every stage drives a sense inverter: stage 1's is the tap, and the
 * others' are equal dummy loads.
 .subckt ring_stage IN OUT INJ HOLDN HOLDP SENSE PBIAS NBIAS VDD VSS
