@@ -206,16 +206,18 @@ buffer_stability misses there.
 Not fixed: the ss_cold sensitivity, the window at tt and ss_cold, and the stage's
 bandwidth. All are on the pending list.
 
-## The ring needs narrow pulses, and the trim must span four to one
+## The ring needs narrow pulses, and the trim a wider span
 
 The first-cut ring was too slow at ss_cold. The ring in the IP has an 8 um starving device, a
 1 um pull-down switch and a 2 um injection device, and every stage drives a sense inverter
-(stage 1's is the tap), so the stage cells are identical. Driven by ideal INJ pulses and
-biased by the DAC (core_window bench of signoff/blocks.toml, schematic) it holds both moduli
-at 2.75 and 3.25 GHz over a wide range of codes when the pulse is about 95 ps at tt, 120 ps at
-ss_cold and 60 ps at ff_hot, and a 160 ps pulse at tt or 125 ps at ff_hot makes it divide by
-3 or less, because two falls then fit in one pulse. The window width therefore has to follow
-the corner's gate speed, which the third buffer does.
+(stage 1's is the tap), so the stage cells are identical. Driven by ideal INJ pulses (20 ps
+edges) and biased by the DAC (core_window bench of signoff/blocks.toml, schematic, codes 0, 2,
+4 and 7, both moduli at 2.75 and 3.25 GHz), it holds all four cases at codes 2 to 7 with 60
+or 95 ps pulses at tt, but with 120 ps only at code 0. At ff_hot 60 ps pulses hold at codes 2
+to 7, 95 ps only at code 0, and 120 ps at no code, because two falls then fit in one pulse
+(it divides by 3 or less). At ss_cold only 120 ps pulses at code 7 hold all four cases, and
+95 ps pulses at no code, because the gated fall needs the longer pulse there. The window width
+therefore has to follow the corner's gate speed, which the third buffer does.
 
 With the buffer in place the trim search (trim bench) showed that at ss_cold no code up to
 the first DAC's top holds /4 at 3.25 GHz (the periods run long), while at ff_hot codes above
