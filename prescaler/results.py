@@ -170,12 +170,14 @@ def table(rows, values, pending, run_date, build, kind):
                 missing = [corner for corner, value in by_corner.items() if value is None]
                 worst_text = f"no value at {', '.join(missing)}" if missing else "see logs"
                 where = ""
+        # a figure past its limit, or a corner without one, is a miss whatever the list says
+        missed = (found and margin(row, value) < 0) or (not found and worst_text != "see logs")
         if worst_text == "not built":
             status = "not built"
         elif row.get("stretch"):
             status = "stretch, printed only"
-        elif row["name"] in pending:
-            status = "missed, pending"
+        elif missed or row["name"] in pending:
+            status = "missed, pending" if row["name"] in pending else "missed, not on the pending list"
         else:
             status = "met"
         lines.append(f"| {row['name']} | {limit_text(row)} | {tt_text} | {worst_text} | "

@@ -396,3 +396,16 @@ def test_bias_settle_counts_a_net_still_moving(monkeypatch, tmp_path, capsys):
     assert status == 0
     assert figures["unsettled_nets"] == 1
     assert figures["settle_pbias_ns_code7"] == pytest.approx(33.0, abs=0.01)
+
+
+def test_results_status_follows_the_figure_and_the_list(tmp_path):
+    build = project(tmp_path, VALUES_HEADER
+                    + "duty,tt,52.1,%,schematic\npower,tt,0.9,mW,schematic\n")
+    sens_run(build, "tt", [CELLS["core.schematic.spice"]])
+    sens_run(build, "ss_cold", [CELLS["core.schematic.spice"]], log="no lock\n")
+    (tmp_path / "signoff/pending").write_text("# open items\nprescaler:spec:sensitivity  no lock\n")
+    assert results.main(tmp_path) == 0
+    rows = table_rows(tmp_path)
+    assert rows["duty"]["status"] == "met"
+    assert rows["power"]["status"] == "missed, not on the pending list"
+    assert rows["sensitivity"]["status"] == "missed, pending"

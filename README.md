@@ -26,25 +26,25 @@ From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt fi
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 pulses | 0 | 0 | tt | schematic | met |
-| function_corners | at most 0 pulses | 0 | 120 | ss_cold | schematic | missed, pending |
-| chirp_div4 | at most 0 pulses | 0 | 237 | ss_cold | schematic | missed, pending |
-| chirp_div5 | at most 0 pulses | 0 | 202 | ss_cold | schematic | missed, pending |
-| chirp_div4_mismatch | at most 0 pulses | samples only | 58 | tt sample 9 | schematic | missed, pending |
-| chirp_div5_mismatch | at most 0 pulses | samples only | 1 | tt sample 6 | schematic | missed, pending |
-| sensitivity_div4 | at most 150 mV | 174.4 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
-| sensitivity_div5 | at most 150 mV | 135.1 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 53.5339 | 68.9353 | ss_cold | schematic | missed, pending |
-| duty_div5 | at least 35, at most 65 % | 53.1006 | 61.036 | ff_cold | schematic | met |
-| mc_response | at most 0 periods | 0 | 78 | ff_hot | schematic | missed, pending |
-| lock_time | at most 20 ns | 34 | 40 | ss_cold | schematic | missed, pending |
-| power | at most 0.7 mW | 0.372442 | 0.372442 | tt | schematic | met |
-| buffer_startup | at most 10 ns | 3.16141 | 5.66377 | ss_hot | schematic | met |
-| buffer_stability | at most 1 dB | 0.181728 | 3.34321 | ss_cold | schematic | missed, pending |
+| function_corners | at most 0 pulses | 0 | 4 | ss_hot | schematic | missed, pending |
+| chirp_div4 | at most 0 pulses | 0 | 2 | ss_hot | schematic | missed, pending |
+| chirp_div5 | at most 0 pulses | 0 | 2 | ss_hot | schematic | missed, pending |
+| chirp_div4_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
+| chirp_div5_mismatch | at most 0 pulses | samples only | 170 | tt sample 7 | schematic | missed, pending |
+| sensitivity_div4 | at most 150 mV | 79.9 | no value at ss_cold, ss_hot |  | schematic | missed, pending |
+| sensitivity_div5 | at most 150 mV | 79.89 | no value at ss_hot |  | schematic | missed, pending |
+| duty_div4 | at least 35, at most 65 % | 60.1907 | 62.3579 | ff_hot | schematic | met |
+| duty_div5 | at least 35, at most 65 % | 54.6892 | 55.5402 | ff_hot | schematic | met |
+| mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
+| lock_time | at most 20 ns | 19.5606 | 40 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.627506 | 0.627506 | tt | schematic | met |
+| buffer_startup | at most 10 ns | 3.44311 | 8.65046 | ff_cold | schematic | met |
+| buffer_stability | at most 1 dB | 1.69248 | 5.23869 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
 | jitter | at most 1 ps rms (stretch) | not measured | not built |  |  | not built |
 | wide_lock_div4 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
 | wide_lock_div5 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
-| trim_recorded | at most 0 codes | 2 | no value at ff_cold, ff_hot, ss_cold, ss_hot |  | schematic | missed, pending |
+| trim_recorded | at most 0 codes | 0 | no value at ss_cold, ss_hot |  | schematic | missed, pending |
 
 <!-- end of results -->
 
@@ -122,30 +122,30 @@ are in signoff/blocks.toml and run with `signoff sim signoff/blocks.toml BENCH -
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-23),
-which gave the results table above, took 1,537 s of wall time and 198 CPU minutes, against a
-budget of 30 minutes and 150 CPU minutes. `.ci/run` prints both at its end. Every bench runs at
-reltol 1e-4 with gear. A bench may move to 1e-3, which halves its time, only where every
-figure at tt agrees at both settings, and doc/tolerance.md records that comparison for the
-current circuit. No bench has moved yet, because the comparison fails for chirp5, lock, power
-and both least-input searches and the saving from the others does not reach the budget.
+The last CI run (`bash .ci/run` on a clean clone of commit d710807 with an empty HOME, 8
+cores, 2026-12-23), which gave the results table above, took 3,610 s of wall time and 408 CPU
+minutes, against a budget of 30 minutes and 150 CPU minutes. `.ci/run` prints both at its
+end. It ended in SIGNOFF FAIL, because chirp_div5 missed at ss_hot and was not yet on the
+pending list; the list now holds it, and the table's figures come from that run. Every bench
+runs at reltol 1e-4 with gear. doc/tolerance.md compares every bench at tt at 1e-4 and 1e-3
+on this circuit, and no bench may move, because at 1e-3 the function bench counts 25 pulse
+errors where 1e-4 counts none.
 
 | bench | runs in CI | simulated a run | CPU a run at tt |
 |---|---|---|---|
-| function | 5 | 356 ns | 183 s |
-| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 572 ns | 296 s, 280 s |
-| mc | 5 | 127 ns | 70 s |
-| lock | 5 | 174 ns | 81 s |
-| power | 1 | 147 ns and 2 of 57 ns | 142 s |
-| sens4, sens5 | 5 each | 2 to 10 trials of 52 to 60 ns | 168 s, 119 s |
-| trim | 5 | 9 to 12 trials of 85 ns | 281 s |
-| startup | 5 | 32 ns | 12 s |
-| stability | 5 | .ac | 3 s |
+| function | 6 (5 corners and the planted fault) | 356 ns | 278 s |
+| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 572 ns | 470 s, 493 s |
+| mc | 5 | 127 ns | 111 s |
+| lock | 5 | 174 ns | 133 s |
+| power | 1 | 261 ns in three runs | 215 s |
+| sens4, sens5 | 5 each | trials of 52 to 60 ns | 228 s, 247 s |
+| trim | 5 | 9 to 12 trials of 85 ns | 595 s |
+| startup | 5 | 32 ns | 8 s |
+| stability | 5 | .ac | 4 s |
 
 The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md, with two runs
-sharing the machine, and they grow with its load. The 30 chirp runs are about half the total.
-A machine of 2 cores would take about 100 minutes, inside the 120-minute CI limit but with
-little room.
+sharing the machine, and they grow with its load. The 30 chirp runs are about 60 % of the
+total. A machine of 2 cores would need about 200 minutes, past the 120-minute CI limit.
 
 ## Known limits
 
