@@ -24,6 +24,8 @@ XMFT foot IBUF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u
 XCFT foot VSS cap_cmim w=6u l=6u
 
 * power gating of the gain stage
+* 10 um header for a few mV of drop; no decoupling behind it, because one there showed as
+* gain peaking near 1 GHz
 XMH vdd_gated en_b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 XMVC vdd_gated en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMIC IBUF en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

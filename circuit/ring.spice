@@ -1,12 +1,12 @@
 * Five-stage current-starved ring with series injection
 
 * One stage. The injection device sits in series with the pull-down, so a falling output
-* waits for INJ high. At tt and the recorded code 4 the starving PMOS carries 120 uA with its
-* drain at mid-rail (dac_load bench). The NBIAS device beside it is a weak leak that keeps the ring running
+* waits for INJ high. The NBIAS device beside it is a weak leak that keeps the ring running
 * while INJ rests low. Every stage drives a sense inverter: stage 1's is the tap, and the
 * others' are equal dummy loads.
 .subckt ring_stage IN OUT INJ HOLDN HOLDP SENSE PBIAS NBIAS VDD VSS
-* starved pull-up: 8 um keeps the rise switch-limited at the top codes of ss_cold
+* starved pull-up: 8 um carries 50 to 172 uA over the codes at tt, 120 uA at the recorded
+* code 4, with its drain at mid-rail (dac_load bench, schematic)
 XMSTARVEP pullup PBIAS VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMUP OUT IN pullup VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

@@ -64,7 +64,7 @@ leg, so it sits at the squarers' trip point and is capped at tt and ff. Two inve
 its output, and a pulse former makes INJ: it rises at the input's rising crossing and falls a
 delay later, set by three inverters that are weak for that edge. The delay follows the
 corner's gate speed, which the ring needs (about 150 ps at ss_cold, 107 ps at tt and 70 ps
-at ff_hot, pulse_former bench), and it does not move with the buffer's bias. A start-up switch
+at ff_hot, pulse_former block bench, schematic), and it does not move with the buffer's bias. A start-up switch
 across the feedback resistor is closed for the first 3 ns after EN. The trim DAC mirrors IREF
 through an 8-unit reference diode into a 3-unit base leg and 1, 2 and 4-unit legs, and makes
 NBIAS and, from half of that current, PBIAS. The ring's output is taken at stage 1, which
