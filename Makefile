@@ -26,9 +26,9 @@ crossings:
 results:
 	python3 -m prescaler.results
 
-# every bench at tt at reltol 1e-4 and 1e-3, two simulations at a time, into doc/tolerance.md
+# every bench at tt with gear at reltol 1e-4 and with trap at 3e-4, into doc/tolerance.md
 tolerance:
-	python3 -m prescaler.tolerance --output doc/tolerance.md
+	python3 -m prescaler.tolerance --jobs 3 --output doc/tolerance.md
 
 # chirp4 and chirp5 at tt with the trim code one step off each way, into doc/offcode.md
 offcode:

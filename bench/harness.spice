@@ -2,8 +2,10 @@
 
 .include circuit/prescaler.spice
 .include bench/trim.spice
-.options method=gear
-.options reltol=1e-4
+* trap at 3e-4 gives the figures of gear at 1e-4 at tt in less than half the time
+* (doc/tolerance.md); a bench that disagrees includes bench/exact.spice after this file
+.options method=trap
+.options reltol=3e-4
 
 * supplies: the IP, its flip-flop load and the bench's drivers apart
 Vdd vdd 0 {vdd}

@@ -1,6 +1,8 @@
 Lock from enable at 2.85 and 3.15 GHz, /4 and /5
 .param amp=0.3 f_one=2.85e9 f_two=3.15e9 f_three=2.85e9 f_four=3.15e9 t_one=41.5n t_two=85.5n t_three=132.5n
 .include bench/harness.spice
+* settle_inj_ns moves past its floor under the harness's trap setting at tt (doc/tolerance.md)
+.include bench/exact.spice
 .include bench/steps.spice
 
 * four enables, each after 7 ns with EN low, the frequency stepped while EN is low

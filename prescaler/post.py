@@ -97,14 +97,6 @@ def _settle(t, v, final, tolerance, t_from, t_to):
     return t[last + 1] - t_from
 
 
-def _moving_mean(t, v, span):
-    """Mean of v over the preceding span at each sample, on a uniform grid."""
-    grid = np.arange(t[0], t[-1], span / 20)
-    values = np.interp(grid, t, v)
-    kernel = np.ones(20) / 20
-    return grid[19:], np.convolve(values, kernel, "valid")
-
-
 def _window_mean(t, v, span, step=10e-12):
     """Mean of v over the span before each point of a uniform grid, from the exact
     integral of the piecewise-linear waveform."""
@@ -133,9 +125,11 @@ def lock(args):
             unlocked += 1
         worst = max(worst, t_lock)
 
-        # bias settling: INJ averaged over an input cycle, the bias nets directly
+        # bias settling: INJ averaged over an output period, because the ring's kick-back
+        # rides on it at the output frequency and its mean over an input cycle ripples by
+        # about the tolerance
         period = float(np.median(np.diff(in_edges[(in_edges > enable) & (in_edges < end)])))
-        grid, inj_mean = _moving_mean(t, wave["inj"], period)
+        grid, inj_mean = _window_mean(t, wave["inj"], ratio * period)
         final = inj_mean[(grid > end - 5 * NS) & (grid < end)].mean()
         # a net still moving at the segment's end is reported at the segment's length, a
         # lower bound, and counted
@@ -144,8 +138,7 @@ def lock(args):
         except measure.MeasureError:
             inj, unsettled = end - enable, unsettled + 1
         settle["inj"] = max(settle["inj"], inj)
-        # the ring's switching rides on the bias nets, so they too are judged by their
-        # mean over one output period
+        # the bias nets likewise
         for net in ("pbias", "nbias"):
             grid, mean = _window_mean(t, wave[net], ratio * period)
             final = mean[(grid > end - 5 * NS) & (grid < end)].mean()

@@ -1,4 +1,4 @@
-"""Every bench at tt with the harness at reltol 1e-4 and at 1e-3, compared in doc/tolerance.md.
+"""Every bench at tt with the harness at two integration settings, compared in doc/tolerance.md.
 
 Run from the project's root: `python3 -m prescaler.tolerance` (make tolerance).
 """
@@ -14,8 +14,11 @@ import tempfile
 import tomllib
 
 HARNESS = "bench/harness.spice"
+EXACT = "bench/exact.spice"
 CONFIG = "signoff/prescaler.toml"
 RELTOL_LINE = re.compile(r"^\.options[ \t]+reltol[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
+METHOD_LINE = re.compile(r"^\.options[ \t]+method[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
+METHODS = ("gear", "trap")
 
 # Agreement: counts equal, any other figure within RELATIVE of the tighter run or within
 # the floor of its unit, whichever is larger.
@@ -35,32 +38,83 @@ class ToleranceError(RuntimeError):
 
 # Project copies
 
-def set_reltol(text, reltol):
-    """The harness text with its one reltol line set to reltol."""
-    found = RELTOL_LINE.findall(text)
+def one_line(pattern, text, what, path=HARNESS):
+    found = pattern.findall(text)
     if len(found) != 1:
-        raise ToleranceError(f"{HARNESS} holds {len(found)} '.options reltol=' lines, expected one")
+        raise ToleranceError(f"{path} holds {len(found)} '.options {what}=' lines, expected one")
+
+
+def set_reltol(text, reltol, path=HARNESS):
+    """The text with its one reltol line set to reltol."""
+    one_line(RELTOL_LINE, text, "reltol", path)
     return RELTOL_LINE.sub(f".options reltol={reltol}", text)
 
 
-def copy_changed(root, folder, path, change):
-    """Copy the project's working tree to folder, with one line of path changed by change."""
-    ignore = shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache")
-    shutil.copytree(root, folder, ignore=ignore)
+def parse_setting(text):
+    """'gear,1e-4' as (method, reltol)."""
+    method, comma, reltol = text.partition(",")
+    if not comma or method not in METHODS:
+        raise ToleranceError(f"setting {text!r} is not METHOD,RELTOL with METHOD in {METHODS}")
+    spice_number(reltol)
+    return method, reltol
+
+
+def read_setting(path):
+    """(method, reltol) of a file's one method line and one reltol line."""
+    with open(path) as handle:
+        text = handle.read()
+    one_line(METHOD_LINE, text, "method", path)
+    one_line(RELTOL_LINE, text, "reltol", path)
+    return (METHOD_LINE.search(text).group(0).split("=")[1].strip(),
+            RELTOL_LINE.search(text).group(0).split("=")[1].strip())
+
+
+def set_integration(text, setting, path=HARNESS):
+    """The text with its one method line and its one reltol line set."""
+    method, reltol = setting
+    one_line(METHOD_LINE, text, "method", path)
+    return METHOD_LINE.sub(f".options method={method}", set_reltol(text, reltol, path))
+
+
+def change_lines(folder, path, change, lines):
+    """Rewrite folder/path by change, which may alter at most lines lines."""
     target = os.path.join(folder, path)
     with open(target) as handle:
         text = handle.read()
     changed = change(text)
     before, after = text.splitlines(), changed.splitlines()
-    if len(before) != len(after) or sum(a != b for a, b in zip(before, after)) > 1:
-        raise ToleranceError(f"the change to {path} touched more than one line")
+    if len(before) != len(after) or sum(a != b for a, b in zip(before, after)) > lines:
+        raise ToleranceError(f"the change to {path} touched more than {lines} lines")
     with open(target, "w") as handle:
         handle.write(changed)
 
 
-def copy_project(root, folder, reltol):
-    """Copy the project's working tree to folder, with only the harness's reltol changed."""
-    copy_changed(root, folder, HARNESS, lambda text: set_reltol(text, reltol))
+def copy_changed(root, folder, path, change, lines=1):
+    """Copy the project's working tree to folder, with at most lines lines of path changed."""
+    ignore = shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache")
+    shutil.copytree(root, folder, ignore=ignore)
+    change_lines(folder, path, change, lines)
+
+
+def copy_project(root, folder, setting):
+    """Copy the project's working tree to folder with the harness's method and reltol set,
+    and bench/exact.spice set alike, so a bench that includes it runs at the setting too."""
+    copy_changed(root, folder, HARNESS, lambda text: set_integration(text, setting), 2)
+    if os.path.isfile(os.path.join(folder, EXACT)):
+        change_lines(folder, EXACT, lambda text: set_integration(text, setting, EXACT), 2)
+
+
+def runs_exact(root, bench):
+    """Whether a bench's deck, or the module of a command bench, includes bench/exact.spice."""
+    if "deck" in bench:
+        path = os.path.join(root, bench["deck"])
+    else:
+        match = re.search(r"-m\s+([\w.]+)", bench.get("command", ""))
+        if not match:
+            raise ToleranceError(f"{bench['name']}: neither a deck nor a python -m command")
+        path = os.path.join(root, *match.group(1).split(".")) + ".py"
+    with open(path) as handle:
+        return f".include {EXACT}" in handle.read()
 
 
 # Simulated time
@@ -246,29 +300,36 @@ def number(value):
     return f"{value:.5g}"
 
 
-def report(results, settings, corner, commit):
-    tight, loose = settings
+def label(setting):
+    method, reltol = setting
+    return f"{method} {reltol}"
+
+
+def report(results, settings, corner, commit, ci_setting=None):
+    tight, loose = (label(setting) for setting in settings)
     lines = [
         "# Integration tolerance",
         "",
-        f"The harness integrates with gear at reltol {tight}. A looser reltol of {loose} is "
+        f"The harness integrates with {tight} (method and reltol). The setting {loose} is "
         f"faster, and a bench may use it only where every figure that it prints at {corner} "
         f"agrees with the run at {tight}. The runs below were made by `make tolerance` on two "
-        "copies of the project that differ only in the harness's reltol line, at commit "
-        f"{commit}. Each is one `signoff sim` at {corner} without mismatch samples, with two "
-        "runs sharing the machine at a time. CPU time is that of signoff and its ngspice runs, "
-        "and it grows with the machine's other load, so the count of accepted time points is "
-        "given too.",
+        "copies of the project that differ only in the harness's method and reltol lines, at "
+        f"commit {commit}. Each is one `signoff sim` at {corner} without mismatch samples, "
+        "with several runs sharing the machine at a time. CPU time is that of signoff and its "
+        "ngspice runs, and it grows with the machine's other load, so the count of accepted "
+        "time points is given too. Both copies set bench/exact.spice like the harness, so "
+        "a bench that includes it is compared too; the last column says which setting CI "
+        "runs it at.",
         "",
         "Pulse counts and codes must be equal. Every other figure must agree within "
-        f"{RELATIVE:.0%} of its value at reltol {tight}, or within an absolute floor where that "
+        f"{RELATIVE:.0%} of its value at {tight}, or within an absolute floor where that "
         "is larger (" + ", ".join(text for _, text in FLOORS.values()) + ").",
         "",
         "## Benches",
         "",
         f"| bench | simulated | CPU at {tight} | CPU at {loose} | time points at {tight} "
-        f"| time points at {loose} | figures agree |",
-        "|---|---|---|---|---|---|---|",
+        f"| time points at {loose} | figures agree | in CI |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for bench, (first, second, rows, same) in results.items():
         if "error" in first or "error" in second:
@@ -278,20 +339,21 @@ def report(results, settings, corner, commit):
         simulated = first.get("simulated")
         lines.append(f"| {bench} | {'unknown' if simulated is None else f'{simulated * 1e9:.0f} ns'} "
                      f"| {first['cpu']:.0f} s | {second['cpu']:.0f} s | {first.get('points', 'unknown')} "
-                     f"| {second.get('points', 'unknown')} | {verdict} |")
+                     f"| {second.get('points', 'unknown')} | {verdict} "
+                     f"| {(ci_setting or {}).get(bench, 'unknown')} |")
     total_first = sum(item[0]["cpu"] for item in results.values())
     total_second = sum(item[1]["cpu"] for item in results.values())
-    lines += [f"| all | | {total_first:.0f} s | {total_second:.0f} s | | | |", ""]
+    lines += [f"| all | | {total_first:.0f} s | {total_second:.0f} s | | | | |", ""]
 
     lines += ["## Figures", ""]
     for bench, (first, second, rows, same) in results.items():
         lines += [f"### {bench}", ""]
-        for result, reltol in ((first, tight), (second, loose)):
+        for result, setting in ((first, tight), (second, loose)):
             if "error" in result:
-                lines += [f"The run at reltol {reltol} failed: {result['error']}.", ""]
+                lines += [f"The run at {setting} failed: {result['error']}.", ""]
         if not rows:
             continue
-        lines += [f"| figure | reltol {tight} | reltol {loose} | agrees |", "|---|---|---|---|"]
+        lines += [f"| figure | {tight} | {loose} | agrees |", "|---|---|---|---|"]
         for name, value_first, value_second, same_figure in rows:
             lines.append(f"| {name} | {number(value_first)} | {number(value_second)} | "
                          f"{'yes' if same_figure else 'no'} |")
@@ -299,10 +361,10 @@ def report(results, settings, corner, commit):
     return "\n".join(lines)
 
 
-def bench_names(root):
+def bench_entries(root):
     with open(os.path.join(root, CONFIG), "rb") as handle:
         config = tomllib.load(handle)
-    return [bench["name"] for bench in config.get("bench", [])]
+    return {bench["name"]: bench for bench in config.get("bench", [])}
 
 
 def commit_of(root):
@@ -320,8 +382,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="prescaler.tolerance")
     parser.add_argument("--bench", action="append", help="default: every bench of the configuration")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--tight", default="1e-4")
-    parser.add_argument("--loose", default="1e-3")
+    parser.add_argument("--tight", default="gear,1e-4", help="METHOD,RELTOL of the reference")
+    parser.add_argument("--loose", default="trap,3e-4", help="METHOD,RELTOL to compare")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
     parser.add_argument("--scratch", help="folder for the copies, outside the repository")
     parser.add_argument("--output", default="doc/tolerance.md")
@@ -330,16 +392,28 @@ def main(argv=None):
     root = os.getcwd()
     commit = commit_of(root)
     try:
-        benches = args.bench or bench_names(root)
+        entries = bench_entries(root)
+        benches = args.bench or list(entries)
         if not benches:
             raise ToleranceError(f"{CONFIG} lists no bench")
+        unknown = [name for name in benches if name not in entries]
+        if unknown:
+            raise ToleranceError(f"{CONFIG} has no bench {', '.join(unknown)}")
+        in_ci = {HARNESS: label(read_setting(os.path.join(root, HARNESS)))}
+        if os.path.isfile(os.path.join(root, EXACT)):
+            in_ci[EXACT] = label(read_setting(os.path.join(root, EXACT)))
+        ci_setting = {name: in_ci[EXACT if runs_exact(root, entries[name]) else HARNESS]
+                      for name in benches}
         scratch = os.path.realpath(args.scratch or tempfile.mkdtemp(prefix="prescaler-tolerance-"))
         if os.path.commonpath([scratch, os.path.realpath(root)]) == os.path.realpath(root):
             raise ToleranceError(f"{scratch} is inside the repository")
+        settings = (parse_setting(args.tight), parse_setting(args.loose))
+        if settings[0] == settings[1]:
+            raise ToleranceError("the two settings are the same")
         copies = {}
-        for reltol in (args.tight, args.loose):
-            copies[reltol] = os.path.join(scratch, f"reltol_{reltol}")
-            copy_project(root, copies[reltol], reltol)
+        for setting in settings:
+            copies[setting] = os.path.join(scratch, "_".join(setting))
+            copy_project(root, copies[setting], setting)
     except (ToleranceError, OSError) as error:
         print(f"prescaler.tolerance: {error}", file=sys.stderr)
         return 1
@@ -348,17 +422,17 @@ def main(argv=None):
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for bench in benches:
-            for reltol in (args.tight, args.loose):
-                jobs[(bench, reltol)] = pool.submit(simulate, copies[reltol], bench, args.corner)
-        for (bench, reltol), job in jobs.items():
+            for setting in settings:
+                jobs[(bench, setting)] = pool.submit(simulate, copies[setting], bench, args.corner)
+        for (bench, setting), job in jobs.items():
             result = job.result()
-            print(f"{bench} at reltol {reltol}: {result['cpu']:.0f} s CPU"
+            print(f"{bench} at {label(setting)}: {result['cpu']:.0f} s CPU"
                   + (f", {result['error']}" if "error" in result else ""))
 
     results = {}
     failed = False
     for bench in benches:
-        first, second = jobs[(bench, args.tight)].result(), jobs[(bench, args.loose)].result()
+        first, second = jobs[(bench, settings[0])].result(), jobs[(bench, settings[1])].result()
         if "error" in first or "error" in second:
             failed = True
             rows, same = [], False
@@ -367,7 +441,7 @@ def main(argv=None):
         results[bench] = (first, second, rows, same)
 
     with open(args.output, "w") as handle:
-        handle.write(report(results, (args.tight, args.loose), args.corner, commit) + "\n")
+        handle.write(report(results, settings, args.corner, commit, ci_setting) + "\n")
     print(f"wrote {args.output}")
     return 1 if failed else 0
 

@@ -97,7 +97,8 @@ def test_chirp_timing(name):
     text = deck(name)
     values = params(text)
     assert values["t_dwell"] == pytest.approx(LOCKED + 100 * NS)
-    assert values["t_sweep"] == pytest.approx(300 * NS)
+    # a slow chirp: 3 MHz a ns moves 30 MHz in a 10 ns lock transient, far inside the window
+    assert (values["f_stop"] - values["f_start"]) / values["t_sweep"] <= 3e6 / NS * 1.001
     assert values["f_start"] == pytest.approx(2.85e9) and values["f_stop"] == pytest.approx(3.15e9)
     assert tran_stop(text) - values["t_dwell"] - values["t_sweep"] == pytest.approx(150 * NS)
     assert float(option(post_args(name), "--start")) * NS == pytest.approx(LOCKED)

@@ -27,7 +27,34 @@ def test_reltol_line_missing_or_twice_fails():
         tolerance.set_reltol(".options reltol=1e-4\n.options reltol=1e-4\n", "1e-3")
 
 
-def test_copy_changes_only_the_reltol_line(tmp_path):
+def test_setting_sets_method_and_reltol():
+    text = (ROOT / "bench" / "harness.spice").read_text()
+    changed = tolerance.set_integration(text, tolerance.parse_setting("trap,3e-4"))
+    assert ".options method=trap" in changed and ".options reltol=3e-4" in changed
+    assert sum(a != b for a, b in zip(text.splitlines(), changed.splitlines())) <= 2
+
+
+@pytest.mark.parametrize("text", ["gear", "euler,1e-4", "trap,", "gear,abc", "1e-4,gear"])
+def test_garbled_setting_fails(text):
+    with pytest.raises(ToleranceError):
+        tolerance.parse_setting(text)
+
+
+def test_method_line_missing_fails():
+    with pytest.raises(ToleranceError):
+        tolerance.set_integration(".options reltol=1e-4\n", ("trap", "3e-4"))
+
+
+def test_exact_file_holds_the_reference_setting():
+    assert tolerance.read_setting(str(ROOT / "bench" / "exact.spice")) == ("gear", "1e-4")
+
+
+def test_command_bench_without_a_module_fails(tmp_path):
+    with pytest.raises(ToleranceError):
+        tolerance.runs_exact(str(tmp_path), {"name": "odd", "command": "./search.sh"})
+
+
+def test_copy_changes_only_the_integration_lines(tmp_path):
     project = tmp_path / "project"
     (project / "bench").mkdir(parents=True)
     (project / "build").mkdir()
@@ -35,9 +62,9 @@ def test_copy_changes_only_the_reltol_line(tmp_path):
     (project / "bench" / "harness.spice").write_text(
         "* harness\n.options method=gear\n.options reltol=1e-4\nVdd vdd 0 1.2\n")
     (project / "bench" / "deck.spice").write_text(".options reltol=1e-4\n")
-    tolerance.copy_project(str(project), str(tmp_path / "copy"), "1e-3")
+    tolerance.copy_project(str(project), str(tmp_path / "copy"), ("trap", "3e-4"))
     assert (tmp_path / "copy" / "bench" / "harness.spice").read_text() == (
-        "* harness\n.options method=gear\n.options reltol=1e-3\nVdd vdd 0 1.2\n")
+        "* harness\n.options method=trap\n.options reltol=3e-4\nVdd vdd 0 1.2\n")
     assert (tmp_path / "copy" / "bench" / "deck.spice").read_text() == ".options reltol=1e-4\n"
     assert not (tmp_path / "copy" / "build").exists()
 
@@ -229,7 +256,7 @@ def test_agrees_on_ranges(tight, loose, same):
 def test_report_prints_a_range():
     run = {"cpu": 1.0, "figures": {}, "simulated": 1e-9, "points": 10}
     rows, _ = tolerance.compare({"ten_periods": (20.52, 27.266)}, {"ten_periods": (20.52, 27.27)})
-    text = tolerance.report({"trim": (run, run, rows, True)}, ("1e-4", "1e-3"), "tt", "abc123")
+    text = tolerance.report({"trim": (run, run, rows, True)}, (("gear", "1e-4"), ("trap", "3e-4")), "tt", "abc123")
     assert "| ten_periods | 20.52..27.266 | 20.52..27.27 | yes |" in text
 
 
@@ -247,9 +274,9 @@ def test_compare_all_agree():
 def test_report_states_failed_runs():
     good = {"cpu": 100.0, "figures": {"errors": 0}, "simulated": 356e-9, "points": 28462}
     bad = {"cpu": 20.0, "error": "function: 0 figure lines in signoff's output, expected one"}
-    text = tolerance.report({"function": (good, bad, [], False)}, ("1e-4", "1e-3"), "tt", "abc123")
+    text = tolerance.report({"function": (good, bad, [], False)}, (("gear", "1e-4"), ("trap", "3e-4")), "tt", "abc123")
     assert "| function | 356 ns | 100 s | 20 s | 28462 | unknown | no comparison, a run failed |" in text
-    assert "The run at reltol 1e-3 failed" in text
+    assert "The run at trap 3e-4 failed" in text
 
 
 # whole runs, with a stand-in for signoff
@@ -258,12 +285,12 @@ FAKE_SIGNOFF = """#!/usr/bin/env python3
 import os, sys, time
 args = sys.argv[1:]
 bench, out = args[2], args[args.index("--out") + 1]
-reltol = open("bench/harness.spice").read().split("reltol=")[1].split()[0]
+method = open("bench/harness.spice").read().split("method=")[1].split()[0]
 folder = os.path.join(out, "spec", bench, "tt")
 os.makedirs(folder)
 open(os.path.join(folder, "run.sp"), "w").write("Deck\\n.tran 20p 100n\\n.control\\nrun\\n.endc\\n")
 open(os.path.join(folder, "run.log"), "w").write("Initial Transient Solution\\nNo. of Data Rows : 900\\n")
-errors = 1 if bench == "drift" and reltol == "1e-3" else 0
+errors = 1 if bench == "drift" and method == "trap" else 0
 if bench != "broken":
     print(f"{bench} tt: vpin_mv=302.5, errors={errors}")
 start = time.process_time()
@@ -283,7 +310,14 @@ def fake_project(tmp_path, monkeypatch, benches):
     (project / "bench").mkdir(parents=True)
     (project / "signoff").mkdir()
     (project / "doc").mkdir()
-    (project / "bench" / "harness.spice").write_text("* harness\n.options reltol=1e-4\n")
+    (project / "bench" / "harness.spice").write_text(
+        "* harness\n.options method=trap\n.options reltol=3e-4\n")
+    (project / "bench" / "exact.spice").write_text(
+        "* exact\n.options method=gear\n.options reltol=1e-4\n")
+    for name in benches:
+        include = ".include bench/exact.spice\n" if name == "drift" else ""
+        (project / "bench" / f"{name}.spice").write_text(
+            f"Deck\n.include bench/harness.spice\n{include}")
     (project / "signoff" / "prescaler.toml").write_text(
         "".join(f'[[bench]]\nname = "{name}"\ndeck = "bench/{name}.spice"\n\n' for name in benches))
     monkeypatch.chdir(project)
@@ -306,8 +340,13 @@ def test_main_writes_the_comparison(tmp_path, monkeypatch):
     assert status == 0
     assert "| function | 100 ns |" in text and "| 900 | 900 | yes |" in text
     assert "| errors | 0 | 1 | no |" in text
-    assert (tmp_path / "scratch" / "reltol_1e-3" / "bench" / "harness.spice").read_text() == (
-        "* harness\n.options reltol=1e-3\n")
+    assert "| yes | trap 3e-4 |" in text and "| no | gear 1e-4 |" in text
+    assert (tmp_path / "scratch" / "trap_3e-4" / "bench" / "harness.spice").read_text() == (
+        "* harness\n.options method=trap\n.options reltol=3e-4\n")
+    assert (tmp_path / "scratch" / "trap_3e-4" / "bench" / "exact.spice").read_text() == (
+        "* exact\n.options method=trap\n.options reltol=3e-4\n")
+    assert (tmp_path / "scratch" / "gear_1e-4" / "bench" / "harness.spice").read_text() == (
+        "* harness\n.options method=gear\n.options reltol=1e-4\n")
 
 
 def test_main_fails_when_a_run_gives_no_figures(tmp_path, monkeypatch):
