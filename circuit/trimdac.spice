@@ -2,143 +2,155 @@
 .subckt trimdac IREF EN TRIM2 TRIM1 TRIM0 PBIAS NBIAS IBUF VDD VSS
 
 * enable and leg select
-XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMENBN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL0PA SEL0B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL0PB SEL0B TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL0NA SEL0B EN SEL0M VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL0NB SEL0M TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL0IP SEL0 SEL0B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL0IN SEL0 SEL0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL1PA SEL1B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL1PB SEL1B TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL1NA SEL1B EN SEL1M VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL1NB SEL1M TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL1IP SEL1 SEL1B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL1IN SEL1 SEL1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL2PA SEL2B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL2PB SEL2B TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL2NA SEL2B EN SEL2M VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL2NB SEL2M TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMSEL2IP SEL2 SEL2B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMSEL2IN SEL2 SEL2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMENBP en_b EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMENBN en_b EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMSEL0P sel0_b TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMSEL0N sel0_b TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMSEL1P sel1_b TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMSEL1N sel1_b TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMSEL2P sel2_b TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMSEL2N sel2_b TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
 
 * reference diode, 8 units of 1.25 uA
-XMREF0 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
-XMREF1 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
-XMREF2 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
-XMREF3 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
-XMREF4 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
-XMREF5 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
-XMREF6 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
-XMREF7 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 2.5 um2 unit, short L keeps the leg channel charge small
+* 2.5 um2 units, short L keeps the leg channel charge small
+XMREF0 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMREF1 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMREF2 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMREF3 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMREF4 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMREF5 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMREF6 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMREF7 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* leg base, 3 units
-XMBASE0 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE1 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBASE2 LEGBASE IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWBASE NBIAS ENB LEGBASE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
+* The trim legs' gates sit behind a filter, so the buffer leg's switching at enable does
+* not reach NBIAS. No DC flows in it.
+XRREF IREF iref_dac VSS rhigh w=0.5u l=34u b=0 ; about 100 kohm, with the legs' gates about 20 ns
+
+* The legs and both diodes stay biased while EN is low, so NBIAS and the PBIAS diode
+* hold their operating points and only the ring's PBIAS net moves at enable. This costs
+* I_dac and I_dac/2 while disabled.
+* leg base, 3 units of the reference
+XMBASE0 legbase iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBASE1 legbase iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBASE2 legbase iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMSWBASE NBIAS VSS legbase VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; always on, gives the base the trim legs' drop
 
 * buffer bias leg, 8 units (10 uA), sourced into the input buffer's mirror at IBUF
-XMBUF0 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBUF1 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBUF2 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBUF3 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBUF4 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBUF5 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBUF6 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMBUF7 LEGBUF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWBUF IBUF ENB LEGBUF VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; open while disabled
+XMBUF0 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF1 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF2 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF3 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF4 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF5 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF6 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF7 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMSWBUF IBUF en_b legbuf VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; open while disabled
 
 * leg t0, 1 unit
-XMT00 LEGT0 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT0 NBIAS SEL0B LEGT0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
+XMT00 legt0 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMSWT0 NBIAS sel0_b legt0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * leg t1, 2 units
-XMT10 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT11 LEGT1 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT1 NBIAS SEL1B LEGT1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
+XMT10 legt1 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMT11 legt1 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMSWT1 NBIAS sel1_b legt1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * leg t2, 4 units
-XMT20 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT21 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT22 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMT23 LEGT2 IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; reference unit
-XMSWT2 NBIAS SEL2B LEGT2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
+XMT20 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMT21 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMT22 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMT23 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMSWT2 NBIAS sel2_b legt2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
-* Closing the legs pulls charge out of IREF as their drains fall from VDD.
-* Each leg puts back about 1.16 fF per unit from its own rising select, so the
-* correction follows the code.
-XCCOMPBASE IREF EN cap_cmim w=1.52u l=1.52u ; 3 x 1.16 fF
-XCCOMPT0 IREF SEL0 cap_cmim w=1.14u l=1.14u ; 1 x 1.16 fF, the smallest MIM (1.95 fF)
-XCCOMPT1 IREF SEL1 cap_cmim w=1.24u l=1.24u ; 2 x 1.16 fF
-XCCOMPT2 IREF SEL2 cap_cmim w=1.76u l=1.76u ; 4 x 1.16 fF
-* The buffer leg needs more, about 1.9 fF a unit, because the buffer's footer copies it and
-* the gain stage's bias follows; 3.2 um was set with the startup bench at tt.
-XCCOMPBUF IREF EN cap_cmim w=3.2u l=3.2u
+* The buffer leg's switch pulls charge out of IREF as its drain falls from VDD, and the
+* buffer's footer copies the dip. The capacitor puts back about 1.9 fF a unit from EN.
+* 3.3 um was set with the startup bench over the five corners.
+XCCOMPBUF IREF EN cap_cmim w=3.3u l=3.3u
 
 * NBIAS diode and the half copy into the PBIAS diode
 * The NBIAS diode carries I_dac, and four of its units (MNS) copy I_dac/2 into the PBIAS
-* diode, which the starving devices copy about 25 times over. At tt (dac_load bench,
+* diode, which the starving devices copy about 27 times over. At tt (dac_load bench,
 * schematic) a stage's 8/0.26 um starving PMOS at mid-rail carries 50 uA at code 0,
-* 120 uA at code 4 and 172 uA at code 7, and the DAC draws 26 to 40 uA with the reference
-* and the buffer leg.
-XMND0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMND1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMND2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMND3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMND4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMND5 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMND6 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMND7 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; long for matching, 8 units make 22 um2
-XMNS0 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
-XMNS1 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
-XMNS2 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
-XMNS3 PBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; NBIAS diode unit
-XMPD PBIAS PBIAS VDD VDD sg13_lv_pmos w=4.4u l=5u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u ; 22 um2 for matching, carries I_dac/8
+* 120 uA at code 4 and 172 uA at code 7.
+* 0.75/3.7 um units, long for matching, 8 units make 22 um2
+XMND0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMND1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMND2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMND3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMND4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMND5 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMND6 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMND7 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMNS0 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMNS1 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMNS2 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMNS3 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMPD pdiode pdiode VDD VDD sg13_lv_pmos w=4.4u l=5u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u ; 22 um2 for matching, carries I_dac/2
 
-* start-up pulses
-* PULL is about 0.5 ns wide and drags PBIAS down from VDD, KICK is about 4 ns wide.
-XRPULL EN PULLDLY VSS rhigh w=0.5u l=10u b=0 ; with 20 fF, 0.5 ns
-XCPULL PULLDLY VSS cap_cmim w=3.65u l=3.65u ; pull delay
-XMPULLP1 PULLM ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMPULLP2 PULL PULLDLY PULLM VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMPULLN1 PULL ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMPULLN2 PULL PULLDLY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XRKICK EN KICKDLY VSS rhigh w=0.5u l=34u b=0 ; about 100 kohm, with 42 fF, 4 ns
-XCKICK KICKDLY VSS cap_cmim w=5.29u l=5.29u ; kick delay
-XMKDLYP KICKDLYB KICKDLY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMKDLYN KICKDLYB KICKDLY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMKICKPA KICKB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMKICKPB KICKB KICKDLYB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMKICKNA KICKB EN KICKM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMKICKNB KICKM KICKDLYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMKICKIP KICK KICKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMKICKIN KICK KICKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+* reservoirs
+* Both diode nodes stay biased, so extra gate area costs no settling at enable. It shrinks
+* the steps that the precharge and its switches leave on them.
+XMCAPN VDD NBIAS VDD VDD sg13_lv_pmos w=20u l=5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; inverted at every code
+XMCAPP VDD pdiode VDD VDD sg13_lv_pmos w=10u l=5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; inverted at every code
 
-* PBIAS kick
-* While KICK is high a six-times copy of the PBIAS branch (diode MKD, sink MKS) sits on
-* PBIAS and drives it most of the way to its target. Its 1 um devices do not track the
-* 5 um diode exactly, so the diode itself settles the last tens of mV (bias_settle bench).
-* At release the drain switch and both gate switches open together, so the copy's
-* channel charge stays off PBIAS.
-XMPULL PBIAS PULL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 0.3 mA, pulls PBIAS below its target in 0.5 ns
-XMPULLBP PULLB PULL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
-XMPULLBN PULLB PULL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-XMPUSH NBIAS PULLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; lifts NBIAS near its target in the same 0.5 ns
-XMKD KX KPG VDD VDD sg13_lv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; six times the PBIAS diode current at its Vsg
-XMKS KX KNG VSS VSS sg13_lv_nmos w=4.6u l=1u ng=1 ad=1.564p as=1.564p pd=9.88u ps=9.88u ; 24 NBIAS units of current
-XMKXN KX KICK PBIAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the kick current
-XMKXP KX KICKB PBIAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; carries the kick current
-XMKPN KPG KICK PBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast enough to track PBIAS
-XMKPP KPG KICKB PBIAS VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast enough to track PBIAS
-XMKNN KNG KICK NBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast enough to track NBIAS
-XMKNP KNG KICKB NBIAS VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast enough to track NBIAS
-XMKXOFF KX KICK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds KX between kicks
-XMKPOFF KPG KICK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds MKD off
-XMKNOFF KNG KICKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds MKS off
+* enable sequence
+* PRE runs from EN for 2.2 to 2.9 ns and precharges PBIAS, then ON joins PBIAS to the diode.
+* The delay is a copy of IREF charging the node's own capacitance, because an RC delay of
+* rhigh stretched 3 times from ff_hot to ss_cold. The copy has its own filter and
+* capacitor, since its drain swings with the ramp and would otherwise move IREF.
+XRDLYREF IREF iref_dly VSS rhigh w=0.5u l=34u b=0 ; about 100 kohm
+XCDLYREF iref_dly VDD cap_cmim w=10u l=10u ; keeps the ramp current as the drain swings
+XMDLYI dly iref_dly VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; 4 units, 5 uA, flows into the reset while disabled
+XMDLYRST dly en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMDLYP dly_b dly VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMDLYN dly_b dly VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMDLYDP dly_late dly_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMDLYDN dly_late dly_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMONPA on_b EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMONPB on_b dly_late VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMONNA on_b EN on_m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMONNB on_m dly_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMONIP on on_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMONIN on on_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMPREPA pre_m en_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPREPB pre on pre_m VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPRENA pre en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMPRENB pre on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMPREIP pre_b pre VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPREIN pre_b pre VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+* The clamp waits for the join to open, so it never pulls on the diode.
+XMCLPA clamp_m EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMCLPB clamp on clamp_m VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMCLNA clamp EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMCLNB clamp on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMCLIP clamp_b clamp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMCLIN clamp_b clamp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
 
-* off-state clamps
-XMCLN NBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds NBIAS at VSS
-XMCLP PBIAS EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds PBIAS at VDD
+* pull pulse, about 0.5 ns from EN
+XRPULL EN pull_dly VSS rhigh w=0.5u l=10u b=0 ; with 20 fF, 0.5 ns
+XCPULL pull_dly VSS cap_cmim w=3.65u l=3.65u ; pull delay
+XMPULLPA pull_m en_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPULLPB pull pull_dly pull_m VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPULLNA pull en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMPULLNB pull pull_dly VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+
+* PBIAS precharge
+* During PRE a fast diode at the starving devices' L, carrying 16 times the PBIAS diode's
+* current, sets PBIAS to within about 25 mV of the diode's voltage at every corner and
+* code. At the join the PBIAS diode's far larger gate takes that error down several
+* times and then corrects it over some tens of ns.
+XMPULL PBIAS pull VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; lands PBIAS below its target at every corner
+XMFD fast PBIAS VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; gate on PBIAS, so the switches stay out of the loop
+XMFS fast_sink NBIAS VSS VSS sg13_lv_nmos w=13u l=1u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u ; 64 NBIAS units of current, short L keeps its gate charge small
+XMFSW fast pre fast_sink VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drain side, so the sink's gate moves only its overlap
+* The sink lifts NBIAS by its drain overlap as PRE closes its switch, and lowers it as PRE
+* opens. The capacitor from pre_b puts the opposite charge on NBIAS.
+XCCOMPN NBIAS pre_b cap_cmim w=2u l=2u
+XMPRECN PBIAS on_b fast VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; carries the precharge current
+XMPRECP PBIAS on fast VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; carries the precharge current
+
+* join and clamp
+XMJOINN PBIAS on pdiode VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the pair passes 0.3 to 0.85 V
+XMJOINP PBIAS on_b pdiode VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the pair passes 0.3 to 0.85 V
+XMCLP PBIAS clamp_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds PBIAS at VDD
 .ends
