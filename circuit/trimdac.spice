@@ -118,7 +118,14 @@ XMPRENA pre en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 XMPRENB pre on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
 XMPREIP pre_b pre VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
 XMPREIN pre_b pre VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
-* The clamp waits for the join to open, so it never pulls on the diode.
+* The sink follows PRE two gates late, so the fast diode is cut off from PBIAS before its
+* current stops.
+XMPRELP pre_late pre_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPRELN pre_late pre_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+XMPRELIP pre_late_b pre_late VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
+XMPRELIN pre_late_b pre_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
+* The clamp waits for the join to open, so it never pulls on the diode. The precharge
+* switch stays open while disabled for the same reason, since the fast node sits at VDD.
 XMCLPA clamp_m EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
 XMCLPB clamp on clamp_m VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; logic size
 XMCLNA clamp EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
@@ -142,12 +149,12 @@ XMPULLNB pull pull_dly VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.1
 XMPULL PBIAS pull VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; lands PBIAS below its target at every corner
 XMFD fast PBIAS VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; gate on PBIAS, so the switches stay out of the loop
 XMFS fast_sink NBIAS VSS VSS sg13_lv_nmos w=13u l=1u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u ; 64 NBIAS units of current, short L keeps its gate charge small
-XMFSW fast pre fast_sink VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drain side, so the sink's gate moves only its overlap
+XMFSW fast pre_late fast_sink VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drain side, so the sink's gate moves only its overlap
 * The sink lifts NBIAS by its drain overlap as PRE closes its switch, and lowers it as PRE
-* opens. The capacitor from pre_b puts the opposite charge on NBIAS.
-XCCOMPN NBIAS pre_b cap_cmim w=2u l=2u
-XMPRECN PBIAS on_b fast VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; carries the precharge current
-XMPRECP PBIAS on fast VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; carries the precharge current
+* opens. The capacitor from pre_late_b puts the opposite charge on NBIAS.
+XCCOMPN NBIAS pre_late_b cap_cmim w=2u l=2u
+XMPRECN PBIAS pre fast VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; carries the precharge current
+XMPRECP PBIAS pre_b fast VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; carries the precharge current
 
 * join and clamp
 XMJOINN PBIAS on pdiode VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the pair passes 0.3 to 0.85 V
