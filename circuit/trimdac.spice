@@ -63,7 +63,7 @@ XMT23 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10
 XMSWT2 NBIAS sel2_b legt2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * The buffer leg's switch pulls charge out of IREF as its drain falls from VDD, and the
-* buffer's footer copies the dip. The capacitor puts back about 1.9 fF a unit from EN.
+* buffer's footer copies the dip. The capacitor puts back about 2 fF a unit from EN.
 * 3.3 um was set with the startup bench over the five corners.
 XCCOMPBUF IREF EN cap_cmim w=3.3u l=3.3u
 
