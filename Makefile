@@ -1,9 +1,10 @@
 # odile-prescaler
 
 CONFIG := signoff/prescaler.toml
+PYTHON_EXE ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: sim test pytest signoff crossings results tolerance offcode
+.PHONY: sim test pytest signoff layout crossings results tolerance offcode
 
 # the function bench at tt, with its figures
 sim:
@@ -15,8 +16,13 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# the drawn core, build/gds/core.gds, from its klayout.db script
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+signoff: layout
+	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/core.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # trim search, start-up and function at every crossing, two corners at a time, into doc/crossings.md
 crossings:

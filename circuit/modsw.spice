@@ -12,5 +12,4 @@ XMPASSP INJ5 mcb INJ VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps
 * With MC low INJ5 is held high, so stage 5's injection device is simply on
 * and the stage is a plain inverter.
 XMHOLD INJ5 MC VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCWINJ5 INJ5 VSS cparasitic c=1f
 .ends modsw

@@ -41,13 +41,8 @@ X3 node2 node3 INJ en_b VDD sense3 PBIAS NBIAS VDD VSS ring_stage
 X4 node3 node4 INJ VSS EN sense4 PBIAS NBIAS VDD VSS ring_stage
 X5 node4 node5 INJ5 en_b VDD sense5 PBIAS NBIAS VDD VSS ring_stage
 
-* wire loads, the loop-back from stage 5 is the long one
-XCW1 node1 VSS cparasitic c=1.5f
-XCW2 node2 VSS cparasitic c=1.5f
-XCW3 node3 VSS cparasitic c=1.5f
-XCW4 node4 VSS cparasitic c=1.5f
-XCW5 node5 VSS cparasitic c=3f
-XCWINJ INJ VSS cparasitic c=3f
-XCWP PBIAS VSS cparasitic c=4f
-XCWN NBIAS VSS cparasitic c=4f
+* End-of-row dummies in the layout, tied off so that every node has a level and no current
+* flows: pull-up starved on with its input high, leak on, injection and holds off.
+XDUMMY1 VDD dummy1_out VSS VSS VDD dummy1_sense VSS VDD VDD VSS ring_stage
+XDUMMY2 VDD dummy2_out VSS VSS VDD dummy2_sense VSS VDD VDD VSS ring_stage
 .ends ring
