@@ -30,9 +30,10 @@ PMOS_TOP = 8800                # PMOS active top
 HEIGHT = PMOS_TOP + 730        # stage cell height, VDD rail included
 WELL_BOTTOM = 4490
 
-# Metal3 tracks across the row and the Metal4 injection trunk, as y in the stage cell
-TRACK = {"en_b": 1770, "NBIAS": 2510, "PBIAS": 4470, "ring": 4880, "loop": 5290, "EN": 7600}
-TRUNK = 3470
+# Metal3 tracks across the row, as y in the stage cell
+TRACK = {"en_b": 1770, "NBIAS": 2300, "ring": 2960, "PBIAS": 4470, "EN": 7600}
+LOOP = 3940                    # landings of the Metal4 return from stage 5 to stage 1
+LOOP_RUN = 6000                # its run along the row, clear of the INJ tree
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -58,16 +59,17 @@ def poly_contact(cell, x, y):
     square(cell, "Metal1", x, y, 300)
 
 
-def via(cell, x, y, lower, upper, top="h", bottom="v"):
+def via(cell, x, y, lower, upper, top="h", bottom="v", inner="pad"):
     """A via stack from metal `lower` up to metal `upper` (1 to 5). Each end pad runs
-    along its wire (h or v) or is a square pad; pads in between are squares too. A square
-    pad is 390 nm, because a lone 290 nm one is under the minimum metal area."""
+    along its wire (h or v) or is a square pad; pads in between are squares, or wide and
+    flat where a square would crowd a neighbour. A lone pad must be 390 nm square or
+    740 by 200 nm, because a 290 nm one is under the minimum metal area."""
     for level in range(lower, upper):
         square(cell, VIAS[level - 1], x, y, VIA)
     for metal in range(lower, upper + 1):
         narrow = 210 if metal == 1 else 200
-        shape = top if metal == upper else bottom if metal == lower else "pad"
-        width, height = {"h": (290, narrow), "v": (narrow, 290), "pad": (390, 390)}[shape]
+        shape = top if metal == upper else bottom if metal == lower else inner
+        width, height = {"h": (290, narrow), "v": (narrow, 290), "pad": (390, 390), "wide": (740, 200)}[shape]
         rect(cell, METALS[metal - 1], x - width // 2, y - height // 2, x + width - width // 2,
              y + height - height // 2)
 
@@ -88,13 +90,11 @@ class Device:
         along = (lambda box: box.bottom) if turn else (lambda box: box.left)
         self.strips = sorted({trans * shape.box for shape in pcell.each_shape(LAYER["Metal1"])}, key=along)
         self.gates = sorted({trans * shape.box for shape in pcell.each_shape(LAYER["GatPoly"])}, key=along)
-        self.active = trans * pcell.bbox_per_layer(LAYER["Activ"])
 
 
 def to_rail(cell, strip, rail_y):
     """Extend a source strip to the supply rail at rail_y."""
-    rect(cell, "Metal1", strip.left, strip.bottom, strip.right, rail_y)
-    rect(cell, "Metal1", strip.left, strip.top, strip.right, rail_y)
+    rect(cell, "Metal1", strip.left, min(strip.bottom, rail_y), strip.right, max(strip.top, rail_y))
 
 
 def rails(cell, width, top):
@@ -119,18 +119,21 @@ def stage_cell():
     rect(cell, "pSD", 0, WELL_BOTTOM + 10, PITCH, PMOS_TOP + 300)
     vss, vdd = RAIL // 2, HEIGHT - RAIL // 2
 
-    # NMOS row
+    # The injection, leak and starving devices sit against the rails. The pull-down,
+    # pull-up, holds and sense inverter meet at the row's middle, so the ring node and
+    # the shared gates span only the gap between the wells.
+    middle_n, middle_p = WELL_BOTTOM - 610, WELL_BOTTOM + 310
     inj = Device(cell, "nmos", 2, 0.13, 300, NMOS_Y)
     leak = Device(cell, "nmos", 0.15, 2, 1320, NMOS_Y, turn=True)
-    down = Device(cell, "nmos", 1, 0.13, 2135, NMOS_Y)
-    holdn = Device(cell, "nmos", 0.15, 0.13, 3205, NMOS_Y)
-    sensen = Device(cell, "nmos", 0.22, 0.13, 4335, NMOS_Y)
+    down = Device(cell, "nmos", 1, 0.13, 2135, middle_n - 1000)
+    holdn = Device(cell, "nmos", 0.15, 0.13, 3205, middle_n - 300)
+    sensen = Device(cell, "nmos", 0.22, 0.13, 4335, middle_n - 300)
 
-    # PMOS row, drawn upside down so the sources face the VDD rail
+    # PMOS drawn upside down, placed by their active's top
     starve = Device(cell, "pmos", 8, 0.26, 300, PMOS_TOP, ng=2, flip=True)
-    up = Device(cell, "pmos", 1, 0.13, 2135, PMOS_TOP, flip=True)
-    holdp = Device(cell, "pmos", 0.15, 0.13, 3205, PMOS_TOP, flip=True)
-    sensep = Device(cell, "pmos", 0.44, 0.13, 4365, PMOS_TOP, flip=True)
+    up = Device(cell, "pmos", 1, 0.13, 2135, middle_p + 1000, flip=True)
+    holdp = Device(cell, "pmos", 0.15, 0.13, 3205, middle_p + 300, flip=True)
+    sensep = Device(cell, "pmos", 0.44, 0.13, 4365, middle_p + 440, flip=True)
 
     # sources
     for strip in (inj.strips[0], leak.strips[0], holdn.strips[1], sensen.strips[0]):
@@ -139,28 +142,26 @@ def stage_cell():
         to_rail(cell, strip, vdd)
 
     # pulldown: injection drain, leak drain and pull-down source
-    bridge = NMOS_Y + 2480, NMOS_Y + 2740
+    bridge = middle_n - 260, middle_n
     rect(cell, "Metal1", inj.strips[1].left, inj.strips[1].bottom, inj.strips[1].right, bridge[1])
-    rect(cell, "Metal1", down.strips[0].left, down.strips[0].bottom, down.strips[0].right, bridge[1])
     rect(cell, "Metal1", inj.strips[1].left, bridge[0], down.strips[0].right, bridge[1])
 
     # pullup, over the starving device's VDD strip in Metal2
-    pullup_y = PMOS_TOP - 500
+    pullup_y = middle_p + 500
     for strip in (starve.strips[1], up.strips[0]):
         via(cell, strip.center().x, pullup_y, 1, 2)
     rect(cell, "Metal2", starve.strips[1].center().x, pullup_y - 100, up.strips[0].center().x, pullup_y + 100)
 
-    # OUT: spine from the pull-down drain to the pull-up drain, and the hold drains
+    # OUT: the pull-down and pull-up drains, and the hold drains beside them
     spine = down.strips[1]
     rect(cell, "Metal1", spine.left, spine.bottom, spine.right, up.strips[1].top)
-    rect(cell, "Metal1", spine.left, holdn.strips[0].bottom, holdn.strips[0].right, holdn.strips[0].top)
-    rect(cell, "Metal1", spine.left, holdp.strips[0].bottom, holdp.strips[0].right, holdp.strips[0].top)
+    for hold in (holdn, holdp):
+        rect(cell, "Metal1", spine.left, hold.strips[0].bottom, hold.strips[0].right, hold.strips[0].top)
 
-    # SENSE column
     rect(cell, "Metal1", sensep.strips[1].left, sensen.strips[1].bottom, sensen.strips[1].right,
          sensep.strips[1].top)
 
-    # gates shared by the inverter pairs
+    # gates shared by the inverter pairs, across the gap
     for lower, upper in ((down, up), (sensen, sensep)):
         gate = lower.gates[0]
         rect(cell, "GatPoly", gate.left, gate.top, gate.right, upper.gates[0].bottom)
@@ -169,40 +170,37 @@ def stage_cell():
     pins = {}
     gate = inj.gates[0]
     rect(cell, "GatPoly", 300, gate.top, gate.right, gate.top + 300)
-    poly_contact(cell, 450, gate.top + 150)
     pins["INJ"] = (450, gate.top + 150)
 
     gate = leak.gates[0]
-    x, y = gate.right + 150, gate.center().y
-    poly_contact(cell, x, y)
-    pins["NBIAS"] = (x, y)
+    pins["NBIAS"] = (gate.right + 150, TRACK["NBIAS"])
 
     left, right = starve.gates[0], starve.gates[-1]
     rect(cell, "GatPoly", 300, left.bottom - 300, right.right, left.bottom)
-    poly_contact(cell, 450, left.bottom - 150)
     pins["PBIAS"] = (450, left.bottom - 150)
 
     gate = down.gates[0]
-    x, y = down.strips[0].center().x, 4210
+    x, y = down.strips[0].center().x, middle_n + 330
     rect(cell, "GatPoly", x - 150, y - 150, gate.right, y + 150)
-    poly_contact(cell, x, y)
     pins["IN"] = (x, y)
 
+    # hold pads beside their gates, away from the gap
+    x = holdn.strips[0].center().x
     gate = holdn.gates[0]
-    x, y = gate.left + 150, 1770
-    rect(cell, "GatPoly", gate.left, gate.top, gate.right, y)
-    poly_contact(cell, x, y)
+    y = gate.bottom - 275
+    rect(cell, "GatPoly", x - 150, y - 150, gate.right, gate.bottom)
     pins["HOLDN"] = (x, y)
-
     gate = holdp.gates[0]
-    x, y = gate.left + 150, 8190
-    rect(cell, "GatPoly", gate.left, y, gate.right, gate.bottom)
-    poly_contact(cell, x, y)
+    y = gate.top + 275
+    rect(cell, "GatPoly", x - 150, gate.top, gate.right, y + 150)
     pins["HOLDP"] = (x, y)
 
-    # sense inverter's gate from OUT
+    for x, y in pins.values():
+        poly_contact(cell, x, y)
+
+    # sense inverter's gate from OUT, in the gap
     gate = sensen.gates[0]
-    x, y = sensen.strips[0].center().x, 4780
+    x, y = sensen.strips[0].center().x, middle_n + 460
     rect(cell, "GatPoly", x - 150, y - 150, gate.right, y + 150)
     poly_contact(cell, x, y)
     rect(cell, "Metal1", spine.left, y - 80, x, y + 80)
@@ -214,11 +212,9 @@ def stage_cell():
 
     x, y = pins["IN"]
     via(cell, x, y, 1, 2, top="v")
-    rect(cell, "Metal2", x - 100, y - 145, x + 100, TRACK["loop"] + 145)
-    out_x = spine.center().x
-    via(cell, out_x, TRACK["ring"], 1, 2, top="v")
-    rect(cell, "Metal2", out_x - 100, TRACK["ring"] - 200, out_x + 100, TRACK["loop"] + 145)
-    pins["OUT"] = (out_x, TRACK["ring"])
+    rect(cell, "Metal2", x - 100, TRACK["ring"] - 145, x + 100, y + 145)
+    pins["OUT"] = (spine.center().x, TRACK["ring"])
+    via(cell, *pins["OUT"], 1, 3)
 
     # holds reach both their track and their rail, and the row picks one
     x, y = pins["HOLDN"]
@@ -226,9 +222,9 @@ def stage_cell():
     rect(cell, "Metal2", x - 100, vss - 145, x + 100, y + 145)
     x, y = pins["HOLDP"]
     via(cell, x, y, 1, 2, top="v")
-    rect(cell, "Metal2", x - 100, TRACK["EN"] - 145, x + 100, vdd + 145)
+    rect(cell, "Metal2", x - 100, y - 145, x + 100, vdd + 145)
 
-    pins["SENSE"] = (sensen.strips[1].center().x, 3000)
+    pins["SENSE"] = (sensen.strips[1].center().x, middle_p)
     cell.pins = pins
     return cell
 
@@ -385,8 +381,8 @@ def core():
         rect(top, "Metal4", x + nbias_x - 100, nbias_y - 145, x + nbias_x + 100, vdd + 100)
         rect(top, "Metal4", x + 1400 - 100, vdd - 100, x + nbias_x + 100, vdd + 100)
         via(top, x + 1400, vdd, 1, 4, top="h")
-        in_x = pins["IN"][0]
-        tie(top, x + in_x, TRACK["loop"], vdd, lower=2)
+        tie(top, x + pins["IN"][0], LOOP + 100, vdd, lower=2)
+        square(top, "Metal3", x + pins["OUT"][0], TRACK["ring"], 390)
         via(top, x + pins["HOLDN"][0], vss, 1, 2, top="v")
         via(top, x + pins["HOLDP"][0], vdd, 1, 2, top="v")
 
@@ -412,34 +408,48 @@ def core():
     # ring: OUT of each stage to IN of the next, and the loop from stage 5 back to stage 1
     in_x, out_x = pins["IN"][0], pins["OUT"][0]
     for number in range(4):
-        via(top, stages[number] + out_x, TRACK["ring"], 2, 3)
         via(top, stages[number + 1] + in_x, TRACK["ring"], 2, 3)
         track("ring", stages[number] + out_x - 145, stages[number + 1] + in_x + 145)
-    via(top, stages[4] + out_x, TRACK["loop"], 2, 3)
-    via(top, stages[0] + in_x, TRACK["loop"], 2, 3)
-    track("loop", stages[0] + in_x - 145, stages[4] + out_x + 145)
+    x = stages[4] + out_x
+    rect(top, "Metal3", x - 100, TRACK["ring"], x + 100, LOOP + 145)
+    via(top, x, LOOP, 3, 4, top="v")
+    via(top, stages[0] + in_x, LOOP, 2, 4, top="v")
+    for end in (stages[0] + in_x, x):
+        rect(top, "Metal4", end - 100, LOOP - 145, end + 100, LOOP_RUN + 100)
+    rect(top, "Metal4", stages[0] + in_x - 100, LOOP_RUN - 100, x + 100, LOOP_RUN + 100)
 
     # switch under stage 5
     switch_x = stages[4] + pins["INJ"][0] - switch.pins["INJ5"][0]
     place(switch, switch_x, RAIL, flip=True)
     below = {name: RAIL - switch.pins[name][1] for name in ("INJ", "INJ5")}
 
-    # INJ: a Metal4 trunk over the row with an identical via stack onto every stage's
-    # injection gate; stage 5's gate takes INJ5 from the switch instead
+    # INJ: an H-tree, so that every injection gate on INJ lies the same length of wire
+    # from the port (at the root). Metal4 joins stages 1 and 2, and 3 and 4, and Metal5
+    # joins the two midpoints. The switch is fed from the root on a branch of its own.
     inj_x, inj_y = pins["INJ"]
-    for x in stages[:4]:
-        via(top, x + inj_x, inj_y, 3, 4, top="h")
+    gates = [x + inj_x for x in stages[:4]]
+    for x in gates:
+        via(top, x, inj_y, 3, 4, top="h")
+    middles = []
+    for first, second in (gates[0:2], gates[2:4]):
+        rect(top, "Metal4", first - 145, inj_y - 100, second + 145, inj_y + 100)
+        middles.append((first + second) // 2)
+        via(top, middles[-1], inj_y, 4, 5, bottom="h")
+    rect(top, "Metal5", middles[0] - 145, inj_y - 100, middles[1] + 145, inj_y + 100)
+    root = (middles[0] + middles[1]) // 2
+
     tap_x = switch_x + switch.pins["INJ"][0]
-    rect(top, "Metal4", stages[0] + inj_x - 145, TRUNK - 100, stages[4] + inj_x + 1000, TRUNK + 100)
-    rect(top, "Metal4", tap_x - 100, below["INJ"] - 145, tap_x + 100, TRUNK)
+    via(top, tap_x, below["INJ"], 4, 5, bottom="pad")
+    rect(top, "Metal5", root - 100, below["INJ"] - 100, root + 100, inj_y)
+    rect(top, "Metal5", root - 100, below["INJ"] - 100, tap_x + 145, below["INJ"] + 100)
 
+    # stage 5's gate from INJ5, in Metal5 under the loop
     x = stages[4] + inj_x
-    drop = 3000
-    rect(top, "Metal3", x - 100, drop - 145, x + 100, inj_y)
-    via(top, x, drop, 3, 4, top="v")
-    rect(top, "Metal4", x - 100, below["INJ5"] - 145, x + 100, drop)
+    via(top, x, inj_y, 3, 5, top="v", inner="wide")
+    via(top, x, below["INJ5"], 4, 5, top="v", bottom="pad")
+    rect(top, "Metal5", x - 100, below["INJ5"] - 145, x + 100, inj_y + 145)
 
-    # the switch's VDD rail to the row's, in Metal5 over the trunk
+    # the switch's VDD rail to the row's, in Metal5
     x = stages[4] + 1500
     switch_vdd = RAIL - (switch.height - RAIL // 2)
     via(top, x, vdd, 1, 5, top="pad")
@@ -449,7 +459,7 @@ def core():
     # ports
     label(top, "Metal1", "VSS", stages[2], vss)
     label(top, "Metal1", "VDD", stages[2], vdd)
-    label(top, "Metal4", "INJ", stages[2] + inj_x + PITCH // 2, TRUNK)
+    label(top, "Metal5", "INJ", root, inj_y)
     label(top, "Metal3", "EN", 300, TRACK["EN"])
     label(top, "Metal3", "NBIAS", stages[0], TRACK["NBIAS"])
     label(top, "Metal3", "PBIAS", stages[0], TRACK["PBIAS"])
