@@ -290,10 +290,9 @@ def switch_cell():
     to_rail(cell, hold.strips[1], vdd)
 
     # mcb, INJ and INJ5 columns
-    for lower, upper in ((mcn, mcp), (passn, passp)):
-        for left, right in zip(lower.strips, upper.strips):
-            if lower is passn or left is lower.strips[1]:
-                rect(cell, "Metal1", left.left, left.bottom, left.right, right.top)
+    for lower, upper in ((mcn.strips[1], mcp.strips[1]), (passn.strips[0], passp.strips[0]),
+                         (passn.strips[1], passp.strips[1])):
+        rect(cell, "Metal1", lower.left, lower.bottom, lower.right, upper.top)
     rect(cell, "Metal1", passp.strips[1].left, hold.strips[0].bottom, hold.strips[0].right, hold.strips[0].top)
 
     # MC inverter's gate
