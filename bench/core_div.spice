@@ -1,6 +1,9 @@
 Extracted core dividing 3.0 GHz by 4, then by 5, each entered from enable
 .param fin=3e9 amp=0.3
 .include bench/harness.spice
+.include circuit/inbuf.spice
+.include circuit/trimdac.spice
+.include circuit/outbuf.spice
 
 Vsrc emf 0 sin(0 {source_gain * amp} {fin} 0)
 
