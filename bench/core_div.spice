@@ -1,6 +1,8 @@
 Extracted core dividing 3.0 GHz by 4, then by 5, each entered from enable
 .param fin=3e9 amp=0.3
 .include bench/harness.spice
+* trap stopped here at ss_cold with "timestep too small" on its last step, so gear
+.include bench/exact.spice
 .include circuit/inbuf.spice
 .include circuit/trimdac.spice
 .include circuit/outbuf.spice

@@ -254,5 +254,49 @@ scratch decks of the same bench circuit:
   the channel charge of a fast-moving 5 um diode enters through its drain with the wrong
   sign, so the loop rings and settles no faster than the diode.
 
-Not fixed. A start-up whose landing is accurate to a few mV at every corner is still needed;
-the item is on the pending list with its figures.
+The fix, which settles PBIAS in 3.2 to 4.3 ns and NBIAS in 3 ns or less at all five corners
+(bias_settle bench, schematic, codes 0, 3 and 7), keeps the legs and both diodes biased while
+EN is low, so only the ring's PBIAS net moves at enable. For 2.2 to 2.9 ns after EN a fast
+diode at the starving devices' L, carrying 16 times the PBIAS diode's current, sets PBIAS to
+within about 25 mV of its target, and then PBIAS is joined to the diode node, whose far larger
+gate shares that error down. The price is 11 to 25 uA in standby (I_dac and I_dac/2 plus a
+5 uA delay current, by operating point with EN low). The start-up needed these repairs on the
+way:
+
+- PRE timed by an rhigh RC delay stretched from 1.7 ns at ff_hot to 5.2 ns at ss_cold. It is
+  now timed by a 5 uA copy of IREF charging the node's own capacitance (2.2 to 2.9 ns).
+- That copy, on a filtered gate with no capacitor, lost current as its drain swing lifted the
+  gate through Cgd, and PRE grew to 4.6 ns at tt. A 150 fF MIM from its gate to VDD holds it.
+- A fast sink built of the NBIAS diode's own units lifted NBIAS by 50 mV as its switch
+  closed, and at L = 0.5 um it landed 60 mV off. It is 13/1 um, switched on its drain side,
+  with a MIM from pre_late_b that returns its charge.
+- With the legs alive, the buffer leg's switch at EN still moved IREF and NBIAS by 9 mV for
+  several ns. The trim legs' gates now sit behind a 100 kohm filter.
+- A precharge switch closed while disabled dumped the fast node, at VDD, into the diode node
+  at each disable and pushed it several mV a cycle in the lock bench at ss_hot. It now closes
+  only during PRE.
+- Removing the base leg's enable switch moved the stage current by 4 % at code 0, so the
+  switch stays, always on.
+
+Repeated enables still move the diode node by the landing error times the capacitance
+share, 6 to 8 mV at ss_hot, and it recovers over tens of ns, so the lock bench at ss_hot
+shows PBIAS settling in 19.9 ns after its later enables. After a change of trim code the bias
+needs a few hundred ns.
+
+## The drawn core is faster than the schematic
+
+The first drawing loaded each ring node with 5.9 fF and node5 with 9.0 fF, four times the
+estimate, from 5 to 6 um shared gates, a 7.7 um Metal1 output spine and the ring, loop and
+PBIAS tracks at minimum pitch in Metal3 (about 1.2 fF of coupling each to PBIAS and node5).
+The core bench then divided by 5 and 6 at ss_cold. The stage now meets its pull-up and
+pull-down at the row's middle and the loop runs in Metal4 clear of the INJ tree, which leaves
+2.8 fF on nodes 1 to 4 and 4.0 fF on node5 (core.wiring_fF 57.5 in all).
+
+Even so the extracted ring runs faster than the schematic. The schematic's devices take the
+kit's default pre_layout=1, which adds 9 nm of gate overlap in the lv models, and the
+extraction writes pre_layout=0. The schematic core without its wire loads counts 23 errors in
+the core bench at tt. The extracted core at the schematic's recorded codes (tt 4, ff_hot 2)
+slips at /5, and the trim search on it gives codes 2 to 3 at tt (2 to 7 on the schematic) and
+code 1 alone at ff_hot, where the core bench holds. At ss_cold it locks 22 to 25 ns after EN.
+The codes are re-searched on the extracted core, and the ring's window is to be re-centred on
+it.
