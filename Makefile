@@ -3,12 +3,14 @@
 CONFIG := signoff/prescaler.toml
 PYTHON_EXE ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+BENCH ?= function
+CORNER ?= tt
 
 .PHONY: sim test pytest signoff layout crossings results tolerance offcode
 
-# the function bench at tt, with its figures
-sim:
-	signoff sim $(CONFIG) function --corner tt
+# one bench at one corner, with its figures: make sim BENCH=chirp4 CORNER=ss_cold
+sim: layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # what CI runs
 test: pytest signoff
@@ -25,7 +27,7 @@ signoff: layout
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # trim search, start-up and function at every crossing, two corners at a time, into doc/crossings.md
-crossings:
+crossings: layout
 	python3 -m prescaler.crossings --output doc/crossings.md
 
 # the README's results table, from the last signoff run

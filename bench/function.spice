@@ -1,6 +1,8 @@
 Function at 3.0 GHz, /4 then /5, each entered from enable
 .param fin=3e9 amp=0.3
 .include bench/harness.spice
+* trap stopped at ss_cold with "timestep too small" at the MC request's edge, so gear
+.include bench/exact.spice
 
 Vsrc emf 0 sin(0 {source_gain * amp} {fin} 0)
 

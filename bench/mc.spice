@@ -2,6 +2,8 @@ Modulus control at 2.85, 3.0 and 3.15 GHz, both ways
 * t_three of 1 s: the third frequency holds to the end of the run
 .param amp=0.3 f_one=2.85e9 f_two=3.0e9 f_three=3.15e9 f_four=3.15e9 t_one=57n t_two=92.5n t_three=1
 .include bench/harness.spice
+* trap stopped at ss_cold and ss_hot with "timestep too small" at MC request edges, so gear
+.include bench/exact.spice
 .include bench/steps.spice
 
 Ven en_req 0 pwl(0 0 2n 0 2.05n {vdd})
@@ -14,7 +16,7 @@ Vmc mc_req 0 pwl(0 0
 + 62n 0 62.05n {vdd} 79n {vdd} 79.05n 0
 + 97.5n 0 97.55n {vdd} 113.5n {vdd} 113.55n 0)
 
-.save v(emf) v(pin_in) v(out) v(mc) v(xdut.xcore.xmodsw.mcb)
+.save v(emf) v(pin_in) v(out) v(mc) v(xdut.xcore.xmodsw_mcb)
 .tran 20p 127n
 
 * pin peak over 20 ns at each end of the band, the lowest of both polarities
@@ -28,7 +30,7 @@ Vmc mc_req 0 pwl(0 0
 set wr_singlescale
 set wr_vecnames
 run
-let mcb = v(xdut.xcore.xmodsw.mcb)
+let mcb = v(xdut.xcore.xmodsw_mcb)
 wrdata wave.txt v(emf) v(out) v(mc) mcb
 quit
 .endc

@@ -144,10 +144,11 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The core's own row fed INJ from kit inverters, a square wave with w of 0.45 to 0.5,
        which tests a core unlike the one the IP runs.
      - serious
-     - The core bench is to be fed from the buffer with its pulse former and biased from the
-       DAC at the recorded code.
-     - core.toml's row
-     - not built (no layout yet)
+     - The core bench (bench/core_div.spice) runs the extracted core fed by the buffer with
+       its pulse former and biased by the DAC at the corner's recorded code, /4 and /5 each
+       entered from enable.
+     - core_divides in signoff/core.toml
+     - extracted core at tt, ss_cold and ff_hot
    * - 17
      - An Adler range around N f0 from a no-input run puts N f0 more than 1 GHz below the
        band, and /5 has no upper edge from the ring.

@@ -89,11 +89,26 @@ def change_lines(folder, path, change, lines):
         handle.write(changed)
 
 
+def build_layout(folder):
+    """Build the drawn layout in a copy, whose build/ folder is not copied."""
+    makefile = os.path.join(folder, "Makefile")
+    if not os.path.isfile(makefile):
+        return
+    with open(makefile) as handle:
+        if not re.search(r"^layout:", handle.read(), re.M):
+            return
+    done = subprocess.run(["make", "-s", "layout"], cwd=folder, capture_output=True, text=True)
+    if done.returncode:
+        raise ToleranceError(f"make layout failed in {folder}: {done.stderr.strip()[-300:]}")
+
+
 def copy_changed(root, folder, path, change, lines=1):
-    """Copy the project's working tree to folder, with at most lines lines of path changed."""
+    """Copy the project's working tree to folder, with at most lines lines of path changed,
+    and build its layout."""
     ignore = shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache")
     shutil.copytree(root, folder, ignore=ignore)
     change_lines(folder, path, change, lines)
+    build_layout(folder)
 
 
 def copy_project(root, folder, setting):

@@ -359,3 +359,23 @@ def test_main_refuses_a_scratch_inside_the_project(tmp_path, monkeypatch):
     project = fake_project(tmp_path, monkeypatch, ["function"])
     assert tolerance.main(["--scratch", str(project / "scratch")]) == 1
     assert not (project / "scratch").exists()
+
+
+# the copies' layout
+
+def test_copy_builds_the_layout(tmp_path):
+    project = tmp_path / "project"
+    (project / "bench").mkdir(parents=True)
+    (project / "bench" / "harness.spice").write_text(".options method=gear\n.options reltol=1e-4\n")
+    (project / "Makefile").write_text("layout:\n\tmkdir -p build/gds && touch build/gds/core.gds\n")
+    tolerance.copy_project(str(project), str(tmp_path / "copy"), ("trap", "3e-4"))
+    assert (tmp_path / "copy" / "build" / "gds" / "core.gds").exists()
+
+
+def test_failed_layout_build_fails(tmp_path):
+    project = tmp_path / "project"
+    (project / "bench").mkdir(parents=True)
+    (project / "bench" / "harness.spice").write_text(".options method=gear\n.options reltol=1e-4\n")
+    (project / "Makefile").write_text("layout:\n\texit 3\n")
+    with pytest.raises(ToleranceError):
+        tolerance.copy_project(str(project), str(tmp_path / "copy"), ("trap", "3e-4"))

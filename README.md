@@ -26,25 +26,25 @@ From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt fi
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 pulses | 0 | 0 | tt | schematic | met |
-| function_corners | at most 0 pulses | 0 | 4 | ss_hot | schematic | missed, pending |
-| chirp_div4 | at most 0 pulses | 0 | 2 | ss_hot | schematic | missed, pending |
-| chirp_div5 | at most 0 pulses | 0 | 2 | ss_hot | schematic | missed, pending |
+| function_corners | at most 0 pulses | 0 | no value at ss_cold |  | schematic | missed, pending |
+| chirp_div4 | at most 0 pulses | 0 | 0 | tt | schematic | missed, pending |
+| chirp_div5 | at most 0 pulses | 0 | 0 | tt | schematic | missed, pending |
 | chirp_div4_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
-| chirp_div5_mismatch | at most 0 pulses | samples only | 170 | tt sample 7 | schematic | missed, pending |
-| sensitivity_div4 | at most 150 mV | 79.9 | no value at ss_cold, ss_hot |  | schematic | missed, pending |
-| sensitivity_div5 | at most 150 mV | 79.89 | no value at ss_hot |  | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 60.1907 | 62.3579 | ff_hot | schematic | met |
-| duty_div5 | at least 35, at most 65 % | 54.6892 | 55.5402 | ff_hot | schematic | met |
-| mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
-| lock_time | at most 20 ns | 19.5606 | 40 | ss_cold | schematic | missed, pending |
-| power | at most 0.7 mW | 0.627506 | 0.627506 | tt | schematic | met |
-| buffer_startup | at most 10 ns | 3.44311 | 8.65046 | ff_cold | schematic | met |
-| buffer_stability | at most 1 dB | 1.69248 | 5.23869 | ss_cold | schematic | missed, pending |
+| chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | missed, pending |
+| sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | ss_cold | schematic | missed, pending |
+| sensitivity_div5 | at most 150 mV | 79.8 | 275.5 | ss_cold | schematic | missed, pending |
+| duty_div4 | at least 35, at most 65 % | 56.6122 | 61.4191 | ff_cold | schematic | met |
+| duty_div5 | at least 35, at most 65 % | 53.0613 | 54.9771 | ff_cold | schematic | met |
+| mc_response | at most 0 periods | no value | no value at ff_cold, ff_hot, ss_cold, ss_hot, tt |  | schematic | missed, not on the pending list |
+| lock_time | at most 20 ns | 4.18239 | 38 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.612344 | 0.612344 | tt | schematic | met |
+| buffer_startup | at most 10 ns | 3.39187 | 7.96532 | ff_hot | schematic | met |
+| buffer_stability | at most 1 dB | 1.69303 | 5.2387 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
 | jitter | at most 1 ps rms (stretch) | not measured | not built |  |  | not built |
 | wide_lock_div4 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
 | wide_lock_div5 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
-| trim_recorded | at most 0 codes | 0 | no value at ss_cold, ss_hot |  | schematic | missed, pending |
+| trim_recorded | at most 0 codes | 0 | no value at ss_cold |  | schematic | missed, pending |
 
 <!-- end of results -->
 

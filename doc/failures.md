@@ -206,6 +206,26 @@ buffer_stability misses there.
 Not fixed: the ss_cold sensitivity, the window at tt and ss_cold, and the stage's
 bandwidth. All are on the pending list.
 
+A fourth buffer was built and not kept. Its gain stage has both gates driven through their
+own coupling capacitors, the NMOS self-biased through a 70 um rhigh and the PMOS from a diode
+that copies the IBUF leg four times, so the stage carries 60 uA at every corner with a small
+diode load that keeps its gain flat to about 1 GHz. Its squarer is AC-coupled from the gain
+stage and biased from a replica diode, so its switching point no longer follows the stage's
+mean, and the first fall of the pulse delay is starved from the replica current. In schematic
+runs buffer_stability holds at all five corners (0.12 to 0.63 dB), buffer_startup holds
+(2.6 to 8.9 ns), and from 150 mV at ss_cold INJ reaches 0.89 V at 3.0 GHz (145 to 110 ps
+pulses, a 0.53 V runt at 3.25 GHz). But the front end draws about 170 uA with signal against
+77 before, and the IP's power at tt came to 0.773 mW (power bench), past the 0.7 mW row. The
+window stayed at 0.34 to 0.35 at tt (inbuf_window) and 0.33 to 0.46 at ss_cold. Smaller
+stage and squarer currents lost every pulse at ss from 150 mV, a 20 uA bias leg pushed the
+ss_cold start-up past 10 ns, and narrower pulses at ss_cold did not reach 80 % of VDD through
+the present driver. These were tried on the way and dropped: an NMOS common-source stage with
+a PMOS current-source load (slew-limited at 3 GHz, no pulse at tt from 300 mV), a squarer
+DC-coupled from the stage (stuck for tens of ns while the stage's mean settled), a 3x bias
+boost at start-up (left a 10 mV kick on the PMOS gate), and a capacitor on the replica node
+(cost the ss_cold pulse). Power and window pull against each other through the INJ driver,
+which takes most of the buffer's current, so a cheaper driver or pulse gate comes first.
+
 ## The ring needs narrow pulses, and the trim a wider span
 
 The first-cut ring was too slow at ss_cold. The ring in the IP has an 8 um starving device, a
