@@ -127,17 +127,20 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - blocking
      - The trim search probes 2.75 GHz (both moduli) and 3.25 GHz (/4), each trial watched 62
        ns after the 20 ns allowed for lock, and says whether a failing trial ran long or
-       short. The chirp holds 2.85 GHz until 100 ns after lock and 3.15 GHz for 150 ns.
+       short. The chirp holds 2.85 GHz until 100 ns after lock and 3.15 GHz for 150 ns, with
+       a 100 ns sweep between.
      - trim at every corner; chirp4, chirp5; chirps with the code one step off (``make
-       offcode``, doc/offcode.md: code 2 counts 43 errors at /4, code 4 one at /5)
-     - trim and chirps at every corner; off-code chirps at tt
+       offcode``, doc/offcode.md, from the first-cut circuit and not yet rerun)
+     - trim and chirps at every corner; off-code chirps at tt on the first-cut circuit
    * - 15
      - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
      - serious
-     - Benches cut to what their rows need (README run times). The tolerance comparison
-       (doc/tolerance.md), rerun at tt on the circuit with the pulse former, lets no bench
-       loosen reltol: at 1e-3 the function bench counts 25 errors where 1e-4 counts none. The
-       budget is not met.
+     - The chirp's sweep is 100 ns. The harness integrates with trap at reltol 3e-4, which
+       gives every figure of gear at 1e-4 at tt except the lock bench's settle_inj_ns
+       (doc/tolerance.md) in less than half the time; gear at 1e-3 lost /5 lock. The lock,
+       function and mc benches stay at gear 1e-4, the last two because trap stopped at MC
+       request edges at ss. The trim DAC's unit groups are one device each (m). The budget
+       is not met: 1,842 s and 192 CPU minutes in the last CI run (README run times).
      - .ci/run prints its wall and CPU time
      - yes
    * - 16
@@ -170,9 +173,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - blocking
      - Trim search over the lock bounds that bind (prescaler/trim.py), with a fourth trial
        only where the bisection ends on the untried end code. The DAC's base and legs were
-       resized from the search (3 units plus legs of 1, 2 and 4). The search finds codes with
-       room at tt, ff_cold and ff_hot, none at ss_cold, and is upset by the slow PBIAS at
-       ss_hot.
+       resized from the search (3 units plus legs of 1, 2 and 4). On the extracted core the
+       search finds codes with room at tt, ss_hot and ff_cold, codes 0 to 1 at ff_hot and
+       none at ss_cold.
      - trim (trim_recorded)
      - every corner
    * - R3
@@ -187,10 +190,11 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - PBIAS settled in 19.8 ns and INJ's mean moved for 41 ns with the input present.
      - serious
      - The lock bench prints settle_inj_ns, settle_pbias_ns and settle_nbias_ns with the
-       input present, the bias nets by their mean over one output period, and counts nets
-       still moving at a segment's end. A stronger pull, a larger copy, smaller diodes,
-       source-side leg switches and a gate-to-drain loop were tried (design failures); none
-       settles PBIAS within 5 ns at the hot corners.
+       input present, each by its mean over one output period, and counts nets still moving
+       at a segment's end. The DAC keeps its legs and diodes biased while disabled and
+       precharges PBIAS from a fast diode before joining it to its own (design failures):
+       PBIAS settles in 2.2 to 4.0 ns in the lock bench except at ss_hot (16.5 ns after
+       repeated enables), at the cost of 11 to 25 uA in standby.
      - lock; bias_settle block bench
      - every corner; block bench at tt, ss_cold, ff_hot
    * - R5

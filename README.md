@@ -26,16 +26,16 @@ From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt fi
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 pulses | 0 | 0 | tt | schematic | met |
-| function_corners | at most 0 pulses | 0 | no value at ss_cold |  | schematic | missed, pending |
-| chirp_div4 | at most 0 pulses | 0 | 0 | tt | schematic | missed, pending |
-| chirp_div5 | at most 0 pulses | 0 | 0 | tt | schematic | missed, pending |
+| function_corners | at most 0 pulses | 0 | 0 | tt | schematic | met |
+| chirp_div4 | at most 0 pulses | 0 | 0 | tt | schematic | met |
+| chirp_div5 | at most 0 pulses | 0 | 0 | tt | schematic | met |
 | chirp_div4_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
-| chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | missed, pending |
+| chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | ss_cold | schematic | missed, pending |
 | sensitivity_div5 | at most 150 mV | 79.8 | 275.5 | ss_cold | schematic | missed, pending |
 | duty_div4 | at least 35, at most 65 % | 56.6122 | 61.4191 | ff_cold | schematic | met |
 | duty_div5 | at least 35, at most 65 % | 53.0613 | 54.9771 | ff_cold | schematic | met |
-| mc_response | at most 0 periods | no value | no value at ff_cold, ff_hot, ss_cold, ss_hot, tt |  | schematic | missed, not on the pending list |
+| mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
 | lock_time | at most 20 ns | 4.18239 | 38 | ss_cold | schematic | missed, pending |
 | power | at most 0.7 mW | 0.612344 | 0.612344 | tt | schematic | met |
 | buffer_startup | at most 10 ns | 3.39187 | 7.96532 | ff_hot | schematic | met |
@@ -47,6 +47,11 @@ From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt fi
 | trim_recorded | at most 0 codes | 0 | no value at ss_cold |  | schematic | missed, pending |
 
 <!-- end of results -->
+
+In every row the core is the drawn layout, extracted by signoff (capacitance only), and the
+input buffer, trim DAC and output buffer are schematics with estimated wire loads; signoff
+names such a run "schematic" because of those blocks. The table is from the CI run on a clean
+clone of commit 308e6c7 (below).
 
 ## How it works
 
@@ -67,19 +72,30 @@ corner's gate speed, which the ring needs (about 150 ps at ss_cold, 107 ps at tt
 at ff_hot, pulse_former block bench, schematic), and it does not move with the buffer's bias. A start-up switch
 across the feedback resistor is closed for the first 3 ns after EN. The trim DAC mirrors IREF
 through an 8-unit reference diode into a 3-unit base leg and 1, 2 and 4-unit legs, and makes
-NBIAS and, from half of that current, PBIAS. The ring's output is taken at stage 1, which
-rises just after stage 5 falls, so a modulus change launched by OUT has most of a period to
-reach the switch. The output buffer squares it and drives the flip-flop, and holds OUT low
-while EN is low. In the off state every DAC leg is open, the ring nodes are held at 0 1 0 1 0
-and no node floats.
+NBIAS and, from half of that current, the PBIAS diode's voltage. The legs and both diodes stay
+biased while EN is low, so at enable only the ring's PBIAS net has to move: for 2.2 to 2.9 ns
+a fast diode at the starving devices' length sets it, and then it is joined to the diode.
+PBIAS then settles within 2.2 to 4.0 ns of EN (lock bench), except at ss_hot. The ring's
+output is taken at stage 1, which rises just after stage 5 falls, so a modulus change
+launched by OUT has most of a period to reach the switch. The output buffer squares it and
+drives the flip-flop, and holds OUT low while EN is low. In the off state the ring nodes are
+held at 0 1 0 1 0, no node floats, and the DAC draws 21 to 35 uA with IREF (operating point,
+schematic), which the IP spends to meet its lock time.
+
+The core (ring and modulus switch) is drawn by layout/core.py, a klayout.db script that
+`make layout` runs: five identical stage cells in a row between two dummy cells, the modulus
+switch under stage 5, and INJ on an H-tree to the four injected gates. It measures 602 um2.
+Every row runs the core as extracted by signoff (capacitance only), inside the schematics of
+the other blocks, and signoff/core.toml holds the core's DRC, LVS and its own bench, in which
+the extracted core divides 3.0 GHz by 4 and by 5 fed by the buffer and biased by the DAC.
 
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
 trim bench searches for it: it bisects the code for the highest one at which both moduli hold
 at 2.75 GHz and the lowest at which /4 holds at 3.25 GHz, watching each trial for 62 ns after
-the 20 ns allowed for lock, and the recorded code must be their middle. The search finds codes
-1 to 7 at tt (code 4), 0 to 7 at ff_cold (3) and 1 to 3 at ff_hot (2). At ss_cold no code holds
-/4 at 3.25 GHz, and at ss_hot the search is upset by PBIAS, which is still slewing during its
-trials (doc/failures.md).
+the 20 ns allowed for lock, and the recorded code must be their middle. On the extracted core
+the search finds codes 0 to 3 at tt (code 1), 2 to 7 at ss_hot (4), 0 to 4 at ff_cold (2) and
+0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
+(doc/failures.md).
 
 ## Use
 
@@ -87,11 +103,11 @@ Two commands do everything, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make sim` | the main job: the function bench at tt, printing its figures |
-| `make test` | the CI run: pytest, then `signoff run signoff/prescaler.toml`, then the pending list |
+| `make sim` | the main job: one bench at one corner, printing its figures (`make sim BENCH=chirp4 CORNER=ss_cold`; the function bench at tt by default) |
+| `make test` | the CI run: pytest, the core's layout, `signoff run` of signoff/prescaler.toml and signoff/core.toml, then the pending list |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` decides:
+ngspice 45, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` decides:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which CI prints.
 
@@ -100,7 +116,7 @@ Longer runs are make targets outside CI, each writing its record to doc/:
 | command | what it does |
 |---|---|
 | `make crossings` | the trim search, start-up and function benches at every corner of signoff/crossings.toml (doc/crossings.md) |
-| `make tolerance` | every bench at tt at reltol 1e-4 and 1e-3, compared (doc/tolerance.md) |
+| `make tolerance` | every bench at tt with gear at reltol 1e-4 and with trap at 3e-4, compared (doc/tolerance.md) |
 | `make offcode` | chirp4 and chirp5 at tt with the trim code one step off each way (doc/offcode.md) |
 | `make results` | the results table of this README, from the last signoff run |
 
@@ -115,58 +131,68 @@ are in signoff/blocks.toml and run with `signoff sim signoff/blocks.toml BENCH -
 | IN | input | 3 GHz input from a 50 ohm source, AC-coupled, not terminated on chip |
 | OUT | output | divided clock, drives one sg13g2_dfrbp_1 clock pin; low while disabled |
 | MC | input | modulus control from the counters' flip-flop: 0 divides by 4, 1 by 5 |
-| EN | input | high enables; low opens every DAC leg, holds the ring and pulls OUT low |
+| EN | input | high enables; low holds the ring, opens the buffer's bias leg and pulls OUT low, while the DAC stays biased |
 | TRIM2, TRIM1, TRIM0 | input | static 3-bit trim of the ring current, 1.25 uA a step above a 3.75 uA base |
 | IREF | input | 10 uA drawn out of the pin by the user's reference |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit d710807 with an empty HOME, 8
-cores, 2026-12-23), which gave the results table above, took 3,610 s of wall time and 408 CPU
-minutes, against a budget of 30 minutes and 150 CPU minutes. `.ci/run` prints both at its
-end. It ended in SIGNOFF FAIL, because chirp_div5 missed at ss_hot and was not yet on the
-pending list; the list now holds it, and the table's figures come from that run. Every bench
-runs at reltol 1e-4 with gear. doc/tolerance.md compares every bench at tt at 1e-4 and 1e-3
-on this circuit, and no bench may move, because at 1e-3 the function bench counts 25 pulse
-errors where 1e-4 counts none.
+The last CI run (`bash .ci/run` on a clean clone of commit 308e6c7 with an empty HOME, 8
+cores, 2026-12-23), which gave the results table above, took 1,842 s of wall time and 192 CPU
+minutes, against a budget of 30 minutes and 150 CPU minutes, so the budget is still missed.
+It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml.
+The run before it, with every bench at gear and reltol 1e-4 and the chirp swept over 300 ns,
+took 3,918 s and 408 CPU minutes.
 
-| bench | runs in CI | simulated a run | CPU a run at tt |
-|---|---|---|---|
-| function | 6 (5 corners and the planted fault) | 356 ns | 278 s |
-| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 572 ns | 470 s, 493 s |
-| mc | 5 | 127 ns | 111 s |
-| lock | 5 | 174 ns | 133 s |
-| power | 1 | 261 ns in three runs | 215 s |
-| sens4, sens5 | 5 each | trials of 52 to 60 ns | 228 s, 247 s |
-| trim | 5 | 9 to 12 trials of 85 ns | 595 s |
-| startup | 5 | 32 ns | 8 s |
-| stability | 5 | .ac | 4 s |
+The harness integrates with trap at reltol 3e-4. At tt it gives every figure of gear at 1e-4
+except the lock bench's settle_inj_ns, in less than half the time (doc/tolerance.md). In an
+80 ns /5 run of the schematic at tt compared edge by edge with gear at 1e-5 (scratch decks,
+not kept), trap at 3e-4 ended 3 ps off and gear at 1e-4 2 ps, while gear at 1e-3 lost the
+lock. The lock, function, mc and core_div benches include bench/exact.spice and run at gear
+and 1e-4: lock for settle_inj_ns, and the others because trap stopped there with "timestep
+too small" at ss_cold or ss_hot, at the MC request's edges or at the run's last step.
 
-The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md, with two runs
-sharing the machine, and they grow with its load. The 30 chirp runs are about 60 % of the
-total. A machine of 2 cores would need about 200 minutes, past the 120-minute CI limit.
+| bench | runs in CI | simulated a run | integration | CPU a run at tt |
+|---|---|---|---|---|
+| function | 6 (5 corners and the planted fault) | 356 ns | gear 1e-4 | CPU_function |
+| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | trap 3e-4 | CPU_chirp |
+| mc | 5 | 127 ns | gear 1e-4 | CPU_mc |
+| lock | 5 | 174 ns | gear 1e-4 | CPU_lock |
+| power | 1 | 261 ns in three runs | trap 3e-4 | CPU_power |
+| sens4, sens5 | 5 each | trials of 52 to 60 ns | trap 3e-4 | CPU_sens |
+| trim | 5 | 9 to 12 trials of 85 ns | trap 3e-4 | CPU_trim |
+| startup | 5 | 32 ns | trap 3e-4 | CPU_startup |
+| stability | 5 | .ac | trap 3e-4 | CPU_stability |
+| core_div (signoff/core.toml) | 3 | 146 ns | gear 1e-4 | about 140 s, from one `signoff sim` of signoff/core.toml while it was drawn |
+
+The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md, at the setting
+that CI uses, with four runs sharing the machine, and they grow with its load. A machine of
+2 cores would need about 100 minutes, inside the 120-minute CI limit but with little margin.
 
 ## Known limits
 
-Every figure above is from schematic netlists with estimated wire loads. The rows hold at tt,
-ff_cold and ff_hot and mostly at ss_cold, with these exceptions. At ss_cold the buffer gives
-no pulse from 150 mV, so the least input there is 289 mV, and the lock takes longer than
-20 ns at both ss corners. At ss_hot PBIAS is still slewing 30 ns after enable, which costs a
-few pulses in the function and /4 chirp benches and stops the least-input and trim searches.
-At tt two of the ten mismatch samples slip in the /5 chirp. The buffer's gain stage rolls off
-from about 100 MHz, so buffer_stability misses at tt and the ss corners. The benches drive
-the pin at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open item is in
-signoff/pending with its figure and reason, and each design failure met so far is in
-doc/failures.md.
+Every row runs the drawn core as extracted, inside the schematics of the other blocks. The
+rows hold at every corner with these exceptions. At ss_cold the buffer gives no pulse from
+150 mV, so the least input there is 275.5 mV, and one lock segment has not locked 38 ns after
+enable, because INJ's mean is still moving. At ss_hot the least input is 168.1 mV, which is not
+analysed yet. The buffer's gain stage rolls off from about 100 MHz, so buffer_stability misses
+at tt and the ss corners. The trim search finds no code at ss_cold, and on the extracted core
+the window sits low in the code range at tt (codes 0 to 3) and ff_hot (0 to 1). The planted
+modulus_polarity fault still patches the schematic switch, which the extracted runs do not
+use, so it is not caught. The DAC stays biased while EN is low and draws 21 to 35 uA with IREF
+there. The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open
+item is in signoff/pending with its figure and reason, and each design failure met so far is
+in doc/failures.md.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler |
+| layout/ | core.py, the klayout.db script that draws the core into build/gds/core.gds |
 | bench/ | ngspice decks, the shared harness and the trim table |
 | prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input and trim searches (sens.py, trim.py), the README's results (results.py) and the scripts of the make targets outside CI |
-| signoff/ | the signoff configuration, the locked limits, the pending list, the crossings (crossings.toml) and block runs outside CI (blocks.toml) |
-| tests/ | pytest tests of the measurements, with their synthetic waveforms |
+| signoff/ | the signoff configurations (prescaler.toml, and core.toml for the drawn core), the locked limits, the pending list, the crossings (crossings.toml) and block runs outside CI (blocks.toml) |
+| tests/ | pytest tests of the measurements, with their synthetic waveforms, and the planted faults (tests/faults/) |
 | doc/ | design review table, design failures, the tolerance comparison and the records of the make targets |

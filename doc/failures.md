@@ -316,7 +316,10 @@ Even so the extracted ring runs faster than the schematic. The schematic's devic
 kit's default pre_layout=1, which adds 9 nm of gate overlap in the lv models, and the
 extraction writes pre_layout=0. The schematic core without its wire loads counts 23 errors in
 the core bench at tt. The extracted core at the schematic's recorded codes (tt 4, ff_hot 2)
-slips at /5, and the trim search on it gives codes 2 to 3 at tt (2 to 7 on the schematic) and
-code 1 alone at ff_hot, where the core bench holds. At ss_cold it locks 22 to 25 ns after EN.
-The codes are re-searched on the extracted core, and the ring's window is to be re-centred on
-it.
+slips at /5. With the new bias start-up, the trim search on the extracted core (trim bench,
+one run at each corner) finds codes 0 to 3 at tt, 2 to 7 at ss_hot, 0 to 4 at ff_cold and 0
+to 1 at ff_hot, and none at ss_cold, where /4 fails at 3.25 GHz at every code. The recorded
+codes are now 1, 4, 2 and 0 (ss_cold keeps 7), and at them the function, chirp and mc benches
+hold at every corner and the ten mismatch samples of both chirps hold at tt. The window sits
+low in the code range at tt and ff_hot, so the DAC's range is to move down there and up at
+ss_cold (trim-range on the pending list).
