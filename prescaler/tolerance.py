@@ -325,8 +325,8 @@ def report(results, settings, corner, commit, ci_setting=None):
     lines = [
         "# Integration tolerance",
         "",
-        f"The harness integrates with {tight} (method and reltol). The setting {loose} is "
-        f"faster, and a bench may use it only where every figure that it prints at {corner} "
+        f"The reference integration is {tight} (method and reltol), and {loose} is faster. "
+        f"A bench may run at {loose} only where every figure that it prints at {corner} "
         f"agrees with the run at {tight}. The runs below were made by `make tolerance` on two "
         "copies of the project that differ only in the harness's method and reltol lines, at "
         f"commit {commit}. Each is one `signoff sim` at {corner} without mismatch samples, "

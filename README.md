@@ -155,19 +155,19 @@ too small" at ss_cold or ss_hot, at the MC request's edges or at the run's last 
 
 | bench | runs in CI | simulated a run | integration | CPU a run at tt |
 |---|---|---|---|---|
-| function | 6 (5 corners and the planted fault) | 356 ns | gear 1e-4 | CPU_function |
-| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | trap 3e-4 | CPU_chirp |
-| mc | 5 | 127 ns | gear 1e-4 | CPU_mc |
-| lock | 5 | 174 ns | gear 1e-4 | CPU_lock |
-| power | 1 | 261 ns in three runs | trap 3e-4 | CPU_power |
-| sens4, sens5 | 5 each | trials of 52 to 60 ns | trap 3e-4 | CPU_sens |
-| trim | 5 | 9 to 12 trials of 85 ns | trap 3e-4 | CPU_trim |
-| startup | 5 | 32 ns | trap 3e-4 | CPU_startup |
-| stability | 5 | .ac | trap 3e-4 | CPU_stability |
+| function | 6 (5 corners and the planted fault) | 356 ns | gear 1e-4 | 312 s |
+| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | trap 3e-4 | 151 s, 133 s |
+| mc | 5 | 127 ns | gear 1e-4 | 115 s |
+| lock | 5 | 174 ns | gear 1e-4 | 147 s |
+| power | 1 | 261 ns in three runs | trap 3e-4 | 96 s |
+| sens4, sens5 | 5 each | trials of 52 to 60 ns | trap 3e-4 | 122 s, 149 s |
+| trim | 5 | 9 to 12 trials of 85 ns | trap 3e-4 | 264 s |
+| startup | 5 | 32 ns | trap 3e-4 | 11 s |
+| stability | 5 | .ac | trap 3e-4 | 3 s |
 | core_div (signoff/core.toml) | 3 | 146 ns | gear 1e-4 | about 140 s, from one `signoff sim` of signoff/core.toml while it was drawn |
 
 The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md, at the setting
-that CI uses, with four runs sharing the machine, and they grow with its load. A machine of
+that CI uses, with several runs sharing the machine, and they grow with its load. A machine of
 2 cores would need about 100 minutes, inside the 120-minute CI limit but with little margin.
 
 ## Known limits
