@@ -3,7 +3,7 @@
 .include circuit/prescaler.spice
 .include bench/trim.spice
 * trap at 3e-4 gives the figures of gear at 1e-4 at tt in less than half the time
-* (doc/tolerance.md); a bench that disagrees includes bench/exact.spice after this file
+* (doc/tolerance.md); a bench that disagrees, or where trap stops, includes bench/exact.spice
 .options method=trap
 .options reltol=3e-4
 
