@@ -194,7 +194,7 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        at a segment's end. The DAC keeps its legs and diodes biased while disabled and
        precharges PBIAS from a fast diode before joining it to its own (design failures):
        PBIAS settles in 2.2 to 4.0 ns in the lock bench except at ss_hot (16.5 ns after
-       repeated enables), at the cost of 11 to 25 uA in standby.
+       repeated enables), at the cost of 11 to 26 uA in standby (standby block bench).
      - lock; bias_settle block bench
      - every corner; block bench at tt, ss_cold, ff_hot
    * - R5

@@ -79,12 +79,13 @@ PBIAS then settles within 2.2 to 4.0 ns of EN (lock bench), except at ss_hot. Th
 output is taken at stage 1, which rises just after stage 5 falls, so a modulus change
 launched by OUT has most of a period to reach the switch. The output buffer squares it and
 drives the flip-flop, and holds OUT low while EN is low. In the off state the ring nodes are
-held at 0 1 0 1 0, no node floats, and the DAC draws 21 to 35 uA with IREF (operating point,
-schematic), which the IP spends to meet its lock time.
+held at 0 1 0 1 0, no node floats, and the DAC draws 21 to 36 uA with IREF (standby block bench,
+schematic, tt, ss_cold and ff_hot, codes 0, 4 and 7), which the IP spends to meet its lock time.
 
 The core (ring and modulus switch) is drawn by layout/core.py, a klayout.db script that
 `make layout` runs: five identical stage cells in a row between two dummy cells, the modulus
-switch under stage 5, and INJ on an H-tree to the four injected gates. It measures 602 um2.
+switch under stage 5, and INJ on an H-tree to the four injected gates. It measures 602 um2
+(core.area_um2 of the CI run).
 Every row runs the core as extracted by signoff (capacitance only), inside the schematics of
 the other blocks, and signoff/core.toml holds the core's DRC, LVS and its own bench, in which
 the extracted core divides 3.0 GHz by 4 and by 5 fed by the buffer and biased by the DAC.
@@ -180,7 +181,7 @@ analysed yet. The buffer's gain stage rolls off from about 100 MHz, so buffer_st
 at tt and the ss corners. The trim search finds no code at ss_cold, and on the extracted core
 the window sits low in the code range at tt (codes 0 to 3) and ff_hot (0 to 1). The planted
 modulus_polarity fault still patches the schematic switch, which the extracted runs do not
-use, so it is not caught. The DAC stays biased while EN is low and draws 21 to 35 uA with IREF
+use, so it is not caught. The DAC stays biased while EN is low and draws 21 to 36 uA with IREF
 there. The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open
 item is in signoff/pending with its figure and reason, and each design failure met so far is
 in doc/failures.md.

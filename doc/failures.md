@@ -279,8 +279,8 @@ The fix, which settles PBIAS in 3.2 to 4.3 ns and NBIAS in 3 ns or less at all f
 EN is low, so only the ring's PBIAS net moves at enable. For 2.2 to 2.9 ns after EN a fast
 diode at the starving devices' L, carrying 16 times the PBIAS diode's current, sets PBIAS to
 within about 25 mV of its target, and then PBIAS is joined to the diode node, whose far larger
-gate shares that error down. The price is 11 to 25 uA in standby (I_dac and I_dac/2 plus a
-5 uA delay current, by operating point with EN low). The start-up needed these repairs on the
+gate shares that error down. The price is 11 to 26 uA in standby above IREF's 10 uA (I_dac and
+I_dac/2 plus a 5 uA delay current; standby block bench, schematic, codes 0, 4 and 7 at tt, ss_cold and ff_hot). The start-up needed these repairs on the
 way:
 
 - PRE timed by an rhigh RC delay stretched from 1.7 ns at ff_hot to 5.2 ns at ss_cold. It is
