@@ -12,15 +12,10 @@ XMSEL2P sel2_b TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204
 XMSEL2N sel2_b TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic size
 
 * reference diode, 8 units of 1.25 uA
-* 2.5 um2 units, short L keeps the leg channel charge small
-XMREF0 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMREF1 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMREF2 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMREF3 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMREF4 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMREF5 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMREF6 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMREF7 IREF IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* A unit is a 5/0.5 um finger, short L keeps the leg channel charge small. Each group of
+* units is one device with a finger a unit, whose mismatch the kit scales by its whole
+* area, as it would the sum of separate units.
+XMREF IREF IREF VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 
 * The trim legs' gates sit behind a filter, so the buffer leg's switching at enable does
 * not reach NBIAS. No DC flows in it.
@@ -30,61 +25,38 @@ XRREF IREF iref_dac VSS rhigh w=0.5u l=34u b=0 ; about 100 kohm, with the legs' 
 * hold their operating points and only the ring's PBIAS net moves at enable. This costs
 * I_dac and I_dac/2 while disabled.
 * leg base, 3 units of the reference
-XMBASE0 legbase iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBASE1 legbase iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBASE2 legbase iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBASE legbase iref_dac VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u
 XMSWBASE NBIAS VSS legbase VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; always on, gives the base the trim legs' drop
 
 * buffer bias leg, 8 units (10 uA), sourced into the input buffer's mirror at IBUF
-XMBUF0 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBUF1 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBUF2 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBUF3 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBUF4 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBUF5 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBUF6 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMBUF7 legbuf IREF VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMBUF legbuf IREF VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 XMSWBUF IBUF en_b legbuf VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; open while disabled
 
 * leg t0, 1 unit
-XMT00 legt0 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMT0 legt0 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMSWT0 NBIAS sel0_b legt0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * leg t1, 2 units
-XMT10 legt1 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMT11 legt1 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMT1 legt1 iref_dac VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMSWT1 NBIAS sel1_b legt1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * leg t2, 4 units
-XMT20 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMT21 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMT22 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMT23 legt2 iref_dac VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMT2 legt2 iref_dac VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 XMSWT2 NBIAS sel2_b legt2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; few mV drop at 10 uA
 
 * The buffer leg's switch pulls charge out of IREF as its drain falls from VDD, and the
 * buffer's footer copies the dip. The capacitor puts back about 2 fF a unit from EN.
-* 3.3 um was set with the startup bench over the five corners.
-XCCOMPBUF IREF EN cap_cmim w=3.3u l=3.3u
+* 3.15 um was set with the startup bench over the five corners.
+XCCOMPBUF IREF EN cap_cmim w=3.15u l=3.15u
 
 * NBIAS diode and the half copy into the PBIAS diode
 * The NBIAS diode carries I_dac, and four of its units (MNS) copy I_dac/2 into the PBIAS
 * diode, which the starving devices copy about 27 times over. At tt (dac_load bench,
 * schematic) a stage's 8/0.26 um starving PMOS at mid-rail carries 50 uA at code 0,
 * 120 uA at code 4 and 172 uA at code 7.
-* 0.75/3.7 um units, long for matching, 8 units make 22 um2
-XMND0 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMND1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMND2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMND3 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMND4 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMND5 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMND6 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMND7 NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMNS0 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMNS1 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMNS2 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMNS3 pdiode NBIAS VSS VSS sg13_lv_nmos w=0.75u l=3.7u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+* 0.75/3.7 um fingers, long for matching, 8 make 22 um2
+XMND NBIAS NBIAS VSS VSS sg13_lv_nmos w=6u l=3.7u ng=8 ad=1.14p as=1.365p pd=9.04u ps=11.14u
+XMNS pdiode NBIAS VSS VSS sg13_lv_nmos w=3u l=3.7u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u
 XMPD pdiode pdiode VDD VDD sg13_lv_pmos w=4.4u l=5u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u ; 22 um2 for matching, carries I_dac/2
 
 * reservoirs
