@@ -90,6 +90,13 @@ Every row runs the core as extracted by signoff (capacitance only), inside the s
 the other blocks, and signoff/core.toml holds the core's DRC, LVS and its own bench, in which
 the extracted core divides 3.0 GHz by 4 and by 5 fed by the buffer and biased by the DAC.
 
+Two faults are planted by signoff's faults check, each in a copy of the project. The first,
+open_injection, leaves stage 3's injection gate off the INJ tree in layout/core.py and must
+fail the LVS of core. The second, modulus_polarity, exchanges MC and mcb at the modulus
+switch's pass gates in circuit/modsw.spice and layout/core.py together, so the patched core
+still matches by LVS and the function bench has to catch it. With it the function bench on
+the extracted core at tt counts 123 pulse errors (30 at /4, 93 at /5), against none without it.
+
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
 trim bench searches for it: it bisects the code for the highest one at which both moduli hold
 at 2.75 GHz and the lowest at which /4 holds at 3.25 GHz, watching each trial for 62 ns after
@@ -179,12 +186,10 @@ rows hold at every corner with these exceptions. At ss_cold the buffer gives no 
 enable, because INJ's mean is still moving. At ss_hot the least input is 168.1 mV, which is not
 analysed yet. The buffer's gain stage rolls off from about 100 MHz, so buffer_stability misses
 at tt and the ss corners. The trim search finds no code at ss_cold, and on the extracted core
-the window sits low in the code range at tt (codes 0 to 3) and ff_hot (0 to 1). The planted
-modulus_polarity fault still patches the schematic switch, which the extracted runs do not
-use, so it is not caught. The DAC stays biased while EN is low and draws 21 to 36 uA with IREF
-there. The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open
-item is in signoff/pending with its figure and reason, and each design failure met so far is
-in doc/failures.md.
+the window sits low in the code range at tt (codes 0 to 3) and ff_hot (0 to 1). The DAC
+stays biased while EN is low and draws 21 to 36 uA with IREF there. The benches drive the pin
+at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open item is in signoff/pending with
+its figure and reason, and each design failure met so far is in doc/failures.md.
 
 ## Layout of the repository
 
