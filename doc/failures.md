@@ -323,3 +323,17 @@ codes are now 1, 4, 2 and 0 (ss_cold keeps 7), and at them the function, chirp a
 hold at every corner and the ten mismatch samples of both chirps hold at tt. The window sits
 low in the code range at tt and ff_hot, so the DAC's range is to move down there and up at
 ss_cold (trim-range on the pending list).
+
+## Merging the DAC's units moved the buffer's start-up
+
+Each group of the DAC's units is now one device with a finger a unit, which takes 30 devices
+out of every run and about 9 % of a chirp's CPU time (chirp4 at tt, 145 s against 132 s with
+two runs sharing the machine). The kit scales a device's mismatch by its whole area, so the
+legs keep their statistics. The shared diffusions nearly halve the junctions on IREF and the
+buffer leg's drain, though, and the compensation capacitor had been matched to the old ones:
+with it the startup bench settled in 7.6 ns at tt and 7.5 ns at ff_cold, against 3.4 and
+2.1 ns before. Capacitors from 2.4 to 3.8 um were run at tt, ff_cold and ff_hot, and 3.0 to
+3.6 um at all five corners (startup bench, schematic, one run each on copies). The IP now
+has 3.15 um, which settles in 3.3 to 6.2 ns at the five corners. PBIAS and NBIAS moved by
+less than 1 mV and their settling by less than 0.3 ns (bias_settle block bench, codes 0, 3
+and 7, all five corners), and dac_load at tt gives the same currents.
