@@ -46,8 +46,8 @@ XMSWT2 NBIAS sel2_b legt2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p p
 
 * The buffer leg's switch pulls charge out of IREF as its drain falls from VDD, and the
 * buffer's footer copies the dip. The capacitor puts back about 2 fF a unit from EN.
-* 3.15 um was set with the startup bench over the five corners.
-XCCOMPBUF IREF EN cap_cmim w=3.15u l=3.15u
+* 3 um was set with the startup bench over the five corners and the ten crossings.
+XCCOMPBUF IREF EN cap_cmim w=3u l=3u
 
 * NBIAS diode and the half copy into the PBIAS diode
 * The NBIAS diode carries I_dac, and four of its units (MNS) copy I_dac/2 into the PBIAS

@@ -332,8 +332,13 @@ two runs sharing the machine). The kit scales a device's mismatch by its whole a
 legs keep their statistics. The shared diffusions nearly halve the junctions on IREF and the
 buffer leg's drain, though, and the compensation capacitor had been matched to the old ones:
 with it the startup bench settled in 7.6 ns at tt and 7.5 ns at ff_cold, against 3.4 and
-2.1 ns before. Capacitors from 2.4 to 3.8 um were run at tt, ff_cold and ff_hot, and 3.0 to
-3.6 um at all five corners (startup bench, schematic, one run each on copies). The IP now
-has 3.15 um, which settles in 3.3 to 6.2 ns at the five corners. PBIAS and NBIAS moved by
-less than 1 mV and their settling by less than 0.3 ns (bias_settle block bench, codes 0, 3
-and 7, all five corners), and dac_load at tt gives the same currents.
+2.1 ns before. Capacitors from 2.4 to 3.8 um were run at tt, ff_cold and ff_hot, 2.95 and 3 um at
+the five corners and the ten crossings, and 2.9, 3.15 and 3.3 um at the five corners and the
+crossings of ff and ss at the other supply (startup bench, schematic, one run each on
+copies). The high-supply crossings want less charge back than ff_cold does: at 3.15 um
+ff_hot_wcs took 10.1 ns and ss_cold_high 9.9 ns, while below 3 um ff_cold and ff_hot passed
+8 ns. The IP now has 3 um, which settles in 2.1 to 7.7 ns over all fifteen (7.7 ns at
+ff_hot and ss_cold_high). The compensation stays a balance of two charges that move
+differently with the corner, which the current-defined front end must remove. PBIAS and NBIAS
+moved by less than 1 mV and their settling by less than 0.3 ns (bias_settle block bench,
+codes 0, 3 and 7, all five corners, with 3.15 um), and dac_load at tt gives the same currents.
