@@ -2,22 +2,23 @@ Modulus control at 2.85, 3.0 and 3.15 GHz, both ways
 * t_three of 1 s: the third frequency holds to the end of the run
 .param amp=0.3 f_one=2.85e9 f_two=3.0e9 f_three=3.15e9 f_four=3.15e9 t_one=57n t_two=92.5n t_three=1
 .include bench/harness.spice
-* trap stopped at ss_cold and ss_hot with "timestep too small" at MC request edges, so gear
-.include bench/exact.spice
 .include bench/steps.spice
 
-Ven en_req 0 pwl(0 0 2n 0 2.05n {vdd})
+Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd})
 
 * at each frequency one MC request edge up and one down, each new modulus held about
 * ten output periods; the first up edge follows the latest lock (22 ns), and each later
 * frequency gets 5 ns to settle after its step before its first edge
+* Each edge runs 40 ps from 10 ps after its round time, and the run stops at 127.01 ns, so no
+* corner lies on trap's step lattice (bench/harness.spice). On it, trap stopped at ss_hot
+* with "timestep too small" at the MC request's edge at 113.5 ns.
 Vmc mc_req 0 pwl(0 0
-+ 25n 0 25.05n {vdd} 43n {vdd} 43.05n 0
-+ 62n 0 62.05n {vdd} 79n {vdd} 79.05n 0
-+ 97.5n 0 97.55n {vdd} 113.5n {vdd} 113.55n 0)
++ 25.01n 0 25.05n {vdd} 43.01n {vdd} 43.05n 0
++ 62.01n 0 62.05n {vdd} 79.01n {vdd} 79.05n 0
++ 97.51n 0 97.55n {vdd} 113.51n {vdd} 113.55n 0)
 
 .save v(emf) v(pin_in) v(out) v(mc) v(xdut.xcore.xmodsw_mcb)
-.tran 20p 127n
+.tran 20p 127.01n
 
 * pin peak over 20 ns at each end of the band, the lowest of both polarities
 .meas tran vpin_start_high max v(pin_in) from=35n to=55n

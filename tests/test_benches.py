@@ -12,8 +12,12 @@ sys.path.insert(0, str(ROOT))
 from prescaler.tolerance import spice_number  # noqa: E402
 
 NS = 1e-9
+PS = 1e-12
 ENABLE = 2 * NS
 LOCKED = ENABLE + 20 * NS
+# function, mc, lock and core_div start each request edge 10 ps after the round time that
+# their post scripts name, off trap's step lattice (bench/harness.spice)
+LATTICE_OFFSET = 10 * PS
 
 
 # deck reading
@@ -113,8 +117,8 @@ def test_function_windows():
     enables, disables = steps(text, "Ven")
     (mc_request,), _ = steps(text, "Vmc")
     cycle = 1 / 3e9
-    assert start4 == pytest.approx(enables[0] + 20 * NS)
-    assert start5 == pytest.approx(enables[1] + 20 * NS)
+    assert start4 == pytest.approx(enables[0] - LATTICE_OFFSET + 20 * NS)
+    assert start5 == pytest.approx(enables[1] - LATTICE_OFFSET + 20 * NS)
 
     # 100 periods counted from the first edge after the start, which may come a period late
     assert start4 + (100 + 1) * 4 * cycle <= mc_request < disables[0] < enables[1]
@@ -139,7 +143,7 @@ def test_lock_segments_follow_the_deck():
         frequency = frequency_at(values, enable)
         assert frequency_at(values, end) == frequency
         seen.add((ratio, frequency))
-        assert enable == pytest.approx(enable_deck)
+        assert enable == pytest.approx(enable_deck - LATTICE_OFFSET)
         assert end <= end_deck
 
         # a lock at 20 ns still leaves ten locked periods and one to spare, and no more
@@ -180,6 +184,38 @@ def test_mc_edges_and_blocks_follow_the_deck():
         assert 9.5 <= (down[0] - up[0]) * frequency / 5 <= 11
         assert 9.5 <= (end - down[0]) * frequency / 4 <= 11
     assert frequencies == {2.85e9, 3.0e9, 3.15e9}
+
+
+# trap's step lattice
+
+def corners(text):
+    """Times of every pwl corner in a deck, 0 left out."""
+    times = []
+    for body in re.findall(r"pwl\(([^)]*)\)", text, re.I):
+        words = body.split()
+        times += [spice_number(word) for word in words[0::2]]
+    return [t for t in times if t > 0]
+
+
+@pytest.mark.parametrize("name", ["function", "mc", "lock", "core_div"])
+def test_corners_and_stop_lie_off_the_trap_step_lattice(name):
+    """Between edges trap steps at the .tran step, 20 ps, on a lattice that restarts 30 ps
+    after each corner; a corner or stop time on it is reached about 1e-20 s short, and the
+    step of that length stops the run (bench/harness.spice). An odd multiple of 10 ps is
+    10 ps off that lattice, and a 40 ps edge keeps its end there too."""
+    text = deck(name)
+    assert re.search(r"^\.tran\s+20p\s", text, re.M)
+    times = corners(text) + [tran_stop(text)]
+    assert len(times) >= 3
+    for t in times:
+        tens = t / (10 * PS)
+        assert tens == pytest.approx(round(tens), abs=1e-6) and round(tens) % 2 == 1, t
+    for source in ("Ven", "Vmc"):
+        rises, falls = steps(text, source)
+        points = sorted(corners(re.search(rf"^{source}\s.*$", text, re.M).group(0)))
+        for start in rises + falls:
+            end = min(t for t in points if t > start)
+            assert end - start == pytest.approx(40 * PS, abs=1e-3 * PS)
 
 
 # power
