@@ -102,9 +102,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The five corners pair slow process with low supply and fast with high, so the
        trim range sized from them misses the crossings, where f0 spreads about 1.5 to 1.
      - serious
-     - The crossings run from signoff/crossings.toml with their own corner_id (5 to 14, the
-       skewed processes sf and fs at both temperature ends included) and a trim search each,
-       by ``make crossings``. An f0 survey of the first circuit found the spread far wider
+     - The crossings run from characterisation/crossings.toml, outside CI, with their own
+       corner_id (5 to 14, the skewed processes sf and fs at both temperature ends included)
+       and a trim search each, by ``make crossings``. An f0 survey of the first circuit found the spread far wider
        than the case assumed, because the injection devices set f0, so the trim no longer
        uses f0 (see R2).
      - trim and function at each crossing (``make crossings``)

@@ -1,4 +1,4 @@
-"""Shortest benches at every corner of signoff/crossings.toml, into a Markdown table. Used by `make crossings`."""
+"""Shortest benches at every corner of characterisation/crossings.toml, into a Markdown table. Used by `make crossings`."""
 
 import argparse
 import concurrent.futures
@@ -9,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 
-CONFIG = "signoff/crossings.toml"
+CONFIG = "characterisation/crossings.toml"
 OUT = "build/crossings"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 

@@ -32,3 +32,9 @@ def test_trim_figures_and_complaints(tmp_path):
 def test_missing_trim_log(tmp_path):
     figures, complaints = crossings.trim_figures(tmp_path)
     assert figures == {} and complaints == ["no log of the trim search"]
+
+
+def test_configuration_is_outside_ci():
+    root = Path(__file__).resolve().parents[1]
+    assert (root / crossings.CONFIG).is_file()
+    assert not crossings.CONFIG.startswith("signoff/")

@@ -116,14 +116,16 @@ Longer runs are make targets outside CI, each writing its record to doc/:
 
 | command | what it does |
 |---|---|
-| `make crossings` | the trim search, start-up and function benches at every corner of signoff/crossings.toml (doc/crossings.md) |
+| `make crossings` | the trim search, start-up and function benches at every corner of characterisation/crossings.toml (doc/crossings.md) |
 | `make tolerance` | every bench at tt with gear at reltol 1e-4 and with trap at 3e-4, compared (doc/tolerance.md) |
 | `make offcode` | chirp4 and chirp5 at tt with the trim code one step off each way (doc/offcode.md) |
 | `make results` | the results table of this README, from the last signoff run |
 
 Block benches, which characterise one block and back the figures quoted in doc/failures.md,
-are in signoff/blocks.toml and run with `signoff sim signoff/blocks.toml BENCH --corner tt
---samples 0`.
+are in characterisation/blocks.toml and run with
+`signoff sim characterisation/blocks.toml BENCH --corner tt --samples 0`. CI runs every
+configuration in signoff/, so the crossings' and the block benches' configurations are kept in
+characterisation/, where only these make targets and single `signoff sim` runs use them.
 
 ## Pins
 
@@ -194,6 +196,7 @@ in doc/failures.md.
 | layout/ | core.py, the klayout.db script that draws the core into build/gds/core.gds |
 | bench/ | ngspice decks, the shared harness and the trim table |
 | prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input and trim searches (sens.py, trim.py), the README's results (results.py) and the scripts of the make targets outside CI |
-| signoff/ | the signoff configurations (prescaler.toml, and core.toml for the drawn core), the locked limits, the pending list, the crossings (crossings.toml) and block runs outside CI (blocks.toml) |
+| signoff/ | the signoff configurations that CI runs (prescaler.toml, and core.toml for the drawn core), the locked limits and the pending list |
+| characterisation/ | configurations run outside CI: the crossings (crossings.toml) and the block benches (blocks.toml) |
 | tests/ | pytest tests of the measurements, with their synthetic waveforms, and the planted faults (tests/faults/) |
 | doc/ | design review table, design failures, the tolerance comparison and the records of the make targets |

@@ -2,7 +2,7 @@ Written by prescaler/crossings.py (`make crossings`) on 2026-12-23.
 
 # Crossings
 
-One `signoff sim` run of each bench at each corner of signoff/crossings.toml, on schematic netlists. The function bench runs only where the recorded code is the one that the trim search found. A row that failed says why.
+One `signoff sim` run of each bench at each corner of characterisation/crossings.toml, on schematic netlists. The function bench runs only where the recorded code is the one that the trim search found. A row that failed says why.
 
 | corner | process | vdd (V) | temp (C) | passives | recorded code | code_low | code_high | code | startup settle (ns) | function errors | notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|

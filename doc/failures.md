@@ -2,8 +2,8 @@
 
 Each entry is a failure met while designing, with its cause and the fix. Runs are
 schematic simulations unless they say otherwise. Block runs are the benches of
-signoff/blocks.toml. Where an entry lists circuit variants that were tried and not kept, they
-ran in copies of those benches and are described, not kept.
+characterisation/blocks.toml. Where an entry lists circuit variants that were tried and not
+kept, they ran in copies of those benches and are described, not kept.
 
 ## Injection in parallel with the pull-down does not select the modulus
 
@@ -81,7 +81,7 @@ ring and the buffer, not the trim; see the next notes.
 ## The input buffer loses its gain at ss_cold
 
 The self-biased inverter carries 152 uA at tt but 17 uA at ss_cold (inbuf_switch bench of
-signoff/blocks.toml, schematic), where 1.08 V leaves both devices near threshold at the trip point. Its gain at 3 GHz falls from 8.4 dB at
+characterisation/blocks.toml, schematic), where 1.08 V leaves both devices near threshold at the trip point. Its gain at 3 GHz falls from 8.4 dB at
 tt to -1.7 dB at ss_cold, and the gain curve then peaks 3.3 dB over its 300 MHz value, because
 the stage rolls off below 300 MHz (stability bench, last signoff run). Sizing alone cannot
 recover this inside the 200 uA budget at tt. Not fixed yet: the buffer needs a bias that does
@@ -115,7 +115,7 @@ are on the pending list.
 
 To separate the ring from the buffer, the core was driven with ideal INJ pulses of 80, 120 and
 160 ps through 50 ohm, biased by the trim DAC at codes 0 and 7 (core_window bench of
-signoff/blocks.toml, schematic). At tt it holds both moduli at 2.75 and 3.25 GHz with 120 ps
+characterisation/blocks.toml, schematic). At tt it holds both moduli at 2.75 and 3.25 GHz with 120 ps
 pulses at code 7 and with 160 ps at code 0. At ff_hot only 80 ps pulses at code 0 hold all
 four cases, and wider pulses or more current make two falls in one pulse (/3). At ss_cold no
 case holds: even 160 ps pulses at code 7 give /5 to /6 at 2.75 GHz with MC low, so the
@@ -180,7 +180,7 @@ times. Its figures are in the next section.
 
 ## The buffer in the IP: no pulse from 150 mV at ss_cold
 
-The pulse_former bench of signoff/blocks.toml (schematic, the pin at 153 and 307 mV, INJ
+The pulse_former bench of characterisation/blocks.toml (schematic, the pin at 153 and 307 mV, INJ
 loaded by five 2 um injection gates, the modulus switch and 6 fF) gives:
 
 | corner | pin | width at 2.75 / 3.0 / 3.25 GHz | INJ peak | buffer supply at 3.0 GHz |
@@ -231,7 +231,7 @@ which takes most of the buffer's current, so a cheaper driver or pulse gate come
 The first-cut ring was too slow at ss_cold. The ring in the IP has an 8 um starving device, a
 1 um pull-down switch and a 2 um injection device, and every stage drives a sense inverter
 (stage 1's is the tap), so the stage cells are identical. Driven by ideal INJ pulses (20 ps
-edges) and biased by the DAC (core_window bench of signoff/blocks.toml, schematic, codes 0, 2,
+edges) and biased by the DAC (core_window bench of characterisation/blocks.toml, schematic, codes 0, 2,
 4 and 7, both moduli at 2.75 and 3.25 GHz), it holds all four cases at codes 2 to 7 with 60
 or 95 ps pulses at tt, but with 120 ps only at code 0. At ff_hot 60 ps pulses hold at codes 2
 to 7, 95 ps only at code 0, and 120 ps at no code, because two falls then fit in one pulse
@@ -256,7 +256,7 @@ it slews at I_p / C, about 10 mV/ns. At enable a 0.5 ns pulse drags PBIAS down f
 gets a short lift, and for 4 ns a six-times copy of the PBIAS branch in 1 um devices drives
 PBIAS towards its target. At hot corners NBIAS is still low during that copy, so the copy
 sinks too little and PBIAS stays 100 to 600 mV high, then slews for 30 ns and more
-(bias_settle bench of signoff/blocks.toml: PBIAS within 5 mV of its final mean 5 to 17 ns
+(bias_settle bench of characterisation/blocks.toml: PBIAS within 5 mV of its final mean 5 to 17 ns
 after EN at tt, 19 to 24 ns at ss_cold and 27 to 28 ns at ff_hot over codes 0, 3 and 7; the
 lock bench in the IP gives 31 ns at tt, 27 to 35 ns at ff and 40 ns or more at ss). These were tried and not kept, in
 scratch decks of the same bench circuit:
