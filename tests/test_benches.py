@@ -51,11 +51,13 @@ def steps(text, source):
     return rises, falls
 
 
+def benches(config):
+    with open(ROOT / config, "rb") as handle:
+        return {item["name"]: item for item in tomllib.load(handle)["bench"]}
+
+
 def post_args(bench):
-    with open(ROOT / "signoff" / "prescaler.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    entry = next(item for item in config["bench"] if item["name"] == bench)
-    return shlex.split(entry["post"])
+    return shlex.split(benches("signoff/prescaler.toml")[bench]["post"])
 
 
 def option(args, name):
@@ -195,3 +197,13 @@ def test_power_windows():
         assert start >= LOCKED - 1e-12
         assert (stop - start) / (ratio * cycle) == pytest.approx(periods, abs=0.01)
     assert len(windows) == 6
+
+
+# configurations outside CI
+
+@pytest.mark.parametrize("config", ["characterisation/crossings.toml"])
+def test_shared_benches_match_the_ci_configuration(config):
+    ci = benches("signoff/prescaler.toml")
+    for name, bench in benches(config).items():
+        if name in ci:
+            assert bench == ci[name], f"{config}: bench {name} differs from signoff/prescaler.toml"
