@@ -5,6 +5,7 @@ Run from the project's root: `python3 -m prescaler.offcode` (make offcode).
 
 import argparse
 import concurrent.futures
+import datetime
 import os
 import re
 import sys
@@ -30,9 +31,10 @@ def with_tt_code(text, code):
     return TT_CODE.sub(f"corner_id == 0 ? {code} :", text)
 
 
-def report(recorded, results):
-    lines = ["# Chirps with the trim code one step off", "",
-             "Written by prescaler/offcode.py (`make offcode`). Each row is one `signoff sim` "
+def report(recorded, results, date=None):
+    lines = [f"Written by prescaler/offcode.py (`make offcode`) on {date or datetime.date.today()}.",
+             "", "# Chirps with the trim code one step off", "",
+             "Each row is one `signoff sim` "
              f"of a chirp bench at tt on a copy of the project whose tt code is one step off the "
              f"recorded code {recorded}, schematic netlists. A code outside the lock window must "
              "count pulse errors. Every run is recorded, whatever it gave.", "",

@@ -30,3 +30,8 @@ def test_report_records_failed_runs():
     text = offcode.report(5, results)
     assert "| 4 | chirp4 | 0 | 53 | 302 |" in text
     assert "| 6 | chirp5 | failed: no figures | | |" in text
+
+
+def test_report_names_its_generator_first():
+    text = offcode.report(5, {}, date="2026-01-02")
+    assert text.splitlines()[0] == "Written by prescaler/offcode.py (`make offcode`) on 2026-01-02."
