@@ -9,6 +9,8 @@ import subprocess
 import sys
 import tomllib
 
+from prescaler.tolerance import NETLIST
+
 CONFIG = "characterisation/crossings.toml"
 OUT = "build/crossings"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -22,7 +24,7 @@ def sim(bench, corner):
         capture_output=True, text=True)
     text = done.stdout + done.stderr
     summary = re.search(rf"(?m)^{bench} {corner}\S*: (.*)$", text)
-    netlist = re.search(r"(?m)^Not a sign-off\. (Schematic|Configured|Extracted)", text)
+    netlist = NETLIST.search(text)
     return (done.returncode, summary[1] if summary else text.strip()[-300:],
             netlist[1].lower() if netlist else None, os.path.join(out, "spec", bench, corner))
 

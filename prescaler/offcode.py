@@ -32,11 +32,12 @@ def with_tt_code(text, code):
 
 
 def report(recorded, results, date=None):
+    netlists = sorted({result.get("netlist") for result in results.values()} - {None}) or ["unknown"]
     lines = [f"Written by prescaler/offcode.py (`make offcode`) on {date or datetime.date.today()}.",
              "", "# Chirps with the trim code one step off", "",
              "Each row is one `signoff sim` "
              f"of a chirp bench at tt on a copy of the project whose tt code is one step off the "
-             f"recorded code {recorded}, schematic netlists. A code outside the lock window must "
+             f"recorded code {recorded}, on {' and '.join(netlists)} netlists. A code outside the lock window must "
              "count pulse errors. Every run is recorded, whatever it gave.", "",
              "| code | bench | errors | duty_worst_pct | vpin_mv |", "|---|---|---|---|---|"]
     for (code, bench), result in sorted(results.items()):

@@ -16,6 +16,7 @@ import tomllib
 HARNESS = "bench/harness.spice"
 EXACT = "bench/exact.spice"
 CONFIG = "signoff/prescaler.toml"
+NETLIST = re.compile(r"(?m)^Not a sign-off\. (Schematic|Configured|Extracted)")
 RELTOL_LINE = re.compile(r"^\.options[ \t]+reltol[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
 METHOD_LINE = re.compile(r"^\.options[ \t]+method[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
 METHODS = ("gear", "trap")
@@ -264,8 +265,9 @@ def simulate(folder, bench, corner):
         process.returncode = os.waitstatus_to_exitcode(status)
     with open(log_path) as log:
         output = log.read()
+    netlist = NETLIST.search(output)
     result = {"cpu": usage.ru_utime + usage.ru_stime, "status": process.returncode,
-              "log": log_path}
+              "log": log_path, "netlist": netlist[1].lower() if netlist else None}
     try:
         result["figures"] = read_figures(output, bench, corner)
         result["simulated"], result["points"] = run_folder_time(os.path.join(folder, out))
@@ -322,6 +324,8 @@ def label(setting):
 
 def report(results, settings, corner, commit, ci_setting=None):
     tight, loose = (label(setting) for setting in settings)
+    netlists = sorted({run.get("netlist") for first, second, _, _ in results.values()
+                       for run in (first, second)} - {None}) or ["unknown"]
     lines = [
         "# Integration tolerance",
         "",
@@ -329,7 +333,8 @@ def report(results, settings, corner, commit, ci_setting=None):
         f"A bench may run at {loose} only where every figure that it prints at {corner} "
         f"agrees with the run at {tight}. The runs below were made by `make tolerance` on two "
         "copies of the project that differ only in the harness's method and reltol lines, at "
-        f"commit {commit}. Each is one `signoff sim` at {corner} without mismatch samples, "
+        f"commit {commit}. Each is one `signoff sim` at {corner} on {' and '.join(netlists)} "
+        "netlists without mismatch samples, "
         "with several runs sharing the machine at a time. CPU time is that of signoff and its "
         "ngspice runs, and it grows with the machine's other load, so the count of accepted "
         "time points is given too. Both copies set bench/exact.spice like the harness, so "

@@ -35,3 +35,10 @@ def test_report_records_failed_runs():
 def test_report_names_its_generator_first():
     text = offcode.report(5, {}, date="2026-01-02")
     assert text.splitlines()[0] == "Written by prescaler/offcode.py (`make offcode`) on 2026-01-02."
+
+
+def test_report_names_the_netlists_that_ran():
+    results = {(0, "chirp4"): {"netlist": "extracted", "figures": {"errors": 0.0}},
+               (2, "chirp4"): {"netlist": None, "error": "no figures"}}
+    assert "on extracted netlists" in offcode.report(1, results)
+    assert "on unknown netlists" in offcode.report(1, {})
