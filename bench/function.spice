@@ -6,9 +6,7 @@ Vsrc emf 0 sin(0 {source_gain * amp} {fin} 0)
 
 * /4 from enable at 2 ns, counted from 22 ns; MC request set at 157 ns and taken by OUT;
 * EN off at 160 ns and on again at 167 ns, so /5 is entered from enable and counted from 187 ns
-* Each request edge runs 40 ps from 10 ps after its round time, and the run stops at 356.01 ns,
-* so no corner lies on trap's step lattice (bench/harness.spice). On it, trap stopped at
-* ss_cold with "timestep too small" at the MC request's edge (157 ns).
+* edges and stop time off trap's step lattice (bench/harness.spice)
 Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd} 160.01n {vdd} 160.05n 0 167.01n 0 167.05n {vdd})
 Vmc mc_req 0 pwl(0 0 157.01n 0 157.05n {vdd})
 

@@ -3,17 +3,11 @@
 .include circuit/prescaler.spice
 .include bench/trim.spice
 * trap at 3e-4 gives the figures of gear at 1e-4 at tt in less than half the time
-* (doc/tolerance.md); a bench whose figures disagree would include bench/exact.spice, and
-* none does now.
-* Between edges trap steps at the .tran step, 20 ps, on a lattice that restarts 30 ps after
-* each source corner (steps of 2, 4, 8 and 16 ps). A pwl corner or stop time on that lattice
-* is reached about 1e-20 s short, ngspice then takes a step of that length, its Newton loop
-* cannot settle the currents of the ideal sources (vdrv, vmc), and the run stops with
-* "timestep too small". So the function, mc, lock and core_div decks put every pwl corner
-* and their stop time at an odd multiple of 10 ps, 10 ps off the lattice, with request edges
-* of 40 ps (tests/test_benches.py). The reset request below and the other decks' requests
-* still have 50 ps edges on round times: none has stopped so far, but each corner there is
-* a coin toss of rounding, and moving this one shifts the lattice of every bench.
+* (doc/tolerance.md); bench/exact.spice holds gear at 1e-4 for a bench that disagrees
+* Put pwl corners and stop times at odd multiples of 10 ps, off trap's 20 ps step lattice.
+* A corner on the lattice is reached about 1e-20 s short, and the step of that length that
+* follows stops the run with "timestep too small" (function, mc and core_div did at ss).
+* The reset request below and the other decks' 50 ps edges still sit on round times.
 .options method=trap
 .options reltol=3e-4
 

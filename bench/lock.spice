@@ -7,19 +7,11 @@ Lock from enable at 2.85 and 3.15 GHz, /4 and /5
 * Each segment runs 20 ns and then eleven output periods, so a lock within 20 ns is
 * followed by the ten locked periods that the measurement needs. MC request rises at
 * 79.5 ns while enabled, so the flip-flop holds MC high through the last two enables.
-* Each edge runs 40 ps from 10 ps after its round time, and the run stops at 174.01 ns, so no
-* corner lies on trap's step lattice (bench/harness.spice); the segments are still counted
-* from the round times.
-* Under trap at tt, t_lock_ns is gear's (1e-4) within 2 ps. settle_inj_ns, the last time
-* INJ's mean leaves 10 mV of its end value, falls there on a tail that moves about 2 mV a ns
-* with 1 to 3 mV of structure that any small change moves: gear 9.91 and trap 9.87 ns, and
-* 10.51 and 10.65 with these edges 10 ps earlier. Away from tt the setting matters more.
-* At ss_cold the last segment locks once the buffer, silent after its first pulses, starts
-* again: t_lock_ns is 19.9 at trap 3e-4, 19.3 at trap 1e-5, and at gear 38 (not locked) at
-* 1e-4, 21.5 at 1e-5 and 18.6 at 1e-6. At ff_hot trap 3e-4 reads 7.67 where gear at 1e-4 and
-* both at 1e-5 read 6.40, and at ff trap's INJ pulses, a few steps wide, vary in area with
-* the steps, so INJ's mean ripples by 10 to 20 mV and settle_inj_ns reads 22 to 36 ns where
-* gear reads 4 to 7 (scratch runs of the change that moved this bench to trap).
+* Edges start 10 ps after the round times, off trap's step lattice (bench/harness.spice).
+* Away from tt the figures depend on the integration (single runs of these decks): at ss_cold
+* t_lock_ns is 19.9 ns at trap 3e-4 and 19.3 at trap 1e-5, where gear at 1e-4 leaves a
+* segment unlocked. At ff trap's few-step INJ pulses ripple INJ's mean by 10 to 20 mV, so
+* settle_inj_ns reads 22 to 36 ns there against 4 to 7 at gear; no row judges it.
 Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd} 38.01n {vdd} 38.05n 0 45.01n 0 45.05n {vdd} 82.01n {vdd} 82.05n 0
 + 89.01n 0 89.05n {vdd} 129.01n {vdd} 129.05n 0 136.01n 0 136.05n {vdd})
 Vmc mc_req 0 pwl(0 0 79.51n 0 79.55n {vdd})

@@ -9,9 +9,7 @@ Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd})
 * at each frequency one MC request edge up and one down, each new modulus held about
 * ten output periods; the first up edge follows the latest lock (22 ns), and each later
 * frequency gets 5 ns to settle after its step before its first edge
-* Each edge runs 40 ps from 10 ps after its round time, and the run stops at 127.01 ns, so no
-* corner lies on trap's step lattice (bench/harness.spice). On it, trap stopped at ss_hot
-* with "timestep too small" at the MC request's edge at 113.5 ns.
+* edges and stop time off trap's step lattice (bench/harness.spice)
 Vmc mc_req 0 pwl(0 0
 + 25.01n 0 25.05n {vdd} 43.01n {vdd} 43.05n 0
 + 62.01n 0 62.05n {vdd} 79.01n {vdd} 79.05n 0
