@@ -84,8 +84,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        code.
      - serious
      - Crossings get their own configuration and codes.
-     - trim and function at each crossing
-     - f0 only
+     - trim and function at each crossing (``make crossings``)
+     - every crossing on the extracted core (doc/crossings.md): a code at 9 of 10, none at
+       ss_cold_bcs
    * - 10
      - 100 periods of each modulus fill 300 ns and leave no time for enable and lock.
      - minor
@@ -108,7 +109,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        than the case assumed, because the injection devices set f0, so the trim no longer
        uses f0 (see R2).
      - trim and function at each crossing (``make crossings``)
-     - every crossing (doc/crossings.md): a code only at ff_cold_low
+     - every crossing on the extracted core (doc/crossings.md): codes at 9 of 10 and the
+       function bench without errors at each, but no code at ss_cold_bcs and no room below
+       the code at ss_hot_high and ff_hot_wcs (trim-range on the pending list)
    * - 13
      - INJ's mean settles only through the buffer's R_f C, and a window set by a threshold
        moves with that mean, from about 0.1 of the cycle at ss_cold to 0.4 at ff_hot.
@@ -130,8 +133,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        short. The chirp holds 2.85 GHz until 100 ns after lock and 3.15 GHz for 150 ns, with
        a 100 ns sweep between.
      - trim at every corner; chirp4, chirp5; chirps with the code one step off (``make
-       offcode``, doc/offcode.md, from the first-cut circuit and not yet rerun)
-     - trim and chirps at every corner; off-code chirps at tt on the first-cut circuit
+       offcode``, doc/offcode.md)
+     - trim and chirps at every corner; off-code chirps at tt on the extracted core, no
+       errors at codes 0 and 2, both inside the search's window of 0 to 3
    * - 15
      - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
      - serious
@@ -175,9 +179,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        only where the bisection ends on the untried end code. The DAC's base and legs were
        resized from the search (3 units plus legs of 1, 2 and 4). On the extracted core the
        search finds codes with room at tt, ss_hot and ff_cold, codes 0 to 1 at ff_hot and
-       none at ss_cold.
-     - trim (trim_recorded)
-     - every corner
+       none at ss_cold. The crossings have their own recorded codes (see 12).
+     - trim (trim_recorded); trim at each crossing (``make crossings``)
+     - every corner and crossing
    * - R3
      - The self-biased buffer carries 152 uA at tt but 17 uA at ss_cold.
      - blocking
@@ -193,7 +197,7 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        input present, each by its mean over one output period, and counts nets still moving
        at a segment's end. The DAC keeps its legs and diodes biased while disabled and
        precharges PBIAS from a fast diode before joining it to its own (design failures):
-       PBIAS settles in 2.2 to 4.0 ns in the lock bench except at ss_hot (16.5 ns after
+       PBIAS settles in 2.2 to 3.9 ns in the lock bench except at ss_hot (15.7 ns after
        repeated enables), at the cost of 11 to 26 uA in standby (standby block bench).
      - lock; bias_settle block bench
      - every corner; block bench at tt, ss_cold, ff_hot

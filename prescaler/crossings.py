@@ -9,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 
-from prescaler.tolerance import NETLIST
+from prescaler.tolerance import NETLIST, core_netlist, netlist_words
 
 CONFIG = "characterisation/crossings.toml"
 OUT = "build/crossings"
@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def sim(bench, corner):
-    """Run one bench at one corner; return (exit status, summary line, netlist words, folder)."""
+    """Run one bench at one corner; return (exit status, summary line, (netlist word, core netlist), folder)."""
     out = os.path.join(OUT, corner, bench)
     done = subprocess.run(
         ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "1"],
@@ -26,7 +26,8 @@ def sim(bench, corner):
     summary = re.search(rf"(?m)^{bench} {corner}\S*: (.*)$", text)
     netlist = NETLIST.search(text)
     return (done.returncode, summary[1] if summary else text.strip()[-300:],
-            netlist[1].lower() if netlist else None, os.path.join(out, "spec", bench, corner))
+            (netlist[1].lower() if netlist else None, core_netlist(out)),
+            os.path.join(out, "spec", bench, corner))
 
 
 def summary_figures(summary):
@@ -108,14 +109,15 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(corner_runs, names))
 
-    netlists = sorted({kind for row in rows for kind in row["netlists"] if kind}) or ["unknown"]
+    pairs = [pair for row in rows for pair in row["netlists"]]
+    netlists = netlist_words({word for word, _ in pairs}, {core for _, core in pairs})
     lines = [
         f"Written by prescaler/crossings.py (`make crossings`) on {datetime.date.today()}.",
         "",
         "# Crossings",
         "",
-        f"One `signoff sim` run of each bench at each corner of {CONFIG}, on {' and '.join(netlists)} "
-        "netlists. The function bench runs only where the recorded code is the one that the trim "
+        f"One `signoff sim` run of each bench at each corner of {CONFIG}, on {netlists}. "
+        "The function bench runs only where the recorded code is the one that the trim "
         "search found. A row that failed says why.",
         "",
         "| corner | process | vdd (V) | temp (C) | passives | recorded code | code_low | code_high "

@@ -11,7 +11,7 @@ import re
 import sys
 import tempfile
 
-from prescaler.tolerance import ToleranceError, copy_changed, simulate
+from prescaler.tolerance import ToleranceError, copy_changed, netlist_words, simulate
 
 TRIM = "bench/trim.spice"
 TT_CODE = re.compile(r"corner_id == 0 \? (\d) :")
@@ -32,12 +32,13 @@ def with_tt_code(text, code):
 
 
 def report(recorded, results, date=None):
-    netlists = sorted({result.get("netlist") for result in results.values()} - {None}) or ["unknown"]
+    netlists = netlist_words({result.get("netlist") for result in results.values()},
+                             {result.get("core") for result in results.values()})
     lines = [f"Written by prescaler/offcode.py (`make offcode`) on {date or datetime.date.today()}.",
              "", "# Chirps with the trim code one step off", "",
              "Each row is one `signoff sim` "
              f"of a chirp bench at tt on a copy of the project whose tt code is one step off the "
-             f"recorded code {recorded}, on {' and '.join(netlists)} netlists. A code outside the lock window must "
+             f"recorded code {recorded}, on {netlists}. A code outside the lock window must "
              "count pulse errors. Every run is recorded, whatever it gave.", "",
              "| code | bench | errors | duty_worst_pct | vpin_mv |", "|---|---|---|---|---|"]
     for (code, bench), result in sorted(results.items()):

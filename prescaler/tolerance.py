@@ -252,6 +252,23 @@ def read_figures(output, bench, corner):
     return figures
 
 
+def core_netlist(out):
+    """'extracted' or 'schematic', from the first line of the core netlist that a run used."""
+    try:
+        with open(os.path.join(out, "netlists", "core.spice")) as netlist:
+            first = netlist.readline()
+    except OSError:
+        return None
+    return "extracted" if "extracted" in first.lower() else "schematic"
+
+
+def netlist_words(netlists, cores):
+    """The sentence's words for the netlists of a set of runs."""
+    words = f"{' and '.join(sorted(netlists - {None}) or ['unknown'])} netlists, as signoff names them"
+    cores = sorted(cores - {None}) or ["unknown"]
+    return words + f", with the core {' or '.join(cores)} (the first line of its netlist)"
+
+
 def simulate(folder, bench, corner):
     """One `signoff sim` in a project copy: figures, CPU seconds and simulated seconds."""
     out = os.path.join("build", "tolerance", bench)
@@ -267,7 +284,8 @@ def simulate(folder, bench, corner):
         output = log.read()
     netlist = NETLIST.search(output)
     result = {"cpu": usage.ru_utime + usage.ru_stime, "status": process.returncode,
-              "log": log_path, "netlist": netlist[1].lower() if netlist else None}
+              "log": log_path, "netlist": netlist[1].lower() if netlist else None,
+              "core": core_netlist(os.path.join(folder, out))}
     try:
         result["figures"] = read_figures(output, bench, corner)
         result["simulated"], result["points"] = run_folder_time(os.path.join(folder, out))
@@ -324,8 +342,8 @@ def label(setting):
 
 def report(results, settings, corner, commit, ci_setting=None):
     tight, loose = (label(setting) for setting in settings)
-    netlists = sorted({run.get("netlist") for first, second, _, _ in results.values()
-                       for run in (first, second)} - {None}) or ["unknown"]
+    runs = [run for first, second, _, _ in results.values() for run in (first, second)]
+    netlists = netlist_words({run.get("netlist") for run in runs}, {run.get("core") for run in runs})
     lines = [
         "# Integration tolerance",
         "",
@@ -333,8 +351,8 @@ def report(results, settings, corner, commit, ci_setting=None):
         f"A bench may run at {loose} only where every figure that it prints at {corner} "
         f"agrees with the run at {tight}. The runs below were made by `make tolerance` on two "
         "copies of the project that differ only in the harness's method and reltol lines, at "
-        f"commit {commit}. Each is one `signoff sim` at {corner} on {' and '.join(netlists)} "
-        "netlists without mismatch samples, "
+        f"commit {commit}. Each is one `signoff sim` at {corner} on {netlists}, "
+        "without mismatch samples, "
         "with several runs sharing the machine at a time. CPU time is that of signoff and its "
         "ngspice runs, and it grows with the machine's other load, so the count of accepted "
         "time points is given too. Both copies set bench/exact.spice like the harness, so "

@@ -38,7 +38,8 @@ def test_report_names_its_generator_first():
 
 
 def test_report_names_the_netlists_that_ran():
-    results = {(0, "chirp4"): {"netlist": "extracted", "figures": {"errors": 0.0}},
-               (2, "chirp4"): {"netlist": None, "error": "no figures"}}
-    assert "on extracted netlists" in offcode.report(1, results)
-    assert "on unknown netlists" in offcode.report(1, {})
+    results = {(0, "chirp4"): {"netlist": "schematic", "core": "extracted", "figures": {"errors": 0.0}},
+               (2, "chirp4"): {"netlist": None, "core": None, "error": "no figures"}}
+    text = offcode.report(1, results)
+    assert "on schematic netlists, as signoff names them, with the core extracted" in text
+    assert "on unknown netlists, as signoff names them, with the core unknown" in offcode.report(1, {})

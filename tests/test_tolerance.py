@@ -379,3 +379,12 @@ def test_failed_layout_build_fails(tmp_path):
     (project / "Makefile").write_text("layout:\n\texit 3\n")
     with pytest.raises(ToleranceError):
         tolerance.copy_project(str(project), str(tmp_path / "copy"), ("trap", "3e-4"))
+
+
+def test_core_netlist_read_from_the_run_folder(tmp_path):
+    assert tolerance.core_netlist(str(tmp_path)) is None
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "core.spice").write_text("* core, extracted by Magic\n.subckt core\n")
+    assert tolerance.core_netlist(str(tmp_path)) == "extracted"
+    (tmp_path / "netlists" / "core.spice").write_text("* core\n.subckt core\n")
+    assert tolerance.core_netlist(str(tmp_path)) == "schematic"

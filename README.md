@@ -21,7 +21,7 @@ or made a plain inverter (/4) by a transmission-gate modulus switch.
 
 <!-- results: written by prescaler/results.py from the last signoff run -->
 
-From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt figure is the typical corner's, and the worst column is over every corner and sample that the row runs at. The from column names the netlists that signoff simulated, as its values file gives them, or as the run folders show them for rows that only the logs hold.
+From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt figure is the typical corner's, and the worst column is over every corner and sample that the row runs at. The from column names the netlists that signoff simulated, as its values file gives them, or as the run folders show them for rows that only the logs hold.
 
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
@@ -33,13 +33,13 @@ From `signoff run signoff/prescaler.toml` on 2026-12-23 (`make test`). The tt fi
 | chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | ss_cold | schematic | missed, pending |
 | sensitivity_div5 | at most 150 mV | 79.8 | 275.5 | ss_cold | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 56.6122 | 61.4191 | ff_cold | schematic | met |
-| duty_div5 | at least 35, at most 65 % | 53.0613 | 54.9771 | ff_cold | schematic | met |
+| duty_div4 | at least 35, at most 65 % | 56.6236 | 61.4141 | ff_cold | schematic | met |
+| duty_div5 | at least 35, at most 65 % | 53.0657 | 54.953 | ff_cold | schematic | met |
 | mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
-| lock_time | at most 20 ns | 4.18239 | 38 | ss_cold | schematic | missed, pending |
-| power | at most 0.7 mW | 0.612344 | 0.612344 | tt | schematic | met |
-| buffer_startup | at most 10 ns | 3.39187 | 7.96532 | ff_hot | schematic | met |
-| buffer_stability | at most 1 dB | 1.69303 | 5.2387 | ss_cold | schematic | missed, pending |
+| lock_time | at most 20 ns | 4.71725 | 20.2261 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.612333 | 0.612333 | tt | schematic | met |
+| buffer_startup | at most 10 ns | 3.40041 | 7.68316 | ff_hot | schematic | met |
+| buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
 | jitter | at most 1 ps rms (stretch) | not measured | not built |  |  | not built |
 | wide_lock_div4 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
@@ -200,11 +200,12 @@ inside the 120-minute CI limit but with little margin.
 
 Every row runs the drawn core as extracted, inside the schematics of the other blocks. The
 rows hold at every corner with these exceptions. At ss_cold the buffer gives no pulse from
-150 mV, so the least input there is 275.5 mV, and one lock segment has not locked 38 ns after
-enable, because INJ's mean is still moving. At ss_hot the least input is 168.1 mV, which is not
+150 mV, so the least input there is 275.5 mV, and the last lock segment locks 20.2 ns after
+enable, 0.2 ns late, because INJ's mean is still moving. At ss_hot the least input is 168.1 mV, which is not
 analysed yet. The buffer's gain stage rolls off from about 100 MHz, so buffer_stability misses
-at tt and the ss corners. The trim search finds no code at ss_cold, and on the extracted core
-the window sits low in the code range at tt (codes 0 to 3) and ff_hot (0 to 1). The DAC
+at tt and the ss corners. The trim search finds no code at ss_cold or at the crossing ss_cold_bcs, and
+the window sits low in the code range at tt (codes 0 to 3), ff_hot (0 to 1) and the crossings
+ss_hot_high (0) and ff_hot_wcs (0 to 1) (doc/crossings.md). The DAC
 stays biased while EN is low and draws 21 to 36 uA with IREF there. The benches drive the pin
 at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open item is in signoff/pending with
 its figure and reason, and each design failure met so far is in doc/failures.md.

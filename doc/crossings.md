@@ -1,18 +1,18 @@
-Written by prescaler/crossings.py (`make crossings`) on 2026-12-23.
+Written by prescaler/crossings.py (`make crossings`) on 2026-12-24.
 
 # Crossings
 
-One `signoff sim` run of each bench at each corner of characterisation/crossings.toml, on schematic netlists. The function bench runs only where the recorded code is the one that the trim search found. A row that failed says why.
+One `signoff sim` run of each bench at each corner of characterisation/crossings.toml, on schematic netlists, as signoff names them, with the core extracted (the first line of its netlist). The function bench runs only where the recorded code is the one that the trim search found. A row that failed says why.
 
 | corner | process | vdd (V) | temp (C) | passives | recorded code | code_low | code_high | code | startup settle (ns) | function errors | notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | ff | 1.08 | 105 | bcs | 3 | 0 |  |  | 3.54 |  | /4 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /5 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; function not run, as the search found no code |
-| ff_cold_low | ff | 1.08 | -40 | bcs | 3 | 6 | 6 | 6 | 2.38 |  | function not run, as the recorded code 3 is not the code 6 that the search found |
-| ss_cold_high | ss | 1.32 | -40 | wcs | 3 |  |  |  | 2.77 |  | /4 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
-| ss_hot_high | ss | 1.32 | 105 | wcs | 3 |  | 7 |  | 4.25 |  | /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
-| ss_cold_bcs | ss | 1.08 | -40 | bcs | 3 |  |  |  | 4.06 |  | /4 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /5 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
-| ff_hot_wcs | ff | 1.32 | 105 | wcs | 3 |  |  |  | 3.21 |  | /4 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /5 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
-| sf_cold | sf | 1.08 | -40 | wcs | 3 |  |  |  | 3.23 |  | /4 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /5 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
-| sf_hot | sf | 1.08 | 105 | bcs | 3 |  |  |  | 4.11 |  | /4 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
-| fs_cold | fs | 1.08 | -40 | wcs | 3 |  |  |  | 3.30 |  | /4 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /5 at 2.75 GHz: no code holds: code 1 fails, and so does code 0 at the end of the range; /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
-| fs_hot | fs | 1.08 | 105 | bcs | 3 |  | 7 |  | 4.35 |  | /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
+| ff_hot_low | ff | 1.08 | 105 | bcs | 1 | 0 | 3 | 1 | 3.97 | 0 |  |
+| ff_cold_low | ff | 1.08 | -40 | bcs | 3 | 0 | 7 | 3 | 2.51 | 0 |  |
+| ss_cold_high | ss | 1.32 | -40 | wcs | 2 | 1 | 4 | 2 | 7.75 | 0 |  |
+| ss_hot_high | ss | 1.32 | 105 | wcs | 0 | 0 | 0 | 0 | 4.73 | 0 |  |
+| ss_cold_bcs | ss | 1.08 | -40 | bcs | 4 |  | 7 |  | 4.16 |  | /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range; function not run, as the search found no code |
+| ff_hot_wcs | ff | 1.32 | 105 | wcs | 0 | 0 | 1 | 0 | 7.31 | 0 |  |
+| sf_cold | sf | 1.08 | -40 | wcs | 4 | 1 | 7 | 4 | 3.46 | 0 |  |
+| sf_hot | sf | 1.08 | 105 | bcs | 1 | 0 | 3 | 1 | 4.54 | 0 |  |
+| fs_cold | fs | 1.08 | -40 | wcs | 4 | 1 | 7 | 4 | 3.40 | 0 |  |
+| fs_hot | fs | 1.08 | 105 | bcs | 2 | 0 | 5 | 2 | 4.66 | 0 |  |

@@ -2,11 +2,11 @@ Written by prescaler/offcode.py (`make offcode`) on 2026-12-24.
 
 # Chirps with the trim code one step off
 
-Each row is one `signoff sim` of a chirp bench at tt on a copy of the project whose tt code is one step off the recorded code 1, schematic netlists. A code outside the lock window must count pulse errors. Every run is recorded, whatever it gave.
+Each row is one `signoff sim` of a chirp bench at tt on a copy of the project whose tt code is one step off the recorded code 1, on schematic netlists, as signoff names them, with the core extracted (the first line of its netlist). A code outside the lock window must count pulse errors. Every run is recorded, whatever it gave.
 
 | code | bench | errors | duty_worst_pct | vpin_mv |
 |---|---|---|---|---|
-| 0 | chirp4 | 0 | 52.218 | 306.62 |
-| 0 | chirp5 | 0 | 51.394 | 306.23 |
-| 2 | chirp4 | 0 | 58.835 | 306.52 |
-| 2 | chirp5 | 0 | 54 | 306.64 |
+| 0 | chirp4 | 0 | 52.184 | 306.58 |
+| 0 | chirp5 | 0 | 51.396 | 306.23 |
+| 2 | chirp4 | 0 | 58.851 | 306.52 |
+| 2 | chirp5 | 0 | 53.985 | 306.67 |
