@@ -8,10 +8,10 @@ Lock from enable at 2.85 and 3.15 GHz, /4 and /5
 * followed by the ten locked periods that the measurement needs. MC request rises at
 * 79.5 ns while enabled, so the flip-flop holds MC high through the last two enables.
 * Edges start 10 ps after the round times, off trap's step lattice (bench/harness.spice).
-* Away from tt the figures depend on the integration (single runs of these decks): at ss_cold
-* t_lock_ns is 19.9 ns at trap 3e-4 and 19.3 at trap 1e-5, where gear at 1e-4 leaves a
-* segment unlocked. At ff trap's few-step INJ pulses ripple INJ's mean by 10 to 20 mV, so
-* settle_inj_ns reads 22 to 36 ns there against 4 to 7 at gear; no row judges it.
+* Away from tt the figures depend on the integration: at ss_cold gear at 1e-4 leaves a
+* segment unlocked where trap 3e-4 locks near 20 ns (README run times). At ff trap's
+* few-step INJ pulses ripple INJ's mean by 10 to 20 mV, so settle_inj_ns reads longer
+* there than at gear; no row judges it.
 Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd} 38.01n {vdd} 38.05n 0 45.01n 0 45.05n {vdd} 82.01n {vdd} 82.05n 0
 + 89.01n 0 89.05n {vdd} 129.01n {vdd} 129.05n 0 136.01n 0 136.05n {vdd})
 Vmc mc_req 0 pwl(0 0 79.51n 0 79.55n {vdd})

@@ -139,12 +139,12 @@ has run. "Ran at tt" means a schematic run at the typical corner through
    * - 15
      - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
      - serious
-     - The chirp's sweep is 100 ns. The harness integrates with trap at reltol 3e-4, which
-       gives every figure of gear at 1e-4 at tt except the lock bench's settle_inj_ns
-       (doc/tolerance.md) in less than half the time; gear at 1e-3 lost /5 lock. The lock,
-       function and mc benches stay at gear 1e-4, the last two because trap stopped at MC
-       request edges at ss. The trim DAC's unit groups are one device each (m). The budget
-       is not met: 1,842 s and 192 CPU minutes in the last CI run (README run times).
+     - The chirp's sweep is 100 ns. Every bench integrates with trap at reltol 3e-4, which
+       gives the figures of gear at 1e-4 at tt in less than half the time (doc/tolerance.md);
+       gear at 1e-3 lost /5 lock. Function, mc, lock and core_div moved to trap once their
+       request edges and stop times were placed off trap's 20 ps step lattice, where it had
+       stopped with "timestep too small". The trim DAC's unit groups are finger devices (ng).
+       The last CI run took CIWALL s and CICPU CPU minutes (README run times).
      - .ci/run prints its wall and CPU time
      - yes
    * - 16

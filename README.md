@@ -51,7 +51,7 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 In every row the core is the drawn layout, extracted by signoff (capacitance only), and the
 input buffer, trim DAC and output buffer are schematics with estimated wire loads; signoff
 names such a run "schematic" because of those blocks. The table is from the CI run on a clean
-clone of commit 308e6c7 (below).
+clone of commit CICOMMIT (below).
 
 ## How it works
 
@@ -148,53 +148,38 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 308e6c7 with an empty HOME, 8
-cores, 2026-12-23), which gave the results table above, took 1,842 s of wall time and 192 CPU
-minutes, against a budget of 30 minutes and 150 CPU minutes, so the budget is still missed.
-It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml.
-The run before it, with every bench at gear and reltol 1e-4 and the chirp swept over 300 ns,
-took 3,918 s and 408 CPU minutes.
+The last CI run (`bash .ci/run` on a clean clone of commit CICOMMIT with an empty HOME, 8
+cores, CIDATE) took CIWALL s of wall time and CICPU CPU minutes, against a budget of 30
+minutes and 150 CPU minutes. It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF
+PASS for signoff/core.toml. Before the harness moved to trap and the chirp sweep to 100 ns,
+a run took 3,918 s and 408 CPU minutes.
 
-The harness integrates with trap at reltol 3e-4, and every bench runs at that setting. At tt
-it gives every figure of gear at 1e-4 in less than half the time (doc/tolerance.md). In an
-80 ns /5 run of the schematic at tt compared edge by edge with gear at 1e-5 (scratch decks,
-not kept), trap at 3e-4 ended 3 ps off and gear at 1e-4 2 ps, while gear at 1e-3 lost the
-lock. The function, mc, lock and core_div benches ran at gear 1e-4 until this change, because
-trap stopped there with "timestep too small" at ss_cold or ss_hot. Between edges trap steps
-at the .tran step of 20 ps, on a lattice that restarts 30 ps after each source corner, and a
-request corner or stop time on that lattice was reached about 1e-20 s short, which left
-ngspice a step of that length that does not converge (bench/harness.spice). Their request
-edges now run 40 ps from 10 ps after each round time, and their runs stop 10 ps late, so no
-corner lies on the lattice: at every corner they ran to the end with no step under 0.3 ps.
-At tt under trap their figures are those of gear at 1e-4 on the same decks, their output
-edges lie within 6.3 ps of gear's, and the lock bench's settle_inj_ns, which no row judges,
-is within 0.04 ns; that figure is a 10 mV crossing of a tail that moves 2 mV a ns, and the
-10 ps shift of the edges alone moved it by 0.8 ns under trap. Away from tt the lock bench
-depends on the setting (bench/lock.spice): at ss_cold t_lock_ns is 19.9 ns at trap 3e-4 and
-38 ns (a segment not locked) at gear 1e-4, where gear at 1e-5 and 1e-6 gives 21.5 and 18.6,
-and at ff_hot trap 3e-4 gives 7.7 ns where gear 1e-4 and both at 1e-5 give 6.4.
+Every bench integrates with trap at reltol 3e-4, set in bench/harness.spice. At tt it gives
+the figures of gear at 1e-4 in less than half the time (doc/tolerance.md), while gear at 1e-3
+lost the /5 lock. Trap steps at the .tran step of 20 ps between edges, and a request edge or
+stop time on that lattice was reached about 1e-20 s short, a step that did not converge. So
+request edges start 10 ps after the round times and runs stop 10 ps late. Away from tt the
+lock bench depends on the setting. At ss_cold its lock time is 20.2 ns at trap 3e-4 in the
+signoff run, 38 ns at gear 1e-4 with a segment unlocked, and 21.5 and 18.6 ns at gear 1e-5
+and 1e-6.
 
-| bench | runs in CI | simulated a run | integration | CPU a run at tt |
-|---|---|---|---|---|
-| function | 6 (5 corners and the planted fault) | 356 ns | trap 3e-4 | 130 s (333 s at gear 1e-4) |
-| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | trap 3e-4 | 151 s, 133 s |
-| mc | 5 | 127 ns | trap 3e-4 | 60 s (118 s) |
-| lock | 5 | 174 ns | trap 3e-4 | 64 s (145 s) |
-| power | 1 | 261 ns in three runs | trap 3e-4 | 96 s |
-| sens4, sens5 | 5 each | trials of 52 to 60 ns | trap 3e-4 | 122 s, 149 s |
-| trim | 5 | 9 to 12 trials of 85 ns | trap 3e-4 | 264 s |
-| startup | 5 | 32 ns | trap 3e-4 | 11 s |
-| stability | 5 | .ac | trap 3e-4 | 3 s |
-| core_div (signoff/core.toml) | 3 | 146 ns | trap 3e-4 | 56 s (139 s) |
+| bench | runs in CI | simulated a run | CPU a run at tt, trap 3e-4 (gear 1e-4) |
+|---|---|---|---|
+| function | 6 (5 corners and the planted fault) | 356 ns | 164 s (413 s) |
+| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | 184 s (420 s), 134 s (335 s) |
+| mc | 5 | 127 ns | 43 s (112 s) |
+| lock | 5 | 174 ns | 68 s (151 s) |
+| power | 1 | 261 ns in three runs | 109 s (263 s) |
+| sens4, sens5 | 5 each | trials of 52 to 60 ns | 136 s (312 s), 158 s (338 s) |
+| trim | 5 | 9 to 12 trials of 85 ns | 327 s (751 s) |
+| startup | 5 | 32 ns | 10 s (11 s) |
+| stability | 5 | .ac | 3 s (3 s) |
+| core_div (signoff/core.toml) | 3 | 146 ns | 56 s (139 s) |
 
-The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit 308e6c7,
-at the setting that CI uses, with several runs sharing the machine, and they grow with its
-load. Those of function, mc, lock and core_div are single `signoff sim` runs at tt of the
-change that moved them to trap (signoff and ngspice, user and system time), three at a time
-on 8 cores with other work at a load of about 4, at trap and, in brackets, at gear 1e-4 on the
-same decks. At all their corners (5 each, core_div 3) the four took 1,585 CPU seconds under
-trap, in single runs of that change. A machine of 2 cores would need about 100 minutes,
-inside the 120-minute CI limit but with little margin.
+The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit d9deb1b,
+with several runs sharing the machine, so they grow with its load. Those of core_div are from
+one run of the change that moved it to trap. A machine of 2 cores would need about 100
+minutes, inside the 120-minute CI limit but with little margin.
 
 ## Known limits
 
