@@ -144,7 +144,8 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        gear at 1e-3 lost /5 lock. Function, mc, lock and core_div moved to trap once their
        request edges and stop times were placed off trap's 20 ps step lattice, where it had
        stopped with "timestep too small". The trim DAC's unit groups are finger devices (ng).
-       The last CI run took CIWALL s and CICPU CPU minutes (README run times).
+       The last CI run took 1,455 s and 169 CPU minutes, so the CPU budget is missed
+       (README run times, signoff/pending).
      - .ci/run prints its wall and CPU time
      - yes
    * - 16

@@ -51,7 +51,7 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 In every row the core is the drawn layout, extracted by signoff (capacitance only), and the
 input buffer, trim DAC and output buffer are schematics with estimated wire loads; signoff
 names such a run "schematic" because of those blocks. The table is from the CI run on a clean
-clone of commit CICOMMIT (below).
+clone of commit a685579 (below).
 
 ## How it works
 
@@ -148,9 +148,9 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit CICOMMIT with an empty HOME, 8
-cores, CIDATE) took CIWALL s of wall time and CICPU CPU minutes, against a budget of 30
-minutes and 150 CPU minutes. It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF
+The last CI run (`bash .ci/run` on a clean clone of commit a685579 with an empty HOME, 8
+cores, 2026-12-24) took 1,455 s of wall time and 169 CPU minutes, against a budget of 30
+minutes and 150 CPU minutes, so the CPU budget is still missed. It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF
 PASS for signoff/core.toml. Before the harness moved to trap and the chirp sweep to 100 ns,
 a run took 3,918 s and 408 CPU minutes.
 
@@ -178,8 +178,8 @@ and 1e-6.
 
 The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit d9deb1b,
 with several runs sharing the machine, so they grow with its load. Those of core_div are from
-one run of the change that moved it to trap. A machine of 2 cores would need about 100
-minutes, inside the 120-minute CI limit but with little margin.
+one run of the change that moved it to trap. A machine of 2 cores would need about 90
+minutes, inside the 120-minute CI limit.
 
 ## Known limits
 
