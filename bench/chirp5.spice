@@ -4,12 +4,12 @@ Chirp from 2.85 to 3.15 GHz at /5
 .include bench/harness.spice
 .include bench/chirp.spice
 
-Ven en_req 0 pwl(0 0 2n 0 2.05n {vdd})
+Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd})
 * MC request high from the start, taken by the first OUT edge
 Vmc mc_req 0 {vdd}
 
 .save v(emf) v(pin_in) v(out)
-.tran 20p 372n
+.tran 20p 372.01n
 
 * pin peak over 20 ns at each end of the band, the lowest of both polarities
 .meas tran vpin_start_high max v(pin_in) from=22n to=42n

@@ -4,10 +4,10 @@
 .include bench/trim.spice
 * trap at 3e-4 gives the figures of gear at 1e-4 at tt in less than half the time
 * (doc/tolerance.md); bench/exact.spice holds gear at 1e-4 for a bench that disagrees
-* Put pwl corners and stop times at odd multiples of 10 ps, off trap's 20 ps step lattice.
-* A corner on the lattice is reached about 1e-20 s short, and the step of that length that
-* follows stops the run with "timestep too small" (function, mc and core_div did at ss).
-* The reset request below and the other decks' 50 ps edges still sit on round times.
+* Every deck that includes this one puts its pwl corners and stop times at odd multiples
+* of 10 ps, off trap's 20 ps step lattice. A corner on the lattice is reached about
+* 1e-20 s short, and the step of that length that follows stops the run with "timestep
+* too small" (function, mc and core_div did at ss).
 .options method=trap
 .options reltol=3e-4
 
@@ -29,7 +29,7 @@ Iref iref 0 10u
 Vtrim2 trim2_req 0 {trim2 * vdd}
 Vtrim1 trim1_req 0 {trim1 * vdd}
 Vtrim0 trim0_req 0 {trim0 * vdd}
-Vreset reset_req 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Vreset reset_req 0 pwl(0 0 0.51n 0 0.55n {vdd})
 Xdrv_t2a trim2_b trim2_req vdrv 0 sg13g2_inv_1
 Xdrv_t2b trim2 trim2_b vdrv 0 sg13g2_inv_1
 Xdrv_t1a trim1_b trim1_req vdrv 0 sg13g2_inv_1

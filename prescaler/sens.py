@@ -29,7 +29,7 @@ TRIAL = """Least-input trial, /{ratio} at {amp_mv:.2f} mV at the pin
 .include bench/harness.spice
 
 Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
-Ven en_req 0 pwl(0 0 2n 0 2.05n {{vdd}})
+Ven en_req 0 pwl(0 0 {enable_ns:g}n 0 {edge_end_ns:g}n {{vdd}})
 Vmc mc_req 0 {mc}
 
 .save v(emf) v(pin_in) v(out)
@@ -80,12 +80,18 @@ def judge(path, ratio, vdd):
     return measure.locked(in_edges, out_edges, ratio, JUDGE_FROM, judge_end(ratio)), pin
 
 
+def deck(header, netlist, ratio, amp, wave):
+    return TRIAL.format(
+        ratio=ratio, amp_mv=amp * 1e3, header=header, netlist=netlist, fin=FIN, amp=amp,
+        enable_ns=(ENABLE + spice.LATTICE_OFFSET) / NS, edge_end_ns=ENABLE / NS + 0.05,
+        mc="{vdd}" if ratio == 5 else "0", stop_ns=spice.off_lattice(stop_time(ratio)) / NS,
+        wave=wave)
+
+
 def trial(folder, header, netlist, vdd, ratio, amp, index):
     """Simulate one enable with the input present; return (locked, pin amplitude in V)."""
     name = f"trial{index:02d}"
-    spice.run(folder, name, TRIAL.format(
-        ratio=ratio, amp_mv=amp * 1e3, header=header, netlist=netlist, fin=FIN, amp=amp,
-        mc="{vdd}" if ratio == 5 else "0", stop_ns=stop_time(ratio) / NS, wave=name + ".txt"))
+    spice.run(folder, name, deck(header, netlist, ratio, amp, name + ".txt"))
     return judge(os.path.join(folder, name + ".txt"), ratio, vdd)
 
 

@@ -1,10 +1,21 @@
 """Running ngspice decks of the command benches inside signoff's run folder."""
 
 import glob
+import math
 import os
 import subprocess
 
 from prescaler.measure import MeasureError
+
+# A request edge starts this long after its round time, and a run stops at an odd multiple
+# of 10 ps, off trap's 20 ps step lattice (bench/harness.spice).
+LATTICE_OFFSET = 10e-12
+
+
+def off_lattice(seconds):
+    """The first odd multiple of 10 ps at or after seconds."""
+    tens = math.ceil(round(seconds / LATTICE_OFFSET, 6))
+    return (tens if tens % 2 else tens + 1) * LATTICE_OFFSET
 
 
 def environment():

@@ -146,8 +146,9 @@ def deck(search, code, index, header, netlist, wave):
     return TRIAL.format(
         index=index, ratio=search.ratio, ghz=search.frequency / 1e9, code=code,
         header=header, netlist=netlist, frequency=search.frequency, amplitude=AMPLITUDE,
-        enable=ENABLE / NS, enable_end=ENABLE / NS + 0.05, mc="{vdd}" if search.ratio == 5 else "0",
-        stop=STOP / NS, wave=wave, saves=" ".join(f"v({node})" for node in SAVED))
+        enable=(ENABLE + spice.LATTICE_OFFSET) / NS, enable_end=ENABLE / NS + 0.05,
+        mc="{vdd}" if search.ratio == 5 else "0", stop=spice.off_lattice(STOP) / NS, wave=wave,
+        saves=" ".join(f"v({node})" for node in SAVED))
 
 
 # Reading a trial

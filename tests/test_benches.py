@@ -9,15 +9,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from prescaler.spice import LATTICE_OFFSET  # noqa: E402
 from prescaler.tolerance import spice_number  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
 ENABLE = 2 * NS
 LOCKED = ENABLE + 20 * NS
-# function, mc, lock and core_div start each request edge 10 ps after the round time that
-# their post scripts name, off trap's step lattice (bench/harness.spice)
-LATTICE_OFFSET = 10 * PS
 
 
 # deck reading
@@ -106,7 +104,7 @@ def test_chirp_timing(name):
     # a slow chirp: 3 MHz a ns moves 30 MHz in a 10 ns lock transient, far inside the window
     assert (values["f_stop"] - values["f_start"]) / values["t_sweep"] <= 3e6 / NS * 1.001
     assert values["f_start"] == pytest.approx(2.85e9) and values["f_stop"] == pytest.approx(3.15e9)
-    assert tran_stop(text) - values["t_dwell"] - values["t_sweep"] == pytest.approx(150 * NS)
+    assert tran_stop(text) - values["t_dwell"] - values["t_sweep"] == pytest.approx(150 * NS + LATTICE_OFFSET)
     assert float(option(post_args(name), "--start")) * NS == pytest.approx(LOCKED)
 
 
@@ -190,34 +188,84 @@ def test_mc_edges_and_blocks_follow_the_deck():
 
 # trap's step lattice
 
-def corners(text):
-    """Times of every pwl corner in a deck, 0 left out."""
-    times = []
+def harness_decks():
+    return sorted(path.stem for path in (ROOT / "bench").glob("*.spice")
+                  if ".include bench/harness.spice" in path.read_text())
+
+
+def pwl_points(text, values):
+    """(time, level) of every pwl corner in a deck, each time evaluated with values."""
+    points = []
     for body in re.findall(r"pwl\(([^)]*)\)", text, re.I):
-        words = body.split()
-        times += [spice_number(word) for word in words[0::2]]
-    return [t for t in times if t > 0]
+        words = re.findall(r"\{[^}]*\}|\S+", body)
+        assert len(words) % 2 == 0, body
+        source = []
+        for time, level in zip(words[0::2], words[1::2]):
+            expression = re.fullmatch(r"\{\s*(\w+)\s*(?:\+\s*(\S+?))?\s*\}", time)
+            if expression:
+                t = values[expression.group(1)] + spice_number(expression.group(2) or "0")
+            else:
+                t = spice_number(time)
+            source.append((t, level))
+        points.append(source)
+    return points
 
 
-@pytest.mark.parametrize("name", ["function", "mc", "lock", "core_div"])
-def test_corners_and_stop_lie_off_the_trap_step_lattice(name):
+def lattice_scenarios(text):
+    """The deck's parameter values, and once more for each alterparam of a time in them."""
+    values = params(text)
+    scenarios = [values]
+    for name, value in re.findall(r"^\s*alterparam\s+(\w+)\s*=\s*(\S+)", text, re.M):
+        if name in values:
+            scenarios.append({**values, name: spice_number(value)})
+    return scenarios
+
+
+def assert_off_lattice(text):
     """Between edges trap steps at the .tran step, 20 ps, on a lattice that restarts 30 ps
     after each corner; a corner or stop time on it is reached about 1e-20 s short, and the
     step of that length stops the run (bench/harness.spice). An odd multiple of 10 ps is
     10 ps off that lattice, and a 40 ps edge keeps its end there too."""
-    text = deck(name)
-    assert re.search(r"^\.tran\s+20p\s", text, re.M)
-    times = corners(text) + [tran_stop(text)]
-    assert len(times) >= 3
+    stops = [spice_number(stop) for stop in re.findall(r"^\s*\.?tran\s+20p\s+(\S+)", text, re.M)]
+    assert re.search(r"^\.tran\s", text, re.M) is None or stops, "a .tran step other than 20 ps"
+    times = list(stops)
+    for values in lattice_scenarios(text):
+        for source in pwl_points(text, values):
+            times += [t for t, _ in source if t > 0]
+            for (t, level), (after, next_level) in zip(source, source[1:]):
+                if level != next_level:
+                    assert after - t == pytest.approx(40 * PS, abs=1e-3 * PS), (t, after)
+    assert times, "no pwl corner or stop time"
     for t in times:
         tens = t / (10 * PS)
         assert tens == pytest.approx(round(tens), abs=1e-6) and round(tens) % 2 == 1, t
-    for source in ("Ven", "Vmc"):
-        rises, falls = steps(text, source)
-        points = sorted(corners(re.search(rf"^{source}\s.*$", text, re.M).group(0)))
-        for start in rises + falls:
-            end = min(t for t in points if t > start)
-            assert end - start == pytest.approx(40 * PS, abs=1e-3 * PS)
+
+
+def test_every_ci_deck_includes_the_harness():
+    ci = {bench["deck"] for bench in benches("signoff/prescaler.toml").values() if "deck" in bench}
+    assert {f"bench/{name}.spice" for name in harness_decks()} >= ci - {"bench/core_div.spice"}
+    assert {"function", "mc", "lock", "chirp4", "chirp5", "power", "startup"} <= set(harness_decks())
+
+
+@pytest.mark.parametrize("name", harness_decks() + ["harness"])
+def test_corners_and_stop_lie_off_the_trap_step_lattice(name):
+    text = deck(name)
+    if name == "stability":
+        assert ".ac " in text and "pwl(" not in text.lower() and ".tran" not in text
+        return
+    assert_off_lattice(text)
+
+
+@pytest.mark.parametrize("ratio", [4, 5])
+def test_sens_trial_lies_off_the_lattice(ratio):
+    from prescaler import sens
+    assert_off_lattice(sens.deck("header", "netlist", ratio, 0.13, "wave.txt"))
+
+
+def test_trim_trials_lie_off_the_lattice():
+    from prescaler import trim
+    for search in trim.SEARCHES:
+        assert_off_lattice(trim.deck(search, 3, 0, "header", "netlist", "wave.txt"))
 
 
 # power

@@ -189,4 +189,4 @@ def test_trial_deck_sets_the_source_from_the_pin_amplitude(tmp_path, monkeypatch
     assert ".param fin=3e+09 amp=0.1325" in deck
     assert "sin(0 {source_gain * amp} {fin} 0)" in deck
     assert "Vmc mc_req 0 {vdd}" in deck
-    assert ".tran 20p 59.6667n" in deck
+    assert ".tran 20p 59.6700n" in deck

@@ -235,8 +235,8 @@ def test_deck_sets_code_by_alterparam(search):
     assert ".param trim_code" not in text
     assert f"fin={search.frequency:.6g} amp=0.3" in text
     assert ("Vmc mc_req 0 {vdd}" if search.ratio == 5 else "Vmc mc_req 0 0\n") in text
-    assert "pwl(0 0 2n 0 2.05n {vdd})" in text
-    assert ".tran 20p 85n" in text
+    assert "pwl(0 0 2.01n 0 2.05n {vdd})" in text
+    assert ".tran 20p 85.01n" in text
     assert text.index(".include header.spice") < text.index(".include bench/harness.spice")
 
 
