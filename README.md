@@ -94,8 +94,9 @@ Two faults are planted by signoff's faults check, each in a copy of the project.
 open_injection, leaves stage 3's injection gate off the INJ tree in layout/core.py and must
 fail the LVS of core. The second, modulus_polarity, exchanges MC and mcb at the modulus
 switch's pass gates in circuit/modsw.spice and layout/core.py together, so the patched core
-still matches by LVS and the function bench has to catch it. With it the function bench on
-the extracted core at tt counts 123 pulse errors (30 at /4, 93 at /5), against none without it.
+still matches by LVS and the function bench has to catch it. In the faults check of the last
+CI run the function bench on the extracted core at tt counts 123 pulse errors (30 at /4, 93 at
+/5), against none without it.
 
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
 trim bench searches for it: it bisects the code for the highest one at which both moduli hold
@@ -150,18 +151,20 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 The last CI run (`bash .ci/run` on a clean clone of commit a685579 with an empty HOME, 8
 cores, 2026-12-24) took 1,455 s of wall time and 169 CPU minutes, against a budget of 30
-minutes and 150 CPU minutes, so the CPU budget is still missed. It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF
-PASS for signoff/core.toml. Before the harness moved to trap and the chirp sweep to 100 ns,
-a run took 3,918 s and 408 CPU minutes.
+minutes and 150 CPU minutes, so the CPU budget is still missed. It ended in SIGNOFF OPEN for
+signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml. Before the harness moved to
+trap and the chirp sweep to 100 ns, a run took 3,918 s and 408 CPU minutes.
 
 Every bench integrates with trap at reltol 3e-4, set in bench/harness.spice. At tt it gives
 the figures of gear at 1e-4 in less than half the time (doc/tolerance.md), while gear at 1e-3
 lost the /5 lock. Trap steps at the .tran step of 20 ps between edges, and a request edge or
 stop time on that lattice was reached about 1e-20 s short, a step that did not converge. So
-request edges start 10 ps after the round times and runs stop 10 ps late. Away from tt the
-lock bench depends on the setting. At ss_cold its lock time is 20.2 ns at trap 3e-4 in the
-signoff run, 38 ns at gear 1e-4 with a segment unlocked, and 21.5 and 18.6 ns at gear 1e-5
-and 1e-6.
+every deck that includes the harness, and every trial deck of the least-input and trim
+searches, starts each request edge 10 ps after its round time and stops at an odd multiple of
+10 ps. Away from tt the lock bench depends on the setting. At ss_cold its lock time is 20.2 ns
+at trap 3e-4 in the last CI run, 38 ns with a segment unlocked at gear 1e-4 in the CI run of
+commit 308e6c7, and 21.5 and 18.6 ns at gear 1e-5 and 1e-6 in single runs on scratch copies
+of the harness, which were not kept.
 
 | bench | runs in CI | simulated a run | CPU a run at tt, trap 3e-4 (gear 1e-4) |
 |---|---|---|---|
@@ -183,17 +186,18 @@ minutes, inside the 120-minute CI limit.
 
 ## Known limits
 
-Every row runs the drawn core as extracted, inside the schematics of the other blocks. The
-rows hold at every corner with these exceptions. At ss_cold the buffer gives no pulse from
-150 mV, so the least input there is 275.5 mV, and the last lock segment locks 20.2 ns after
-enable, 0.2 ns late, because INJ's mean is still moving. At ss_hot the least input is 168.1 mV, which is not
-analysed yet. The buffer's gain stage rolls off from about 100 MHz, so buffer_stability misses
-at tt and the ss corners. The trim search finds no code at ss_cold or at the crossing ss_cold_bcs, and
-the window sits low in the code range at tt (codes 0 to 3), ff_hot (0 to 1) and the crossings
-ss_hot_high (0) and ff_hot_wcs (0 to 1) (doc/crossings.md). The DAC
-stays biased while EN is low and draws 21 to 36 uA with IREF there. The benches drive the pin
-at 302 to 307 mV for the stated 300 mV (vpin_mv). Every open item is in signoff/pending with
-its figure and reason, and each design failure met so far is in doc/failures.md.
+Every row runs the drawn core as extracted, inside the schematics of the other blocks. In the
+last CI run the rows hold at every corner with these exceptions. At ss_cold the buffer gives
+no pulse from 150 mV, so the least input there is 275.5 mV, and the last lock segment locks
+20.2 ns after enable, 0.2 ns late, because INJ's mean is still moving. At ss_hot the least
+input is 168.1 mV, which is not analysed yet. The buffer's gain stage rolls off from about 100
+MHz, so buffer_stability misses at tt and the ss corners. The trim search finds no code at
+ss_cold or at the crossing ss_cold_bcs, and the window sits low in the code range at tt (codes
+0 to 3), ff_hot (0 to 1) and the crossings ss_hot_high (0) and ff_hot_wcs (0 to 1)
+(doc/crossings.md). The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there
+(standby block bench, schematic). The benches drive the pin at 302 to 307 mV for the stated
+300 mV (vpin_mv). Every open item is in signoff/pending with its figure and reason, and each
+design failure met so far is in doc/failures.md.
 
 ## Layout of the repository
 

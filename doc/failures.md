@@ -346,15 +346,16 @@ codes 0, 3 and 7, all five corners, with 3.15 um), and dac_load at tt gives the 
 ## CI over its CPU budget: three attempts
 
 A CI run with every bench at gear 1e-4 and the chirp swept over 300 ns took 3,918 s and 408
-CPU minutes, against 30 minutes and 150. Three attempts brought it down, each measured by `bash .ci/run` on a clean clone with an
-empty HOME on 8 cores. Trap at reltol 3e-4 for most benches and a 100 ns chirp sweep gave
-1,842 s and 192 minutes (commit 308e6c7). Merging the DAC's units into finger devices took 30
-devices out of every run, about 9 % of a chirp. Moving function, mc, lock and core_div to trap,
-once their request edges were placed off trap's 20 ps step lattice, gave 1,455 s and 169
-minutes (commit a685579), so the wall time is met and the CPU time is not. The cause is the
-work the rows state. Trap takes close to one time point per 20 ps .tran step in every bench
-(doc/tolerance.md), and each bench simulates only what its rows ask for: the function deck
-counts 100 periods of each modulus, the chirps hold and sweep for 350 ns, and the ten
-mismatch samples of both chirps are about half the CPU time by the figures at tt. A longer
-.tran step, the next lever, needs its own tolerance comparison at every bench and moves the
-step lattice that the request edges avoid. The item stays in signoff/pending.
+CPU minutes, against 30 minutes and 150. Three attempts brought it down, each measured by
+`bash .ci/run` on a clean clone with an empty HOME on 8 cores. Trap at reltol 3e-4 for most
+benches and a 100 ns chirp sweep gave 1,842 s and 192 minutes (commit 308e6c7). Merging the
+DAC's units into finger devices took 30 devices out of every run, about 9 % of a chirp. Moving
+function, mc, lock and core_div to trap, once their request edges were placed off trap's 20 ps
+step lattice, gave 1,455 s and 169 minutes (commit a685579), so the wall time is met and the
+CPU time is not. The cause is the work the rows state. Trap takes close to one time point per
+20 ps .tran step in every bench (doc/tolerance.md), and each bench simulates only what its
+rows ask for: the function deck counts 100 periods of each modulus, the chirps hold and sweep
+for 350 ns, and the ten mismatch samples of both chirps are about half the CPU time by the
+figures at tt. A longer .tran step, the next lever, needs its own tolerance comparison at
+every bench and moves the step lattice that the request edges avoid. The item stays in
+signoff/pending.
