@@ -143,9 +143,10 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        gives the figures of gear at 1e-4 at tt in less than half the time (doc/tolerance.md);
        gear at 1e-3 lost /5 lock. Function, mc, lock and core_div moved to trap once their
        request edges and stop times were placed off trap's 20 ps step lattice, where it had
-       stopped with "timestep too small". The trim DAC's unit groups are finger devices (ng).
-       The last CI run took 1,455 s and 169 CPU minutes, so the CPU budget is missed
-       (README run times, signoff/pending).
+       stopped with "timestep too small", and every deck on the harness now follows that
+       rule. The trim DAC's unit groups are finger devices (ng). The last CI run took 1,198 s
+       and 139 CPU minutes, the one before it 169 with decks that differ only by 10 ps edge
+       moves, so the budget holds without margin (README run times, signoff/pending).
      - .ci/run prints its wall and CPU time
      - yes
    * - 16

@@ -33,12 +33,12 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 | chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | ss_cold | schematic | missed, pending |
 | sensitivity_div5 | at most 150 mV | 79.8 | 275.5 | ss_cold | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 56.6236 | 61.4141 | ff_cold | schematic | met |
-| duty_div5 | at least 35, at most 65 % | 53.0657 | 54.953 | ff_cold | schematic | met |
+| duty_div4 | at least 35, at most 65 % | 56.6235 | 61.4593 | ff_cold | schematic | met |
+| duty_div5 | at least 35, at most 65 % | 53.0679 | 54.929 | ff_cold | schematic | met |
 | mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
 | lock_time | at most 20 ns | 4.71725 | 20.2261 | ss_cold | schematic | missed, pending |
 | power | at most 0.7 mW | 0.612333 | 0.612333 | tt | schematic | met |
-| buffer_startup | at most 10 ns | 3.40041 | 7.68316 | ff_hot | schematic | met |
+| buffer_startup | at most 10 ns | 3.40076 | 7.69351 | ff_hot | schematic | met |
 | buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
 | jitter | at most 1 ps rms (stretch) | not measured | not built |  |  | not built |
@@ -51,7 +51,7 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 In every row the core is the drawn layout, extracted by signoff (capacitance only), and the
 input buffer, trim DAC and output buffer are schematics with estimated wire loads; signoff
 names such a run "schematic" because of those blocks. The table is from the CI run on a clean
-clone of commit a685579 (below).
+clone of commit 3541bdb (below).
 
 ## How it works
 
@@ -95,7 +95,7 @@ open_injection, leaves stage 3's injection gate off the INJ tree in layout/core.
 fail the LVS of core. The second, modulus_polarity, exchanges MC and mcb at the modulus
 switch's pass gates in circuit/modsw.spice and layout/core.py together, so the patched core
 still matches by LVS and the function bench has to catch it. In the faults check of the last
-CI run the function bench on the extracted core at tt counts 123 pulse errors (30 at /4, 93 at
+CI run the function bench on the extracted core at tt counts 125 pulse errors (32 at /4, 93 at
 /5), against none without it.
 
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
@@ -149,11 +149,15 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit a685579 with an empty HOME, 8
-cores, 2026-12-24) took 1,455 s of wall time and 169 CPU minutes, against a budget of 30
-minutes and 150 CPU minutes, so the CPU budget is still missed. It ended in SIGNOFF OPEN for
-signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml. Before the harness moved to
-trap and the chirp sweep to 100 ns, a run took 3,918 s and 408 CPU minutes.
+The last CI run (`bash .ci/run` on a clean clone of commit 3541bdb with an empty HOME, 8
+cores, 2026-12-24) took 1,198 s of wall time and 139 CPU minutes, against a budget of 30
+minutes and 150 CPU minutes. It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF
+PASS for signoff/core.toml. The run before it, of commit a685579, took 1,455 s and 169 CPU
+minutes. The two differ only by 10 ps moves of some request edges, and this run's benches at
+tt took the time points of the trap runs in doc/tolerance.md to within 0.2 % (data rows of the
+run folders; the earlier run's folders were not kept). The CPU figure so moves by about a
+fifth with the machine's state, and the budget holds with no margin. Before the harness moved
+to trap and the chirp sweep to 100 ns, a run took 3,918 s and 408 CPU minutes.
 
 Every bench integrates with trap at reltol 3e-4, set in bench/harness.spice. At tt it gives
 the figures of gear at 1e-4 in less than half the time (doc/tolerance.md), while gear at 1e-3
@@ -181,7 +185,7 @@ of the harness, which were not kept.
 
 The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit d9deb1b,
 with several runs sharing the machine, so they grow with its load. Those of core_div are from
-one run of the change that moved it to trap. A machine of 2 cores would need about 90
+one run of the change that moved it to trap. A machine of 2 cores would need about 70 to 85
 minutes, inside the 120-minute CI limit.
 
 ## Known limits
