@@ -1,4 +1,4 @@
 * Reference integration for a bench whose figures move under the harness setting
-* (no bench includes it at present; make tolerance sets it like the harness)
+* (bench/lock.spice); make tolerance sets it like the harness
 .options method=gear
 .options reltol=1e-4

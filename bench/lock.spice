@@ -1,6 +1,9 @@
 Lock from enable at 2.85 and 3.15 GHz, /4 and /5
 .param amp=0.3 f_one=2.85e9 f_two=3.15e9 f_three=2.85e9 f_four=3.15e9 t_one=41.5n t_two=85.5n t_three=132.5n
 .include bench/harness.spice
+* gear 1e-4: under trap 3e-4 the first /5 segment's second period is 5.50 input cycles at
+* tt, on the lock measure's half-cycle bound, and t_lock_ns moves by an output period
+.include bench/exact.spice
 .include bench/steps.spice
 
 * four enables, each after 7 ns with EN low, the frequency stepped while EN is low
@@ -8,10 +11,8 @@ Lock from enable at 2.85 and 3.15 GHz, /4 and /5
 * followed by the ten locked periods that the measurement needs. MC request rises at
 * 79.5 ns while enabled, so the flip-flop holds MC high through the last two enables.
 * Edges start 10 ps after the round times, off trap's step lattice (bench/harness.spice).
-* Away from tt the figures depend on the integration: at ss_cold gear at 1e-4 leaves a
-* segment unlocked where trap 3e-4 locks near 20 ns (README run times). At ff trap's
-* few-step INJ pulses ripple INJ's mean by 10 to 20 mV, so settle_inj_ns reads longer
-* there than at gear; no row judges it.
+* settle_inj_ns is a 10 mV crossing of a slow tail and moves with the integration; no row
+* judges it.
 Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd} 38.01n {vdd} 38.05n 0 45.01n 0 45.05n {vdd} 82.01n {vdd} 82.05n 0
 + 89.01n 0 89.05n {vdd} 129.01n {vdd} 129.05n 0 136.01n 0 136.05n {vdd})
 Vmc mc_req 0 pwl(0 0 79.51n 0 79.55n {vdd})
