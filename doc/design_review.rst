@@ -141,10 +141,12 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - serious
      - The chirp's sweep is 100 ns. Every bench integrates with trap at reltol 3e-4, which
        gives the figures of gear at 1e-4 at tt in less than half the time (doc/tolerance.md);
-       gear at 1e-3 lost /5 lock. Function, mc, lock and core_div moved to trap once their
-       request edges and stop times were placed off trap's 20 ps step lattice, where it had
-       stopped with "timestep too small", and every deck on the harness now follows that
-       rule. The trim DAC's unit groups are finger devices (ng). The last CI run took 1,198 s
+       gear at 1e-3 lost /5 lock. Function, mc and core_div moved to trap once their request
+       edges and stop times were placed off trap's 20 ps step lattice, where it had stopped
+       with "timestep too small", and every deck on the harness now follows that rule. Lock
+       runs at gear 1e-4, because under trap a period at tt sits on its measure's half-cycle
+       bound and t_lock_ns moved by an output period (doc/tolerance.md); a test holds every
+       bench that disagrees there at gear. The trim DAC's unit groups are finger devices (ng). The last CI run took 1,198 s
        and 139 CPU minutes, the one before it 169 with decks that differ only by 10 ps edge
        moves, so the budget holds without margin (README run times, signoff/pending).
      - .ci/run prints its wall and CPU time

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -388,3 +389,13 @@ def test_core_netlist_read_from_the_run_folder(tmp_path):
     assert tolerance.core_netlist(str(tmp_path)) == "extracted"
     (tmp_path / "netlists" / "core.spice").write_text("* core\n.subckt core\n")
     assert tolerance.core_netlist(str(tmp_path)) == "schematic"
+
+
+def test_recorded_disagreement_runs_at_the_reference():
+    """doc/tolerance.md: a bench whose figures disagree at tt runs at the reference in CI."""
+    text = (ROOT / "doc" / "tolerance.md").read_text()
+    rows = re.findall(r"^\| (\w+) \|[^\n]*\| (yes|no) \| (\S+ \S+) \|$", text, re.M)
+    assert len(rows) >= 10
+    for bench, agrees, ci in rows:
+        if agrees == "no":
+            assert ci == "gear 1e-4", f"{bench} disagrees at tt but runs at {ci} in CI"

@@ -37,7 +37,7 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 | duty_div5 | at least 35, at most 65 % | 53.0679 | 54.929 | ff_cold | schematic | met |
 | mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
 | lock_time | at most 20 ns | 4.71725 | 20.2261 | ss_cold | schematic | missed, pending |
-| power | at most 0.7 mW | 0.612333 | 0.612333 | tt | schematic | met |
+| power | 1 | 261 ns in three runs | 94 s (229 s) |
 | buffer_startup | at most 10 ns | 3.40076 | 7.69351 | ff_hot | schematic | met |
 | buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
@@ -159,31 +159,32 @@ run folders; the earlier run's folders were not kept). The CPU figure so moves b
 fifth with the machine's state, and the budget holds with no margin. Before the harness moved
 to trap and the chirp sweep to 100 ns, a run took 3,918 s and 408 CPU minutes.
 
-Every bench integrates with trap at reltol 3e-4, set in bench/harness.spice. At tt it gives
-the figures of gear at 1e-4 in less than half the time (doc/tolerance.md), while gear at 1e-3
-lost the /5 lock. Trap steps at the .tran step of 20 ps between edges, and a request edge or
-stop time on that lattice was reached about 1e-20 s short, a step that did not converge. So
+Every bench but lock integrates with trap at reltol 3e-4, set in bench/harness.spice. At tt it
+gives the figures of gear at 1e-4 in less than half the time (doc/tolerance.md), while gear at
+1e-3 lost the /5 lock in scratch decks, not kept. Trap steps at the .tran step of 20 ps between edges, and a request edge
+or stop time on that lattice was reached about 1e-20 s short, a step that did not converge. So
 every deck that includes the harness, and every trial deck of the least-input and trim
 searches, starts each request edge 10 ps after its round time and stops at an odd multiple of
-10 ps. Away from tt the lock bench depends on the setting. At ss_cold its lock time is 20.2 ns
-at trap 3e-4 in the last CI run, 38 ns with a segment unlocked at gear 1e-4 in the CI run of
-commit 308e6c7, and 21.5 and 18.6 ns at gear 1e-5 and 1e-6 in single runs on scratch copies
-of the harness, which were not kept.
+10 ps. The lock bench runs at gear 1e-4 (bench/exact.spice). Under trap 3e-4 at tt the second
+output period of its first /5 segment is 5.50 input cycles, on the lock measure's half-cycle
+bound, so t_lock_ns moved by one output period, 4.72 ns against 4.18 ns at gear 1e-4
+(doc/tolerance.md). Single runs of the lock bench at tt on scratch copies of the harness, not
+kept, gave 4.18 ns at gear 1e-5 and 1e-6 and at trap 1e-5.
 
 | bench | runs in CI | simulated a run | CPU a run at tt, trap 3e-4 (gear 1e-4) |
 |---|---|---|---|
-| function | 6 (5 corners and the planted fault) | 356 ns | 164 s (413 s) |
-| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | 184 s (420 s), 134 s (335 s) |
-| mc | 5 | 127 ns | 43 s (112 s) |
-| lock | 5 | 174 ns | 68 s (151 s) |
-| power | 1 | 261 ns in three runs | 109 s (263 s) |
-| sens4, sens5 | 5 each | trials of 52 to 60 ns | 136 s (312 s), 158 s (338 s) |
-| trim | 5 | 9 to 12 trials of 85 ns | 327 s (751 s) |
-| startup | 5 | 32 ns | 10 s (11 s) |
-| stability | 5 | .ac | 3 s (3 s) |
+| function | 6 (5 corners and the planted fault) | 356 ns | 112 s (277 s) |
+| chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | 127 s (294 s), 105 s (270 s) |
+| mc | 5 | 127 ns | 43 s (93 s) |
+| lock | 5 | 174 ns | 54 s (131 s), run at gear 1e-4 |
+| power | 1 | 261 ns in three runs | 94 s (229 s) |
+| sens4, sens5 | 5 each | trials of 52 to 60 ns | 123 s (260 s), 134 s (290 s) |
+| trim | 5 | 9 to 12 trials of 85 ns | 275 s (637 s) |
+| startup | 5 | 32 ns | 9 s (12 s) |
+| stability | 5 | .ac | 3 s (4 s) |
 | core_div (signoff/core.toml) | 3 | 146 ns | 56 s (139 s) |
 
-The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit d9deb1b,
+The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit 155e47f,
 with several runs sharing the machine, so they grow with its load. Those of core_div are from
 one run of the change that moved it to trap. A machine of 2 cores would need about 70 to 85
 minutes, inside the 120-minute CI limit.
