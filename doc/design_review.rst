@@ -139,16 +139,16 @@ has run. "Ran at tt" means a schematic run at the typical corner through
    * - 15
      - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
      - serious
-     - The chirp's sweep is 100 ns. Every bench integrates with trap at reltol 3e-4, which
+     - The chirp's sweep is 100 ns. The harness integrates with trap at reltol 3e-4, which
        gives the figures of gear at 1e-4 at tt in less than half the time (doc/tolerance.md);
        gear at 1e-3 lost /5 lock. Function, mc and core_div moved to trap once their request
        edges and stop times were placed off trap's 20 ps step lattice, where it had stopped
        with "timestep too small", and every deck on the harness now follows that rule. Lock
        runs at gear 1e-4, because under trap a period at tt sits on its measure's half-cycle
        bound and t_lock_ns moved by an output period (doc/tolerance.md); a test holds every
-       bench that disagrees there at gear. The trim DAC's unit groups are finger devices (ng). The last CI run took 1,198 s
-       and 139 CPU minutes, the one before it 169 with decks that differ only by 10 ps edge
-       moves, so the budget holds without margin (README run times, signoff/pending).
+       bench that disagrees there at gear. The trim DAC's unit groups are finger devices (ng).
+       The last CI run took 1,311 s and 149 CPU minutes, and two earlier runs with lock at
+       trap took 139 and 169, so the budget holds without margin (README run times, signoff/pending).
      - .ci/run prints its wall and CPU time
      - yes
    * - 16
@@ -201,7 +201,7 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        input present, each by its mean over one output period, and counts nets still moving
        at a segment's end. The DAC keeps its legs and diodes biased while disabled and
        precharges PBIAS from a fast diode before joining it to its own (design failures):
-       PBIAS settles in 2.2 to 3.9 ns in the lock bench except at ss_hot (15.7 ns after
+       PBIAS settles in 2.2 to 3.9 ns in the lock bench except at ss_hot (15.6 ns after
        repeated enables), at the cost of 11 to 26 uA in standby (standby block bench).
      - lock; bias_settle block bench
      - every corner; block bench at tt, ss_cold, ff_hot

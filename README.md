@@ -36,8 +36,8 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 | duty_div4 | at least 35, at most 65 % | 56.6235 | 61.4593 | ff_cold | schematic | met |
 | duty_div5 | at least 35, at most 65 % | 53.0679 | 54.929 | ff_cold | schematic | met |
 | mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
-| lock_time | at most 20 ns | 4.71725 | 20.2261 | ss_cold | schematic | missed, pending |
-| power | 1 | 261 ns in three runs | 94 s (229 s) |
+| lock_time | at most 20 ns | 4.1834 | 38 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.612333 | 0.612333 | tt | schematic | met |
 | buffer_startup | at most 10 ns | 3.40076 | 7.69351 | ff_hot | schematic | met |
 | buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
@@ -51,7 +51,7 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 In every row the core is the drawn layout, extracted by signoff (capacitance only), and the
 input buffer, trim DAC and output buffer are schematics with estimated wire loads; signoff
 names such a run "schematic" because of those blocks. The table is from the CI run on a clean
-clone of commit 3541bdb (below).
+clone of commit 52b7835 (below).
 
 ## How it works
 
@@ -149,27 +149,32 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 3541bdb with an empty HOME, 8
-cores, 2026-12-24) took 1,198 s of wall time and 139 CPU minutes, against a budget of 30
+The last CI run (`bash .ci/run` on a clean clone of commit 52b7835 with an empty HOME, 8
+cores, 2026-12-24) took 1,311 s of wall time and 149 CPU minutes, against a budget of 30
 minutes and 150 CPU minutes. It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF
-PASS for signoff/core.toml. The run before it, of commit a685579, took 1,455 s and 169 CPU
-minutes. The two differ only by 10 ps moves of some request edges, and this run's benches at
-tt took the time points of the trap runs in doc/tolerance.md to within 0.2 % (data rows of the
-run folders; the earlier run's folders were not kept). The CPU figure so moves by about a
-fifth with the machine's state, and the budget holds with no margin. Before the harness moved
-to trap and the chirp sweep to 100 ns, a run took 3,918 s and 408 CPU minutes.
+PASS for signoff/core.toml. The run before it, of commit 3541bdb with the lock bench at trap,
+took 1,198 s and 139 CPU minutes, and the one before that, of commit a685579, 1,455 s and 169.
+Those two differ only by 10 ps moves of some request edges, and the benches of 3541bdb at tt
+took the time points of the trap runs in doc/tolerance.md to within 0.2 % (data rows of the
+run folders; the folders of a685579 were not kept). The CPU figure so moves by about a fifth
+with the machine's state, and the budget holds with no margin. Before the harness moved to
+trap and the chirp sweep to 100 ns, a run took 3,918 s and 408 CPU minutes.
 
 Every bench but lock integrates with trap at reltol 3e-4, set in bench/harness.spice. At tt it
 gives the figures of gear at 1e-4 in less than half the time (doc/tolerance.md), while gear at
-1e-3 lost the /5 lock in scratch decks, not kept. Trap steps at the .tran step of 20 ps between edges, and a request edge
-or stop time on that lattice was reached about 1e-20 s short, a step that did not converge. So
-every deck that includes the harness, and every trial deck of the least-input and trim
-searches, starts each request edge 10 ps after its round time and stops at an odd multiple of
-10 ps. The lock bench runs at gear 1e-4 (bench/exact.spice). Under trap 3e-4 at tt the second
-output period of its first /5 segment is 5.50 input cycles, on the lock measure's half-cycle
-bound, so t_lock_ns moved by one output period, 4.72 ns against 4.18 ns at gear 1e-4
-(doc/tolerance.md). Single runs of the lock bench at tt on scratch copies of the harness, not
-kept, gave 4.18 ns at gear 1e-5 and 1e-6 and at trap 1e-5.
+1e-3 lost the /5 lock in scratch decks, not kept. Trap steps at the .tran step of 20 ps
+between edges, and a request edge or stop time on that lattice was reached about 1e-20 s
+short, a step that did not converge. So every deck that includes the harness, and every trial
+deck of the least-input and trim searches, starts each request edge 10 ps after its round time
+and stops at an odd multiple of 10 ps. The lock bench runs at gear 1e-4 (bench/exact.spice).
+Under trap 3e-4 at tt the second output period of its first /5 segment is 5.50 input cycles,
+on the lock measure's half-cycle bound, so t_lock_ns moved by one output period, 4.72 ns
+against 4.18 ns at gear 1e-4 (doc/tolerance.md). Single runs of the lock bench at tt on
+scratch copies of the harness, not kept, gave 4.18 ns at gear 1e-5 and 1e-6 and at trap 1e-5.
+At ss_cold the lock bench's last segment is not locked within its 38 ns at gear 1e-4 in the
+last CI run, because the ring's first output edge comes 27.7 ns after enable, while trap 3e-4
+locked it in 20.2 ns in the run of 3541bdb. The start-up there moves with the integration
+because the buffer's gain stage sits near threshold.
 
 | bench | runs in CI | simulated a run | CPU a run at tt, trap 3e-4 (gear 1e-4) |
 |---|---|---|---|
@@ -193,16 +198,16 @@ minutes, inside the 120-minute CI limit.
 
 Every row runs the drawn core as extracted, inside the schematics of the other blocks. In the
 last CI run the rows hold at every corner with these exceptions. At ss_cold the buffer gives
-no pulse from 150 mV, so the least input there is 275.5 mV, and the last lock segment locks
-20.2 ns after enable, 0.2 ns late, because INJ's mean is still moving. At ss_hot the least
-input is 168.1 mV, which is not analysed yet. The buffer's gain stage rolls off from about 100
-MHz, so buffer_stability misses at tt and the ss corners. The trim search finds no code at
-ss_cold or at the crossing ss_cold_bcs, and the window sits low in the code range at tt (codes
-0 to 3), ff_hot (0 to 1) and the crossings ss_hot_high (0) and ff_hot_wcs (0 to 1)
-(doc/crossings.md). The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there
-(standby block bench, schematic). The benches drive the pin at 302 to 307 mV for the stated
-300 mV (vpin_mv). Every open item is in signoff/pending with its figure and reason, and each
-design failure met so far is in doc/failures.md.
+no pulse from 150 mV, so the least input there is 275.5 mV, and the last lock segment is not
+locked 38 ns after enable, because INJ's mean is still moving. At ss_hot the least input is
+168.1 mV, which is not analysed yet. The buffer's gain stage rolls off from about 100 MHz, so
+buffer_stability misses at tt and the ss corners. The trim search finds no code at ss_cold or
+at the crossing ss_cold_bcs, and the window sits low in the code range at tt (codes 0 to 3),
+ff_hot (0 to 1) and the crossings ss_hot_high (0) and ff_hot_wcs (0 to 1) (doc/crossings.md).
+The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
+bench, schematic). The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv).
+Every open item is in signoff/pending with its figure and reason, and each design failure met
+so far is in doc/failures.md.
 
 ## Layout of the repository
 

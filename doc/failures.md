@@ -354,10 +354,12 @@ function, mc, lock and core_div to trap, once their request edges were placed of
 step lattice, gave 1,455 s and 169 minutes (commit a685579). The next run, of commit 3541bdb,
 in which every harness deck follows that rule, gave 1,198 s and 139 minutes, although its
 benches at tt took the time points of doc/tolerance.md to within 0.2 %, so the rule did not
-cut the work, and the difference is most likely the machine's load. The budget is met there
-with no margin. Trap takes close to one time point per 20 ps .tran step in every bench
-(doc/tolerance.md), and each bench simulates only what its rows ask for: the function deck
-counts 100 periods of each modulus, the chirps hold and sweep for 350 ns, and the ten mismatch
-samples of both chirps are about half the CPU time by the figures at tt. A longer .tran step,
-the next lever, needs its own tolerance comparison at every bench and moves the step lattice
-that the request edges avoid.
+cut the work, and the difference is most likely the machine's load. The lock bench then went
+back to gear 1e-4, because under trap one of its periods at tt sits on the lock measure's
+half-cycle bound (doc/tolerance.md), and the run of commit 52b7835 took 1,311 s and 149
+minutes. The budget is met there with no margin. Trap takes close to one time point per 20 ps
+.tran step in every bench (doc/tolerance.md), and each bench simulates only what its rows ask
+for: the function deck counts 100 periods of each modulus, the chirps hold and sweep for 350
+ns, and the ten mismatch samples of both chirps are about half the CPU time by the figures at
+tt. A longer .tran step, the next lever, needs its own tolerance comparison at every bench and
+moves the step lattice that the request edges avoid.
