@@ -291,3 +291,9 @@ def test_shared_benches_match_the_ci_configuration(config):
     for name, bench in benches(config).items():
         if name in ci:
             assert bench == ci[name], f"{config}: bench {name} differs from signoff/prescaler.toml"
+
+
+def test_jitter_slopes_deck_lies_off_the_lattice():
+    from prescaler import jitter
+    nodes = [f"xdut.xcore.xring_node{index}" for index in range(1, 6)]
+    assert_off_lattice(jitter.slopes_deck("header", "netlist", nodes))
