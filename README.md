@@ -106,6 +106,19 @@ the search finds codes 0 to 3 at tt (code 1), 2 to 7 at ss_hot (4), 0 to 4 at ff
 0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
 (doc/failures.md).
 
+The jitter row is an estimate from .noise through the phase-noise part of the model
+(prescaler/noise.py), because ngspice has no periodic noise analysis and its devices are
+silent in transient. The jitter bench runs .noise of the buffer's gain stage at its bias
+point, of a copy of the first squarer and of one stage cell, each at its switching point, and
+takes the slopes at the crossings from 16 ns of the IP at /5, 3.0 GHz and 300 mV. Every output
+edge is gated by one INJ edge in N, so the buffer's noise reaches the output as timing noise
+sampled at f_in/N. The ring's own phase noise comes from the stage's noise current
+integrated over its ramps, flicker included, and the locking suppresses it as a first-order
+high-pass. We take that corner from the 2.85 to 3.15 GHz band of the chirp rows (37.5 MHz
+at /4 and 30 MHz at /5 at the output), the least lock range they guarantee, so the ring's
+share is an upper bound and it dominates the figure. The later gates of the pulse former,
+the output buffer and the DAC's noise on PBIAS are left out.
+
 ## Use
 
 Two commands do everything, from the repository's root:
