@@ -4,6 +4,7 @@ import glob
 import math
 import os
 import subprocess
+import threading
 
 from prescaler.measure import MeasureError
 
@@ -57,3 +58,92 @@ def run(folder, name, text, minutes=20):
     if result.returncode != 0 or "Error" in log or "error:" in log:
         raise MeasureError(f"{name}: ngspice failed, see {name}.log")
     return log
+
+
+class Session:
+    """One ngspice process in pipe mode, fed command by command, for trials that stop early.
+
+    Use it as a context manager. Every command's output goes to NAME.log in folder.
+    """
+
+    MARK = "@@ready"
+
+    def __init__(self, folder, name, text, minutes=20):
+        self.folder = folder
+        self.name = name
+        self.transcript = []
+        self.marks = 0
+        path = os.path.join(folder, name + ".spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", path], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        # a hung ngspice is killed, so that the blocked read below returns
+        self.expired = False
+        self.watchdog = threading.Timer(60 * minutes, self.expire)
+        self.watchdog.daemon = True
+        self.watchdog.start()
+
+    def expire(self):
+        self.expired = True
+        self.process.kill()
+
+    def do(self, *commands):
+        """Send commands and wait until ngspice has done them; return what it printed."""
+        self.marks += 1
+        mark = f"{self.MARK}{self.marks}"
+        try:
+            for command in commands + (f"echo {mark}",):
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise self.failure("ngspice quit") from None
+
+        # ngspice echoes each command after its prompt, so the mark alone on a line is the answer
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise self.failure("ngspice ran out of time" if self.expired else "ngspice quit")
+            line = line.rstrip("\n")
+            self.transcript.append(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        text = "\n".join(lines)
+        if "Error" in text or "error:" in text or "aborted" in text:
+            raise self.failure("ngspice failed")
+        return text
+
+    def failure(self, what):
+        self.save()
+        return MeasureError(f"{self.name}: {what}, see {self.name}.log")
+
+    def save(self):
+        with open(os.path.join(self.folder, self.name + ".log"), "w") as handle:
+            handle.write("\n".join(self.transcript) + "\n")
+
+    def close(self):
+        self.watchdog.cancel()
+        if self.process.poll() is None:
+            try:
+                # a paused run would make quit ask for confirmation
+                self.process.stdin.write("set noaskquit\nquit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.transcript += self.process.stdout.read().splitlines()
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.process.stdout.close()
+        self.save()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

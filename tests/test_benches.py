@@ -268,6 +268,13 @@ def test_trim_trials_lie_off_the_lattice():
         assert_off_lattice(trim.deck(search, 3, 0, "header", "netlist", "wave.txt"))
 
 
+@pytest.mark.parametrize("ratio", [4, 5])
+@pytest.mark.parametrize("frequency", [0.3e9, 2.5e9, 2.62e9, 2.7e9, 3.24e9, 3.3e9, 3.5e9, 4.437e9, 7e9])
+def test_edge_trials_lie_off_the_lattice(ratio, frequency):
+    from prescaler import edges
+    assert_off_lattice(edges.deck("trial", "header", "netlist", frequency, ratio))
+
+
 # power
 
 def test_power_windows():
