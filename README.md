@@ -106,6 +106,22 @@ the search finds codes 0 to 3 at tt (code 1), 2 to 7 at ss_hot (4), 0 to 4 at ff
 0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
 (doc/failures.md).
 
+The edge benches, edges4 and edges5, show how far each modulus locks beyond 2.7 to 3.3 GHz at
+300 mV, for the stretch rows wide_lock_div4 and wide_lock_div5. Two searches run side by side
+on a 20 MHz grid, one down from 2.7 GHz and one up from 3.3 GHz. When the start holds, the next
+trial is 200 MHz further out, and if that holds too the search stops and prints the 200 MHz as
+a bound, with a line saying so. A start that fails sends the search inward, by 20, 40, 80 and
+160 MHz at most, and the margin then comes out negative. Each trial enables the prescaler with
+the input present, allows 20 ns for lock and then judges 24 output periods with the lock
+measure. ngspice runs in pipe mode and is paused once an output period, so a failing trial ends
+within two periods of its first bad one. In single `signoff sim` runs both moduli hold at 2.5
+and 3.5 GHz at tt, in 4 trials each. At ss_cold both high edges come out at 3160 MHz
+(wide_margin_mhz -140), below the 3.24 GHz at which a slow chirp from 2.0 GHz loses both
+moduli, because every trial from 3.18 GHz up fails within two periods of the allowance. Longer
+runs of /4 at ss_cold, not kept, show both causes: at 3.2 GHz the ring gives its first edge 24
+ns after EN and then locks, too late for the allowance, and at 3.24 GHz it runs near five
+cycles a period, as the pulse former drops pulses.
+
 ## Use
 
 Two commands do everything, from the repository's root:
