@@ -109,8 +109,8 @@ the search finds codes 0 to 3 at tt (code 1), 2 to 7 at ss_hot (4), 0 to 4 at ff
 The jitter row is an estimate from .noise through the phase-noise part of the model
 (prescaler/noise.py), because ngspice has no periodic noise analysis and its devices are
 silent in transient. The jitter bench runs .noise of the buffer's gain stage at its bias
-point, of a copy of the first squarer and of one stage cell, each at its switching point, and
-takes the slopes at the crossings from 16 ns of the IP at /5, 3.0 GHz and 300 mV. Every output
+point, of a copy of the first squarer and of one stage cell (the schematic stage, since the extracted core is flat), each at its switching point, and
+takes the slopes at the crossings from 16 ns of the IP (extracted core) at /5, 3.0 GHz and 300 mV. Every output
 edge is gated by one INJ edge in N, so the buffer's noise reaches the output as timing noise
 sampled at f_in/N. The ring's own phase noise comes from the stage's noise current
 integrated over its ramps, flicker included, and the locking suppresses it as a first-order
@@ -127,7 +127,7 @@ a bound, with a line saying so. A start that fails sends the search inward, by 2
 160 MHz at most, and the margin then comes out negative. Each trial enables the prescaler with
 the input present, allows 20 ns for lock and then judges 24 output periods with the lock
 measure. ngspice runs in pipe mode and is paused once an output period, so a failing trial ends
-within two periods of its first bad one. In single `signoff sim` runs both moduli hold at 2.5
+within two periods of its first bad one. In single `signoff sim` runs on the extracted core both moduli hold at 2.5
 and 3.5 GHz at tt, in 4 trials each. At ss_cold both high edges come out at 3160 MHz
 (wide_margin_mhz -140), below the 3.24 GHz at which a slow chirp from 2.0 GHz loses both
 moduli, because every trial from 3.18 GHz up fails within two periods of the allowance. Longer
