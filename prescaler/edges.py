@@ -3,7 +3,6 @@
 Run by signoff as a command bench: `python3 -m prescaler.edges --ratio 4`.
 """
 
-import argparse
 import concurrent.futures
 import math
 import os
@@ -99,15 +98,7 @@ def checkpoints(frequency_hz, ratio):
 # Trial deck
 
 TRIAL = """Lock-edge trial {name}, /{ratio} at {mhz:.1f} MHz
-.include {header}
-.include {netlist}
-.param fin={frequency:.10g} amp={amplitude:g}
-.include bench/harness.spice
-
-Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
-Ven en_req 0 pwl(0 0 {enable:g}n 0 {enable_end:g}n {{vdd}})
-Vmc mc_req 0 {mc}
-* Time in ns for the stop conditions of the run: a condition on time itself would put a
+{stimulus}* Time in ns for the stop conditions of the run: a condition on time itself would put a
 * breakpoint at each stop and change the steps.
 Btick tick 0 V=time*1e9
 
@@ -119,25 +110,13 @@ Btick tick 0 V=time*1e9
 
 def deck(name, header, netlist, frequency_hz, ratio):
     return TRIAL.format(
-        name=name, ratio=ratio, mhz=frequency_hz / MHZ, header=header, netlist=netlist,
-        frequency=frequency_hz, amplitude=AMPLITUDE, enable=(ENABLE + spice.LATTICE_OFFSET) / NS,
-        enable_end=ENABLE / NS + 0.05, mc="{vdd}" if ratio == 5 else "0",
+        name=name, ratio=ratio, mhz=frequency_hz / MHZ,
+        stimulus=spice.stimulus(header, netlist, f"{frequency_hz:.10g}", f"{AMPLITUDE:g}", ratio,
+                                ENABLE),
         stop=stop_time(frequency_hz, ratio) / NS, saves=" ".join(f"v({node})" for node in SAVED))
 
 
 # Judging a trial
-
-def pin_amplitude(t, v, in_edges, start, end):
-    """Peak amplitude in volts from the rms over the whole input cycles between start and end."""
-    cycles = in_edges[(in_edges >= start) & (in_edges <= end)]
-    if cycles.size < 2:
-        raise MeasureError("no whole input cycle in the judged window")
-    grid = np.union1d(t[(t > cycles[0]) & (t < cycles[-1])], cycles[[0, -1]])
-    v = np.interp(grid, t, v)
-    span = grid[-1] - grid[0]
-    mean = np.trapezoid(v, grid) / span
-    return math.sqrt(2 * np.trapezoid((v - mean) ** 2, grid) / span)
-
 
 def first_bad(counts, ratio, start_count, end_count):
     """The earliest bad period of a failed trial as (number, side, words), or None.
@@ -222,8 +201,8 @@ def judge(path, frequency_hz, ratio, vdd, complete=True):
         if holds:
             return None
 
-    verdict = Verdict(holds, "holds", 1e3 * pin_amplitude(t, wave["pin_in"], in_edges,
-                                                         JUDGE_FROM, end), float(t[-1]) / NS)
+    pin = measure.sine_amplitude(t, wave["pin_in"], in_edges, JUDGE_FROM, end)
+    verdict = Verdict(holds, "holds", 1e3 * pin, float(t[-1]) / NS)
     if not holds:
         bad = first_bad(counts, ratio, start_count, end_count)
         if bad is None:
@@ -453,17 +432,12 @@ def find_edges(trial, ratio, say=print, complain=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="prescaler.edges")
-    parser.add_argument("--ratio", type=int, choices=(4, 5), required=True)
-    args = parser.parse_args(argv)
+    ratio = spice.ratio_option("prescaler.edges", argv)
 
-    try:
-        header, netlist, folder, vdd = spice.environment()
-        spice.write_spiceinit(folder)
-    except MeasureError as error:
-        print(f"prescaler.edges: {error}", file=sys.stderr)
-        return 1
-    return find_edges(simulated_trial(folder, header, netlist, vdd), args.ratio)
+    def bench(header, netlist, folder, vdd):
+        return find_edges(simulated_trial(folder, header, netlist, vdd), ratio)
+
+    return spice.command_bench("prescaler.edges", bench)
 
 
 if __name__ == "__main__":

@@ -346,6 +346,20 @@ def locked(in_edges, out_edges, ratio, start, end):
     return pulse_errors(in_edges, out_edges, ratio, start, periods) == 0
 
 
+# Pin amplitude
+
+def sine_amplitude(t, v, in_edges, start, end):
+    """Peak amplitude in volts from the rms over the whole input cycles between start and end."""
+    cycles = in_edges[(in_edges >= start) & (in_edges <= end)]
+    if cycles.size < 2:
+        raise MeasureError("no whole input cycle in the judged window")
+    grid = np.union1d(t[(t > cycles[0]) & (t < cycles[-1])], cycles[[0, -1]])
+    v = np.interp(grid, t, v)
+    span = grid[-1] - grid[0]
+    mean = np.trapezoid(v, grid) / span
+    return math.sqrt(2 * np.trapezoid((v - mean) ** 2, grid) / span)
+
+
 # Lock time
 
 def lock_time(in_edges, out_edges, ratio, t_enable, t_end):

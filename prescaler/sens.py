@@ -3,7 +3,6 @@
 Run by signoff as a command bench: `python3 -m prescaler.sens --ratio 4`.
 """
 
-import argparse
 import os
 import sys
 
@@ -23,15 +22,7 @@ RESOLUTION = 0.005
 TRIALS = 10
 
 TRIAL = """Least-input trial, /{ratio} at {amp_mv:.2f} mV at the pin
-.include {header}
-.include {netlist}
-.param fin={fin:.6g} amp={amp:.6g}
-.include bench/harness.spice
-
-Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
-Ven en_req 0 pwl(0 0 {enable_ns:g}n 0 {edge_end_ns:g}n {{vdd}})
-Vmc mc_req 0 {mc}
-
+{stimulus}
 .save v(emf) v(pin_in) v(out)
 .tran 20p {stop_ns:.4f}n
 
@@ -82,10 +73,9 @@ def judge(path, ratio, vdd):
 
 def deck(header, netlist, ratio, amp, wave):
     return TRIAL.format(
-        ratio=ratio, amp_mv=amp * 1e3, header=header, netlist=netlist, fin=FIN, amp=amp,
-        enable_ns=(ENABLE + spice.LATTICE_OFFSET) / NS, edge_end_ns=ENABLE / NS + 0.05,
-        mc="{vdd}" if ratio == 5 else "0", stop_ns=spice.off_lattice(stop_time(ratio)) / NS,
-        wave=wave)
+        ratio=ratio, amp_mv=amp * 1e3,
+        stimulus=spice.stimulus(header, netlist, f"{FIN:.6g}", f"{amp:.6g}", ratio, ENABLE),
+        stop_ns=spice.off_lattice(stop_time(ratio)) / NS, wave=wave)
 
 
 def trial(folder, header, netlist, vdd, ratio, amp, index):
@@ -139,22 +129,15 @@ def search(lock_trial, bracket=BRACKET, ceiling=CEILING, resolution=RESOLUTION,
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="prescaler.sens")
-    parser.add_argument("--ratio", type=int, choices=(4, 5), required=True)
-    args = parser.parse_args(argv)
+    ratio = spice.ratio_option("prescaler.sens", argv)
 
-    try:
-        header, netlist, folder, vdd = spice.environment()
-        spice.write_spiceinit(folder)
-        _, pin = search(lambda amp, index: trial(folder, header, netlist, vdd, args.ratio,
-                                                 amp, index))
-    except measure.MeasureError as error:
-        print(f"prescaler.sens: {error}", file=sys.stderr)
-        return 1
+    def bench(header, netlist, folder, vdd):
+        _, pin = search(lambda amp, index: trial(folder, header, netlist, vdd, ratio, amp, index))
+        print(f"vpin_mv = {pin * 1e3:.4g}")
+        print(f"vmin_mv = {pin * 1e3:.4g}")
+        return 0
 
-    print(f"vpin_mv = {pin * 1e3:.4g}")
-    print(f"vmin_mv = {pin * 1e3:.4g}")
-    return 0
+    return spice.command_bench("prescaler.sens", bench)
 
 
 if __name__ == "__main__":

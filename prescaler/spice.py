@@ -1,9 +1,11 @@
 """Running ngspice decks of the command benches inside signoff's run folder."""
 
+import argparse
 import glob
 import math
 import os
 import subprocess
+import sys
 import threading
 
 from prescaler.measure import MeasureError
@@ -11,6 +13,17 @@ from prescaler.measure import MeasureError
 # A request edge starts this long after its round time, and a run stops at an odd multiple
 # of 10 ps, off trap's 20 ps step lattice (bench/harness.spice).
 LATTICE_OFFSET = 10e-12
+NS = 1e-9
+
+STIMULUS = """.include {header}
+.include {netlist}
+.param fin={fin} amp={amp}
+.include bench/harness.spice
+
+Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
+Ven en_req 0 pwl(0 0 {enable:g}n 0 {enable_end:g}n {{vdd}})
+Vmc mc_req 0 {mc}
+"""
 
 
 def off_lattice(seconds):
@@ -28,6 +41,14 @@ def environment():
         raise MeasureError(f"{missing} is not set: run this through signoff") from None
 
 
+def stimulus(header, netlist, fin, amp, ratio, enable):
+    """Opening lines of a trial deck on the harness: the design, the source at fin and amp
+    (written as given), the enable request at enable seconds and the modulus for ratio."""
+    return STIMULUS.format(header=header, netlist=netlist, fin=fin, amp=amp,
+                           enable=(enable + LATTICE_OFFSET) / NS, enable_end=enable / NS + 0.05,
+                           mc="{vdd}" if ratio == 5 else "0")
+
+
 def write_spiceinit(folder):
     """signoff's .spiceinit is not in a command bench's folder, so we write our own."""
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
@@ -40,6 +61,25 @@ def write_spiceinit(folder):
     lines.append(f"setcs sourcepath = ( $sourcepath '{os.getcwd()}' )")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def ratio_option(name, argv):
+    """The --ratio of a bench that runs one modulus."""
+    parser = argparse.ArgumentParser(prog=name)
+    parser.add_argument("--ratio", type=int, choices=(4, 5), required=True)
+    return parser.parse_args(argv).ratio
+
+
+def command_bench(name, body):
+    """Exit status of body(header, netlist, folder, vdd) run in signoff's folder. A
+    MeasureError is printed under the bench's name and gives 1."""
+    try:
+        header, netlist, folder, vdd = environment()
+        write_spiceinit(folder)
+        return body(header, netlist, folder, vdd)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
 
 
 def run(folder, name, text, minutes=20):

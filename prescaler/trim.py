@@ -111,15 +111,7 @@ def middle_code(code_low, code_high):
 # Trial deck
 
 TRIAL = """Trim trial {index}, /{ratio} at {ghz:.2f} GHz, code {code}
-.include {header}
-.include {netlist}
-.param fin={frequency:.6g} amp={amplitude:g}
-.include bench/harness.spice
-
-Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
-Ven en_req 0 pwl(0 0 {enable:g}n 0 {enable_end:g}n {{vdd}})
-Vmc mc_req 0 {mc}
-Vcode code_probe 0 {{trim_code}}
+{stimulus}Vcode code_probe 0 {{trim_code}}
 
 .save {saves}
 .tran 20p {stop:g}n
@@ -145,10 +137,9 @@ quit
 def deck(search, code, index, header, netlist, wave):
     return TRIAL.format(
         index=index, ratio=search.ratio, ghz=search.frequency / 1e9, code=code,
-        header=header, netlist=netlist, frequency=search.frequency, amplitude=AMPLITUDE,
-        enable=(ENABLE + spice.LATTICE_OFFSET) / NS, enable_end=ENABLE / NS + 0.05,
-        mc="{vdd}" if search.ratio == 5 else "0", stop=spice.off_lattice(STOP) / NS, wave=wave,
-        saves=" ".join(f"v({node})" for node in SAVED))
+        stimulus=spice.stimulus(header, netlist, f"{search.frequency:.6g}", f"{AMPLITUDE:g}",
+                                search.ratio, ENABLE),
+        stop=spice.off_lattice(STOP) / NS, wave=wave, saves=" ".join(f"v({node})" for node in SAVED))
 
 
 # Reading a trial
@@ -196,18 +187,6 @@ def window_periods(in_edges, out_edges, start, end):
     return float(np.mean(periods)), steady
 
 
-def pin_amplitude(t, v, in_edges):
-    """Peak amplitude in volts from the rms over the whole input cycles of the judged window."""
-    cycles = in_edges[(in_edges >= JUDGE_FROM) & (in_edges <= JUDGE_TO)]
-    if cycles.size < 2:
-        raise MeasureError("no whole input cycle in the judged window")
-    grid = np.union1d(t[(t > cycles[0]) & (t < cycles[-1])], cycles[[0, -1]])
-    v = np.interp(grid, t, v)
-    span = grid[-1] - grid[0]
-    mean = np.trapezoid(v, grid) / span
-    return math.sqrt(2 * np.trapezoid((v - mean) ** 2, grid) / span)
-
-
 def judge(path, ratio, vdd):
     wave = measure.read_wave(path)
     for node in SAVED:
@@ -224,7 +203,7 @@ def judge(path, ratio, vdd):
     return Verdict(
         holds=measure.locked(in_edges, out_edges, ratio, JUDGE_FROM, JUDGE_TO),
         mean_period=mean,
-        pin_mv=1e3 * pin_amplitude(t, wave["pin_in"], in_edges),
+        pin_mv=1e3 * measure.sine_amplitude(t, wave["pin_in"], in_edges, JUDGE_FROM, JUDGE_TO),
         code=pin_code(t, wave, vdd),
         divides_by=steady)
 
@@ -343,13 +322,10 @@ def search_codes(trial, say=print, complain=None):
 
 
 def main():
-    try:
-        header, netlist, folder, vdd = spice.environment()
-        spice.write_spiceinit(folder)
-    except MeasureError as error:
-        print(f"prescaler.trim: {error}", file=sys.stderr)
-        return 1
-    return search_codes(simulated_trial(folder, header, netlist, vdd))
+    def bench(header, netlist, folder, vdd):
+        return search_codes(simulated_trial(folder, header, netlist, vdd))
+
+    return spice.command_bench("prescaler.trim", bench)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from prescaler import edges, measure, spice  # noqa: E402
 from prescaler.measure import MeasureError, WaveformError  # noqa: E402
-from cases import synth  # noqa: E402
+from cases import printed, synth  # noqa: E402
 
 NS = 1e-9
 MHZ = 1e6
@@ -119,15 +119,7 @@ def test_raising_trial_fails_the_search():
 # The bench's output
 
 def run(trial, ratio=4):
-    lines, problems = [], []
-    status = edges.find_edges(trial, ratio, lines.append, problems.append)
-    figures = {}
-    for line in lines:
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        if match:
-            assert match[1] not in figures
-            figures[match[1]] = float(match[2])
-    return status, figures, lines, problems
+    return printed.run(edges.find_edges, trial, ratio)
 
 
 def test_both_edges_inside_the_bound():

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from prescaler import trim  # noqa: E402
 from prescaler.measure import MeasureError, WaveformError  # noqa: E402
-from cases import synth  # noqa: E402
+from cases import printed, synth  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = synth.VDD
@@ -320,15 +320,7 @@ class FakeTrials:
 
 
 def run(trials):
-    lines, problems = [], []
-    status = trim.search_codes(trials, lines.append, problems.append)
-    figures = {}
-    for line in lines:
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        if match:
-            assert match[1] not in figures
-            figures[match[1]] = float(match[2])
-    return status, figures, lines, problems
+    return printed.run(trim.search_codes, trials)
 
 
 @pytest.mark.parametrize("high4, high5", [(5, 6), (6, 5)])
