@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from prescaler import jitter, measure, noise  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 BAND = noise.BAND
 AT = np.logspace(4, 7, 31)
 
@@ -287,3 +289,58 @@ def test_estimate_of_white_noise_by_hand():
     assert inj == close(math.sqrt(span / rate * (2 * top * amp_noise / amp_slope ** 2
                                                  + square_white * square_ramp
                                                  / square_current ** 2)), rel=1e-6)
+
+
+# the bench's copies of circuit devices
+
+def subcircuit(text, name):
+    """Device lines of one .subckt, as lists of words."""
+    block = re.search(rf"^\.subckt\s+{name}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    assert block, f"no subcircuit {name}"
+    return [line.split() for line in block.group(1).splitlines()[1:]
+            if line.strip() and not line.startswith("*")]
+
+
+def size(words):
+    """Model and geometry of a MOSFET line; ng is 1 where the line leaves it out."""
+    geometry = dict(word.lower().split("=") for word in words if "=" in word)
+    geometry.setdefault("ng", "1")
+    model = [word for word in words[1:] if "=" not in word][-1]
+    return model, geometry
+
+
+def devices(lines):
+    return {words[0].upper(): words for words in lines}
+
+
+def circuit(name, block):
+    return devices(subcircuit((ROOT / "circuit" / f"{name}.spice").read_text(), block))
+
+
+def test_noise_deck_copies_the_first_squarer_and_its_load():
+    inbuf = circuit("inbuf", "inbuf")
+    deck = devices(line.split() for line in jitter.NOISE.splitlines() if line.startswith("XM"))
+    pairs = [("XMS1N", "XMQN"), ("XMS1N", "XMHN"), ("XMS1P", "XMQP"), ("XMS1P", "XMHP"),
+             ("XMS2N", "XMQLN"), ("XMS2P", "XMQLP")]
+    for original, copy in pairs:
+        assert size(deck[copy]) == size(inbuf[original]), f"{copy} is not sized as inbuf's {original}"
+
+
+def test_noise_deck_copies_the_injection_load():
+    ring, stage = circuit("ring", "ring"), circuit("ring", "ring_stage")
+    modsw = circuit("modsw", "modsw")
+    deck = devices(line.split() for line in jitter.NOISE.splitlines() if line.startswith("X"))
+
+    # injection gates: the ring's stages by the net on their INJ pin, the deck's by their gate
+    ports = re.search(r"^\.subckt\s+ring_stage\s+(.*)$", (ROOT / "circuit" / "ring.spice").read_text(),
+                      re.M | re.I).group(1).upper().split()
+    pin = ports.index("INJ") + 1
+    stages = [words for words in ring.values() if words[-1] == "ring_stage"]
+    expected = sorted(words[pin].lower() for words in stages if words[pin].upper() != "VSS")
+    gates = [words for name, words in deck.items() if name.startswith("XMG")]
+    assert sorted(words[2] for words in gates) == expected == ["inj"] * 4 + ["inj5"]
+    for words in gates:
+        assert size(words) == size(stage["XMINJ"]), f"{words[0]} is not sized as the ring's XMINJ"
+
+    for name in ("XMPASSN", "XMPASSP"):
+        assert size(deck[name]) == size(modsw[name]), f"{name} is not sized as in modsw"
