@@ -199,6 +199,26 @@ def simulated_time(deck):
     return total, runs
 
 
+def stopped_run(directory, name, text):
+    """Simulated time and time points of a pipe-mode trial that ended at a stop condition,
+    from the waveform it wrote last. ngspice prints no row count for a run that is paused
+    and never resumed to its end."""
+    if not re.search(r"condition met: stop", text):
+        return None
+    written = re.findall(r"-> wrdata (\S+)", text)
+    if not written:
+        raise ToleranceError(f"{name}: stopped early and wrote no waveform")
+    path = os.path.join(directory, written[-1])
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle.readlines()[1:] if line.strip()]
+        end = float(rows[-1][0])
+    except (OSError, IndexError, ValueError):
+        raise ToleranceError(f"{name}: stopped early, and its waveform {written[-1]} "
+                             f"cannot be read") from None
+    return end, len(rows)
+
+
 def run_folder_time(folder):
     """Simulated time and time points of every deck that ngspice ran under folder, checked
     against the count of transient solutions in each deck's log."""
@@ -219,6 +239,9 @@ def run_folder_time(folder):
             if solved != runs:
                 raise ToleranceError(f"{name}: {runs} transient runs planned, {solved} in its log")
             rows = [int(count) for count in re.findall(r"^No\. of Data Rows : (\d+)", text, re.M)]
+            stopped = stopped_run(directory, name, text) if runs == 1 and not rows else None
+            if stopped:
+                seconds, rows = stopped[0], [stopped[1]]
             if len(rows) < runs:
                 raise ToleranceError(f"{name}: {runs} transient runs but {len(rows)} row counts")
             total += seconds
@@ -355,7 +378,8 @@ def report(results, settings, corner, commit, ci_setting=None):
         "without mismatch samples, "
         "with several runs sharing the machine at a time. CPU time is that of signoff and its "
         "ngspice runs, and it grows with the machine's other load, so the count of accepted "
-        "time points is given too. Both copies set bench/exact.spice like the harness, so "
+        "time points is given too. A lock-edge trial that stops at its first bad period counts "
+        "the time and points up to its stop, read from the waveform that it wrote last. Both copies set bench/exact.spice like the harness, so "
         "a bench that includes it is compared too; the last column says which setting CI "
         "runs it at.",
         "",

@@ -182,6 +182,65 @@ def test_run_folder_time_without_row_counts_fails(tmp_path):
         tolerance.run_folder_time(tmp_path)
 
 
+EDGE_TRIAL = "Lock-edge trial\n.include bench/harness.spice\n.tran 20p 61.21n\n.end\n"
+
+
+def edge_transcript(wave, finished):
+    """A pipe-mode log of a lock-edge trial, paused twice and finished or not."""
+    lines = ["Initial Transient Solution", "--------------------------"]
+    for number, stop in enumerate(("23.8182", "25.0303")):
+        lines += [f"ngspice {5 * number + 4} -> stop when v(tick) > {stop}",
+                  f"ngspice {5 * number + 5} -> {'resume' if number else 'run'}",
+                  f"{number + 4} : condition met: stop  when v(tick) > {stop}",
+                  "simulation interrupted", f"ngspice {5 * number + 6} -> wrdata {wave} v(emf)"]
+    if finished:
+        lines += ["ngspice 14 -> resume", "No. of Data Rows : 3081", f"ngspice 15 -> wrdata {wave} v(emf)"]
+    return "\n".join(lines + ["ngspice 16 -> quit", "ngspice-45 done"]) + "\n"
+
+
+def write_wave(path, times):
+    path.write_text("time v(emf)\n" + "".join(f" {t:.10e}  1.0e-01 \n" for t in times))
+
+
+def test_run_folder_time_counts_a_stopped_trial_to_its_stop(tmp_path):
+    (tmp_path / "div4_2500000khz.spice").write_text(EDGE_TRIAL)
+    (tmp_path / "div4_2500000khz.log").write_text(edge_transcript("div4_2500000khz.txt", True))
+    (tmp_path / "div4_3300000khz.spice").write_text(EDGE_TRIAL.replace("61.21n", "36.05n"))
+    (tmp_path / "div4_3300000khz.log").write_text(edge_transcript("div4_3300000khz.txt", False))
+    write_wave(tmp_path / "div4_3300000khz.txt", [0.0, 1e-11, 2.504e-8])
+    seconds, points = tolerance.run_folder_time(tmp_path)
+    assert seconds == pytest.approx(61.21e-9 + 25.04e-9)
+    assert points == 3081 + 3
+
+
+@pytest.mark.parametrize("wave, match", [(None, "cannot be read"), ([], "cannot be read"),
+                                         ("garbled", "cannot be read")])
+def test_stopped_trial_without_its_waveform_fails(tmp_path, wave, match):
+    (tmp_path / "trial.spice").write_text(EDGE_TRIAL)
+    (tmp_path / "trial.log").write_text(edge_transcript("trial.txt", False))
+    if wave == "garbled":
+        (tmp_path / "trial.txt").write_text("time v(emf)\n 2.5x-08 0.1\n")
+    elif wave is not None:
+        write_wave(tmp_path / "trial.txt", wave)
+    with pytest.raises(ToleranceError, match=match):
+        tolerance.run_folder_time(tmp_path)
+
+
+def test_stopped_trial_that_wrote_nothing_fails(tmp_path):
+    (tmp_path / "trial.spice").write_text(EDGE_TRIAL)
+    (tmp_path / "trial.log").write_text("Initial Transient Solution\n"
+                                        "1 : condition met: stop  when v(tick) > 23.8\n")
+    with pytest.raises(ToleranceError, match="wrote no waveform"):
+        tolerance.run_folder_time(tmp_path)
+
+
+def test_trial_without_row_count_or_stop_fails(tmp_path):
+    (tmp_path / "trial.spice").write_text(EDGE_TRIAL)
+    (tmp_path / "trial.log").write_text("Initial Transient Solution\n")
+    with pytest.raises(ToleranceError, match="1 transient runs but 0 row counts"):
+        tolerance.run_folder_time(tmp_path)
+
+
 def test_run_folder_without_decks_fails(tmp_path):
     with pytest.raises(ToleranceError):
         tolerance.run_folder_time(tmp_path)
