@@ -50,6 +50,8 @@ def fold(frequency, psd, rate, at):
         raise MeasureError("fold: every frequency must lie inside the Nyquist band")
     if np.any(at < frequency[0]):
         raise MeasureError(f"fold: the data start at {frequency[0]:g} Hz, above the band")
+    if np.any(at > frequency[-1]):
+        raise MeasureError(f"fold: the data end at {frequency[-1]:g} Hz, inside the band")
     folded = interpolate(frequency, psd, at)
     for k in range(1, int(frequency[-1] / rate) + 2):
         folded += interpolate(frequency, psd, k * rate - at) + interpolate(frequency, psd, k * rate + at)

@@ -57,6 +57,12 @@ def test_fold_rejects_frequencies_outside_the_nyquist_band():
         noise.fold(frequency, psd, 1e7, np.array([1e4, 6e6]))
 
 
+def test_fold_rejects_data_that_end_inside_the_band():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(measure.MeasureError, match="end at 1e\\+06 Hz"):
+        noise.fold(frequency, np.ones_like(frequency), 1e7, np.array([1e4, 2e6]))
+
+
 def test_timing_noise_needs_a_slope():
     frequency = np.logspace(3, 11, 81)
     with pytest.raises(measure.MeasureError, match="slope"):
