@@ -98,7 +98,8 @@ def checkpoints(frequency_hz, ratio):
 # Trial deck
 
 TRIAL = """Lock-edge trial {name}, /{ratio} at {mhz:.1f} MHz
-{stimulus}* Time in ns for the stop conditions of the run: a condition on time itself would put a
+{stimulus}
+* Time in ns for the stop conditions of the run: a condition on time itself would put a
 * breakpoint at each stop and change the steps.
 Btick tick 0 V=time*1e9
 

@@ -23,6 +23,7 @@ TRIALS = 10
 
 TRIAL = """Least-input trial, /{ratio} at {amp_mv:.2f} mV at the pin
 {stimulus}
+
 .save v(emf) v(pin_in) v(out)
 .tran 20p {stop_ns:.4f}n
 

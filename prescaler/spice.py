@@ -22,8 +22,7 @@ STIMULUS = """.include {header}
 
 Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
 Ven en_req 0 pwl(0 0 {enable:g}n 0 {enable_end:g}n {{vdd}})
-Vmc mc_req 0 {mc}
-"""
+Vmc mc_req 0 {mc}"""
 
 
 def off_lattice(seconds):

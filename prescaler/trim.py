@@ -111,7 +111,8 @@ def middle_code(code_low, code_high):
 # Trial deck
 
 TRIAL = """Trim trial {index}, /{ratio} at {ghz:.2f} GHz, code {code}
-{stimulus}Vcode code_probe 0 {{trim_code}}
+{stimulus}
+Vcode code_probe 0 {{trim_code}}
 
 .save {saves}
 .tran 20p {stop:g}n

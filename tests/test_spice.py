@@ -11,7 +11,7 @@ from prescaler.measure import MeasureError  # noqa: E402
 SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
 
-@pytest.mark.parametrize("ratio, mc", [(4, "Vmc mc_req 0 0\n"), (5, "Vmc mc_req 0 {vdd}\n")])
+@pytest.mark.parametrize("ratio, mc", [(4, "Vmc mc_req 0 0"), (5, "Vmc mc_req 0 {vdd}")])
 def test_stimulus(ratio, mc):
     text = spice.stimulus("h.spice", "c.spice", "3e+09", "0.3", ratio, 2e-9)
     assert text.splitlines()[:4] == [".include h.spice", ".include c.spice",
