@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: sim test pytest signoff layout crossings results tolerance offcode
+.PHONY: sim test pytest signoff layout crossings results tolerance offcode power-codes
 
 # one bench at one corner, with its figures: make sim BENCH=chirp4 CORNER=ss_cold
 sim: layout
@@ -41,3 +41,8 @@ tolerance:
 # chirp4 and chirp5 at tt with the trim code one step off each way, into doc/offcode.md
 offcode:
 	python3 -m prescaler.offcode --output doc/offcode.md
+
+# power by block at trim codes 0 to 7, tt, 3.0 GHz, around the jitter bench's run folder, into doc/power_codes.md
+power-codes: layout
+	signoff sim $(CONFIG) jitter --corner tt --samples 0 --out build/signoff/s_jitter_tt
+	python3 -m prescaler.power_codes --run build/signoff/s_jitter_tt/spec/jitter/tt --output doc/power_codes.md
