@@ -5,8 +5,11 @@ PYTHON_EXE ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCH ?= function
 CORNER ?= tt
+# checkout of the signoff run that make datasheet reads
+RUN ?= .
 
-.PHONY: sim test pytest signoff layout crossings results tolerance offcode power-codes
+.PHONY: sim test pytest signoff layout crossings results tolerance offcode power-codes \
+	datasheet plots plot-waveform plot-power plot-noise plot-layout
 
 # one bench at one corner, with its figures: make sim BENCH=chirp4 CORNER=ss_cold
 sim: layout
@@ -46,3 +49,25 @@ offcode:
 power-codes: layout
 	signoff sim $(CONFIG) jitter --corner tt --samples 0 --out build/signoff/s_jitter_tt
 	python3 -m prescaler.power_codes --run build/signoff/s_jitter_tt/spec/jitter/tt --output doc/power_codes.md
+
+# the datasheet's per-corner tables, from the signoff run in $(RUN): make datasheet RUN=../clone
+datasheet:
+	python3 -m prescaler.datasheet --run $(RUN)
+
+# the datasheet's figures, each drawn from its own run folder or record into doc/img/
+plots: plot-waveform plot-power plot-noise plot-layout
+
+plot-waveform: layout
+	signoff sim $(CONFIG) function --corner tt --samples 0 --out build/signoff/s_function_tt
+	python3 -m prescaler.plots waveform build/signoff/s_function_tt/spec/function/tt --output doc/img/waveform_tt.png
+
+# reads the record of make power-codes, which takes about 15 CPU minutes
+plot-power:
+	python3 -m prescaler.plots power doc/power_codes.md --output doc/img/power_codes_tt.png
+
+plot-noise: layout
+	signoff sim $(CONFIG) jitter --corner tt --samples 0 --out build/signoff/s_jitter_tt
+	python3 -m prescaler.plots phase-noise build/signoff/s_jitter_tt/spec/jitter/tt --recompute --output doc/img/phase_noise_tt.png
+
+plot-layout: layout
+	python3 -m prescaler.plots layout build/gds/core.gds --output doc/img/core_layout.png

@@ -16,6 +16,7 @@ from prescaler.tolerance import commit_of, core_netlist
 
 DATASHEET = "doc/datasheet.md"
 TRIM_TABLE = "bench/trim.spice"
+TYPICAL = "tt"
 MODEL_BENCHES = ("jitter", "model")
 EDGE_BENCHES = {4: "edges4", 5: "edges5"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -43,8 +44,9 @@ def corners_of(limits):
 
 def recorded_codes(text):
     """{corner_id: code} from the trim table's conditional, and the code it falls back on."""
-    pairs = re.findall(r"corner_id == (\d+) \? (\d+) :", text)
-    default = re.search(r":\s*(\d+)\s*\}\s*$", text.split("\n.param trim2")[0].strip())
+    line = re.search(r"(?m)^\.param trim_code = \{(.*)\}\s*$", text)
+    pairs = re.findall(r"corner_id == (\d+) \? (\d+) :", line[1]) if line else []
+    default = re.search(r":\s*(\d+)\s*$", line[1]) if line else None
     if not pairs or not default:
         raise ResultsError(f"{TRIM_TABLE}: no trim_code conditional")
     return {int(corner): int(code) for corner, code in pairs}, int(default[1])
@@ -91,9 +93,9 @@ def source_text(bench, netlist, core):
 def row_cells(row, values, corners, build, kind):
     """Cells of one row: a figure per corner, its status, and the netlists it came from."""
     records = values.get(row["name"], [])
-    runs_at = row.get("corners") or list(corners)
-    cells = {corner: ("not run, " + "/".join(runs_at) + " only") for corner in corners
-             if corner not in runs_at}
+    # signoff runs mismatch samples at the typical corner alone
+    runs_at = row.get("corners") or ([TYPICAL] if row.get("samples") else list(corners))
+    cells = {corner: "not run" for corner in corners if corner not in runs_at}
 
     if records:
         for corner in runs_at:
@@ -117,9 +119,10 @@ def row_cells(row, values, corners, build, kind):
             by_corner, netlist = logged
             for corner in runs_at:
                 cells[corner] = by_corner.get(corner) or "no value"
+            # signoff leaves a row out of its values file when one of its runs gave no value
             missed = True
         else:
-            netlist = ""
+            netlist, missed = "", False
             for corner in runs_at:
                 cells[corner] = "not built"
 
@@ -227,8 +230,8 @@ def filled(text, run, commit, run_date, own_root="."):
     with open(os.path.join(run, TRIM_TABLE)) as handle:
         codes, default = recorded_codes(handle.read())
 
-    stamp = (f"From `signoff run signoff/prescaler.toml` at commit {commit}, values file of "
-             f"{run_date}.")
+    stamp = (f"From the values file and logs of `signoff run signoff/prescaler.toml` at commit "
+             f"{commit}, written on {run_date}.")
     text = fill(text, "rows", [stamp, ""] + rows_table(rows, values, corners, build, kind))
     text = fill(text, "lock range", [stamp, ""] + lock_range_table(corners, build))
     text = fill(text, "trim", [stamp, ""] + trim_table(corners, codes, default, build))
@@ -243,7 +246,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     commit = args.commit or commit_of(args.run)
-    values_path = os.path.join(args.run, results.VALUES)
+    values_path = os.path.normpath(os.path.join(args.run, results.VALUES))
     try:
         if commit == "unknown":
             raise ResultsError(f"{args.run} is no git checkout: give the run's --commit")

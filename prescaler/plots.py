@@ -50,8 +50,8 @@ def save(figure, path):
     return size
 
 
-def run_label(run, bench, corner):
-    return f"{bench} bench, {corner}, commit {commit_of('.')}, run folder {run}"
+def run_label(run, bench, corner, commit):
+    return f"{bench} bench, {corner}, commit {commit}, run folder {run}"
 
 
 def deck_parameter(path, name):
@@ -64,7 +64,7 @@ def deck_parameter(path, name):
 
 # Output waveform
 
-def waveform(run, output):
+def waveform(run, output, commit):
     """OUT at the flip-flop's clock pin and the source, four output periods of each modulus."""
     deck = os.path.join(run, "run.sp")
     vdd = deck_parameter(deck, "vdd")
@@ -91,7 +91,7 @@ def waveform(run, output):
     for axis, (ratio, start, end) in zip(axes, windows):
         inside = (t >= start) & (t <= end)
         axis.plot((t[inside] - start) / NS, wave["emf"][inside], color="#888888", lw=0.8,
-                  label="source EMF")
+                  label="IN, source EMF")
         axis.plot((t[inside] - start) / NS, wave["out"][inside], color="#1f5fbf", lw=1.2,
                   label="OUT")
         axis.set_title(f"/{ratio}, from {start / NS:.1f} ns", fontsize=9)
@@ -99,9 +99,10 @@ def waveform(run, output):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V", fontsize=8)
-    axes[0].legend(fontsize=7, loc="center right")
-    figure.suptitle("3.0 GHz, 300 mV at the pin", fontsize=9)
-    figure.text(0.01, 0.01, run_label(run, "function", corner[1] if corner else "?"),
+    figure.legend(*axes[0].get_legend_handles_labels(), fontsize=7, loc="upper right", ncol=2,
+                  frameon=False)
+    figure.suptitle("3.0 GHz, 300 mV at the pin", fontsize=9, x=0.3)
+    figure.text(0.01, 0.01, run_label(run, "function", corner[1] if corner else "?", commit),
                 fontsize=6, color="#555555")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     return save(figure, output)
@@ -193,7 +194,7 @@ def printed_jitter(run):
         return jitter.printed(handle.read(), "jitter_ps")
 
 
-def phase_noise(run, output, recompute=False):
+def phase_noise(run, output, commit, recompute=False):
     spectrum = os.path.join(run, "spectrum.txt")
     if not os.path.isfile(spectrum) and not recompute:
         raise MeasureError(f"{run} holds no spectrum: --recompute rebuilds it from the run's "
@@ -228,7 +229,7 @@ def phase_noise(run, output, recompute=False):
     axis.legend(fontsize=6.5, loc="lower left")
     axis.set_title(f"locked output, 3.0 GHz in, 300 mV: estimate through the model, "
                    f"{printed:.3g} ps rms", fontsize=8.5)
-    figure.text(0.01, 0.01, run_label(run, "jitter", corner), fontsize=6, color="#555555")
+    figure.text(0.01, 0.01, run_label(run, "jitter", corner, commit), fontsize=6, color="#555555")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     return save(figure, output)
 
@@ -247,7 +248,7 @@ def layer_names(pdk_root):
     return names
 
 
-def layout(gds, output, pdk_root=None):
+def layout(gds, output, commit, pdk_root=None):
     import klayout.db as db
 
     if not os.path.isfile(gds):
@@ -285,11 +286,11 @@ def layout(gds, output, pdk_root=None):
     axis.set_aspect("equal")
     axis.set_xlabel("um", fontsize=8)
     axis.tick_params(labelsize=7)
-    axis.legend(handles=handles, fontsize=6.5, ncol=len(handles), loc="upper center",
-                bbox_to_anchor=(0.5, -0.18), frameon=False)
+    axis.legend(handles=handles, fontsize=6.5, loc="center left", bbox_to_anchor=(1.01, 0.5),
+                frameon=False)
     axis.set_title(f"{top.name}: {box.width():.2f} x {box.height():.2f} um, "
                    f"{box.width() * box.height():.0f} um2 (bounding box)", fontsize=9)
-    figure.text(0.01, 0.01, f"{gds}, commit {commit_of('.')}", fontsize=6, color="#555555")
+    figure.text(0.01, 0.01, f"{gds}, commit {commit}", fontsize=6, color="#555555")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     return save(figure, output)
 
@@ -299,19 +300,21 @@ def main(argv=None):
     parser.add_argument("kind", choices=("waveform", "power", "phase-noise", "layout"))
     parser.add_argument("source", help="run folder, record or GDS that the figure is drawn from")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--commit", help="the run's commit, by default the checkout's")
     parser.add_argument("--recompute", action="store_true",
                         help="phase-noise: rebuild the curve from the jitter run's own files")
     args = parser.parse_args(argv)
 
+    commit = args.commit or commit_of(".")
     try:
         if args.kind == "waveform":
-            size = waveform(args.source, args.output)
+            size = waveform(args.source, args.output, commit)
         elif args.kind == "power":
             size = power(args.source, args.output)
         elif args.kind == "phase-noise":
-            size = phase_noise(args.source, args.output, args.recompute)
+            size = phase_noise(args.source, args.output, commit, args.recompute)
         else:
-            size = layout(args.source, args.output)
+            size = layout(args.source, args.output, commit)
     except (MeasureError, OSError, KeyError) as error:
         print(f"prescaler.plots: {error}", file=sys.stderr)
         return 1

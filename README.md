@@ -157,6 +157,9 @@ Longer runs are make targets outside CI, each writing its record to doc/:
 | `make tolerance` | every bench at tt with gear at reltol 1e-4 and with trap at 3e-4, compared (doc/tolerance.md) |
 | `make offcode` | chirp4 and chirp5 at tt with the trim code one step off each way (doc/offcode.md) |
 | `make results` | the results table of this README, from the last signoff run |
+| `make datasheet` | the per-corner tables of doc/datasheet.md, from the signoff run in the checkout `RUN` (default `.`) |
+| `make power-codes` | power by block at trim codes 0 to 7 at tt (doc/power_codes.md) |
+| `make plots` | the datasheet's figures in doc/img/, each from its own `signoff sim` run, record or the drawn core |
 
 Block benches, which characterise one block and back the figures quoted in doc/failures.md,
 are in characterisation/blocks.toml and run with
@@ -245,8 +248,8 @@ so far is in doc/failures.md.
 | circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler |
 | layout/ | core.py, the klayout.db script that draws the core into build/gds/core.gds |
 | bench/ | ngspice decks, the shared harness and the trim table |
-| prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input and trim searches (sens.py, trim.py), the README's results (results.py) and the scripts of the make targets outside CI |
+| prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input and trim searches (sens.py, trim.py), the README's results (results.py), the datasheet's tables and figures (datasheet.py, plots.py) and the scripts of the make targets outside CI |
 | signoff/ | the signoff configurations that CI runs (prescaler.toml, and core.toml for the drawn core), the locked limits and the pending list |
 | characterisation/ | configurations run outside CI: the crossings (crossings.toml) and the block benches (blocks.toml) |
 | tests/ | pytest tests of the measurements, with their synthetic waveforms, and the planted faults (tests/faults/) |
-| doc/ | design review table, design failures, the tolerance comparison and the records of the make targets |
+| doc/ | the datasheet and its figures, design review table, design failures, the tolerance comparison and the records of the make targets |
