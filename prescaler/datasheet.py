@@ -102,8 +102,9 @@ def row_cells(row, values, corners, build, kind):
             if row.get("samples"):
                 found = [record for record in records
                          if record["where"].startswith(f"{corner} sample")]
-                cells[corner] = (f"{len(found)} samples, worst {number(results.worst(row, found)[0])}"
-                                 if found else "no sample")
+                worst_value = number(results.worst(row, found)[0]) if found else None
+                cells[corner] = (f"{len(found)} samples, worst {worst_value}" if found
+                                 else "no sample")
             else:
                 found = [record["value"] for record in records if record["where"] == corner]
                 cells[corner] = number(found[0]) if found else "no value"

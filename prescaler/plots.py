@@ -70,6 +70,8 @@ def waveform(run, output, commit):
     vdd = deck_parameter(deck, "vdd")
     with open(deck) as handle:
         corner = re.match(r"\* run at (\S+),", handle.readline())
+    if not corner:
+        raise MeasureError(f"{deck}: no corner on its first line")
     wave = measure.read_wave(os.path.join(run, "wave.txt"))
     for column in ("emf", "out"):
         if column not in wave:
@@ -102,7 +104,7 @@ def waveform(run, output, commit):
     figure.legend(*axes[0].get_legend_handles_labels(), fontsize=7, loc="upper right", ncol=2,
                   frameon=False)
     figure.suptitle("3.0 GHz, 300 mV at the pin", fontsize=9, x=0.3)
-    figure.text(0.01, 0.01, run_label(run, "function", corner[1] if corner else "?", commit),
+    figure.text(0.01, 0.01, run_label(run, "function", corner[1], commit),
                 fontsize=6, color="#555555")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     return save(figure, output)
@@ -168,7 +170,8 @@ def phase_noise_curves(quantities, at):
     frequency = quantities["frequency"]
     squarer = quantities["squarer_current"]
     stage = quantities["stage_current"]
-    ring_ramps = [[(half / rise, quantities["rise_current"]), (half / fall, quantities["fall_current"])]
+    ring_ramps = [[(half / rise, quantities["rise_current"]),
+                   (half / fall, quantities["fall_current"])]
                   for rise, fall in quantities["node_slopes"]]
 
     curves = {}
@@ -195,10 +198,9 @@ def printed_jitter(run):
 
 
 def phase_noise(run, output, commit, recompute=False):
-    spectrum = os.path.join(run, "spectrum.txt")
-    if not os.path.isfile(spectrum) and not recompute:
-        raise MeasureError(f"{run} holds no spectrum: --recompute rebuilds it from the run's "
-                           ".noise and slope files")
+    if not recompute:
+        raise MeasureError("the jitter bench writes no spectrum: --recompute rebuilds it from "
+                           f"the .noise and slope files in {run}")
     at = np.logspace(4, 8, 161)
     curves = phase_noise_curves(jitter_quantities(run), at)
 
@@ -315,7 +317,7 @@ def main(argv=None):
             size = phase_noise(args.source, args.output, commit, args.recompute)
         else:
             size = layout(args.source, args.output, commit)
-    except (MeasureError, OSError, KeyError) as error:
+    except (MeasureError, OSError, KeyError, ElementTree.ParseError) as error:
         print(f"prescaler.plots: {error}", file=sys.stderr)
         return 1
     print(f"{args.output}: {size} bytes")

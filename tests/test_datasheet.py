@@ -16,7 +16,8 @@ CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 ROOT = Path(__file__).resolve().parents[1]
 DATE = datetime.date(2026, 12, 24)
 
-TEMPLATE = "# Datasheet\n\n## Rows\n\n{rows}\n\n## Lock range\n\n{lock}\n\n## Trim\n\n{trim}\n\n## End\n"
+TEMPLATE = ("# Datasheet\n\n## Rows\n\n{rows}\n\n## Lock range\n\n{lock}\n\n"
+            "## Trim\n\n{trim}\n\n## End\n")
 
 
 def template(drop=None):
@@ -243,6 +244,7 @@ def test_phase_noise_curves_give_the_bench_figure():
     curves = plots.phase_noise_curves(quantities, at)
     for ratio, (buffer, ring, corner) in curves.items():
         carrier = 2 * math.pi * jitter.FIN / ratio
-        assert math.sqrt(noise.integrate(at, buffer)) / carrier == pytest.approx(shares[ratio][0], rel=1e-6)
-        assert math.sqrt(noise.integrate(at, ring)) / carrier == pytest.approx(shares[ratio][1], rel=1e-6)
+        buffer_share, ring_share, _ = shares[ratio]
+        assert math.sqrt(noise.integrate(at, buffer)) / carrier == pytest.approx(buffer_share, rel=1e-6)
+        assert math.sqrt(noise.integrate(at, ring)) / carrier == pytest.approx(ring_share, rel=1e-6)
         assert corner == shares[ratio][2]
