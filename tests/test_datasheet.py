@@ -245,6 +245,6 @@ def test_phase_noise_curves_give_the_bench_figure():
     for ratio, (buffer, ring, corner) in curves.items():
         carrier = 2 * math.pi * jitter.FIN / ratio
         buffer_share, ring_share, _ = shares[ratio]
-        assert math.sqrt(noise.integrate(at, buffer)) / carrier == pytest.approx(buffer_share, rel=1e-6)
-        assert math.sqrt(noise.integrate(at, ring)) / carrier == pytest.approx(ring_share, rel=1e-6)
+        assert math.sqrt(noise.integrate(at, buffer)) / carrier == pytest.approx(buffer_share, 1e-6)
+        assert math.sqrt(noise.integrate(at, ring)) / carrier == pytest.approx(ring_share, 1e-6)
         assert corner == shares[ratio][2]
