@@ -135,6 +135,33 @@ runs of /4 at ss_cold, not kept, show both causes: at 3.2 GHz the ring gives its
 ns after EN and then locks, too late for the allowance, and at 3.24 GHz it runs near five
 cycles a period, as the pulse former drops pulses.
 
+The lock-range model (prescaler/model.py) gives the four lock edges from block runs at tt with
+the recorded code, and the model bench holds them against the whole circuit. A pulse can only
+hold a fall back, never hasten it, so the pull is one-sided and each edge has its own cause.
+Adler's symmetric range about N times the ring's own frequency does not apply. The plain
+ring (INJ held high) runs at 1369 MHz, which puts N f0 at 5.5 GHz for /4 and 6.8 GHz for /5,
+above both high edges. The block that sets every
+edge is the gated chain: the drawn core, biased by the DAC at the recorded code and driven by
+the buffer's INJ driver, whose input is one cycle of the pulse former's output replayed from a
+run of the buffer at that input frequency and amplitude. The driver is kept because INJ's
+source impedance matters when a stage arms in the tail of a pulse. Each edge is where the chain
+stops keeping its modulus over 24 output periods, bisected in log frequency to 10 MHz between
+the band's middle and 0.3 or 7 GHz. The /4 high edge is the chain's fastest /4 cycle, whose
+long interval (a gated fall, two rises and stage 5's free fall) has to land in the next pulse.
+The /5 high edge is where the pulse former stops giving a pulse the chain accepts on every cycle.
+Each low edge is the longest wait that an armed stage survives. Its node shares charge with its
+pull-down at arming and droops, and its successor, held low only by the leak, flips early.
+Then the bench brackets the circuit's edge from the model's prediction with the trials of the
+edge benches, to 10 MHz, and prints edge_error_mhz, the worst difference. In a single
+`signoff sim` run at tt (extracted core) the model gave 396 to 4321 MHz at /4 and 715 to
+4780 MHz at /5, and the circuit 411 to 4356 MHz and 740 to 4805 MHz, so edge_error_mhz was
+35 MHz.
+The model row model_window holds the model's margin beyond 2.75 to 3.25 GHz, the window that
+the trim search keeps at the recorded code, at 0 MHz or more (1071 MHz in that run). The
+planted fault reference_units draws the DAC's reference diode with half its units, so every
+leg doubles. In a patched copy at tt the trim search recorded code 0 (code_error 1), and the
+model put the /5 low edge at 2970 MHz, so window_margin_mhz came out at -220 MHz.
+
 ## Use
 
 Two commands do everything, from the repository's root:

@@ -363,3 +363,37 @@ for: the function deck counts 100 periods of each modulus, the chirps hold and s
 ns, and the ten mismatch samples of both chirps are about half the CPU time by the figures at
 tt. A longer .tran step, the next lever, needs its own tolerance comparison at every bench and
 moves the step lattice that the request edges avoid.
+
+## The model's first gated chain missed the /4 low edge by 55 MHz
+
+The model bench's block runs went through three versions before its edges agreed with the
+circuit's, each run at tt on the extracted core. The runs of the earlier versions were in
+scratch folders and are not kept. Only the last version is in prescaler/model.py.
+
+The first chain drove the core's INJ from an ideal source that replayed one cycle of INJ from
+a pulse former run, with a 10 ps and then 5 ps .tran step, and it lost /4 from about 4.25 GHz
+while the circuit's trials held to 4.35 GHz. Three things were behind the difference. The
+DAC's buffer leg was left open, which moved the end of the long /4 interval by 1.5 ps, so the chain now
+carries the buffer's mirror diode. The buffer's pulse widens by 2 ps over its first 30 ns as
+its input coupling settles, so the replayed cycle is now taken after 32 ns. And INJ's width
+depends on the integration step, 102.0 ps at 5 ps, 102.5 ps at 10 ps and 104.0 ps at 20 ps at
+4.2 GHz, so the block runs now use the 20 ps step and the integration of the harness, as the
+circuit's trials do. The edge itself moves with the integration too: with gear at 1e-4 the
+circuit held /4 at 4.30 GHz and lost it at 4.35 GHz, where trap at 3e-4 held it.
+
+With those mended, the model bench gave edge_error_mhz 55, from the /4 low edge (362 MHz
+against 417). At low input frequencies a stage arms in the tail of the pulse that released its
+predecessor, and its node drops by the charge it shares with its pull-down. At 0.4 GHz the node
+dropped to 0.75 V in the chain and to 0.68 V in the circuit, so the circuit's successor flipped
+within 1.9 ns, before the next pulse. The ideal source took none of the kickback that the
+arming stage puts on INJ. The chain now keeps the buffer's INJ driver (its two output devices,
+checked against circuit/inbuf.spice by a test) and replays the driver's input instead, and
+the bench gave 35 MHz, with the model 15 to 35 MHz below the circuit at every edge.
+
+Two simpler terms were tried before and dropped. A wait measured after a gap in a 3 GHz pulse
+train lasted 5.3 to 7.5 ns, against 1.6 to 2.6 ns in chains at 0.3 to 0.5 GHz, because the
+charge shared at arming depends on the pulse rate before it. So each low edge is now bisected
+on the chain at its own frequency. For the /4 high edge, requiring the late fall to reach 10 %
+of the supply before INJ falls through half put the edge at 3.95 GHz (by hand, from the
+plain ring's fall and the chain's long interval), against 4.36 GHz in the circuit. A late fall that ends as INJ falls leaves its node part-way, and the next rise starts
+slow, so the acceptance is no fixed level, and the edge is bisected on the chain as well.
