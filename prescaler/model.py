@@ -211,15 +211,15 @@ Xcore inj mc en pbias nbias tap vdd 0 core
 XCWTAP tap 0 cparasitic c=2f
 Xout tap out en vdd 0 outbuf
 
-.save v(out) v(inj)
+* A sine that rises through zero where each replayed cycle starts marks the input cycles for
+* the trials' judge, as the circuit's source does. Nothing else is connected to it.
+Vcycles emf 0 sin(0 {{amp}} {{fin}} {start:.5f}n)
+Rcycles emf pin_in 1
+.param fin={frequency:.10g} amp={amplitude:g}
+Btick tick 0 V=time*1e9
+
+.save v(emf) v(pin_in) v(out)
 .tran 20p {stop:.2f}n
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {wave} v(out) v(inj)
-quit
-.endc
 .end
 """
 
@@ -247,7 +247,8 @@ ENABLE = 2 * NS
 # The buffer's pulse width drifts by 2 ps over 30 ns as its input coupling settles, so the
 # cycle replayed is taken after 32 ns.
 SETTLE = 32 * NS
-PULSE_START = 2.5 * NS
+# off the 20 ps step lattice, since the cycles' sine starts with a corner there
+PULSE_START = 2.51 * NS
 PLAIN_STOP = 22 * NS
 PLAIN_FROM = 12 * NS
 # a point of the replayed cycle is dropped where INJ moves less than this from the last kept
@@ -268,18 +269,15 @@ def pulse_former_deck(header, netlist, frequency_hz, ratio, wave, amplitude=AMPL
                                amplitude=amplitude, stop=stop / NS, wave=wave)
 
 
-def chain_end(frequency_hz, ratio):
-    return edges.judge_end(frequency_hz, ratio)
-
-
-def chain_deck(header, netlist, frequency_hz, ratio, drive, wave):
-    """drive is one cycle of the INJ driver's input, as last_cycle gives it."""
+def chain_deck(header, netlist, frequency_hz, ratio, drive, amplitude=AMPLITUDE):
+    """A deck for edges.run_trial; drive is one cycle of the INJ driver's input, as last_cycle
+    gives it."""
     times, volts = drive
     points = ", ".join(f"{1e12 * t:.4f}p, {v:.5f}" for t, v in zip(times, volts))
-    stop = spice.off_lattice(chain_end(frequency_hz, ratio) + 2 / frequency_hz)
     return CHAIN.format(ratio=ratio, mhz=frequency_hz / MHZ, supplies=supplies(header, netlist, ratio),
                         start=PULSE_START / NS, rest=volts[0], period=1 / frequency_hz / NS,
-                        points=points, stop=stop / NS, wave=wave)
+                        points=points, frequency=frequency_hz, amplitude=amplitude,
+                        stop=edges.stop_time(frequency_hz, ratio) / NS)
 
 
 def plain_deck(header, netlist, wave):
@@ -319,19 +317,6 @@ def pulse_width(cycle, vdd):
     grid = np.linspace(times[0], times[-1], 4001)
     above = np.interp(grid, times, volts) > vdd / 2
     return float(above.mean() * (times[-1] - times[0])), float(volts.max())
-
-
-def chain_verdict(wave, frequency_hz, ratio, vdd):
-    """Whether the gated chain kept /ratio: the judge of the circuit's trials, with the INJ
-    cycles as the input's."""
-    t = wave["time"]
-    end = chain_end(frequency_hz, ratio)
-    if t[-1] < end:
-        raise MeasureError(f"gated chain at {frequency_hz / MHZ:.1f} MHz stops at "
-                           f"{t[-1] / NS:.2f} ns, before {end / NS:.2f} ns")
-    cycles = PULSE_START + np.arange(int((t[-1] - PULSE_START) * frequency_hz) + 1) / frequency_hz
-    out = measure.output_edges(t, wave["out"], vdd)
-    return measure.locked(cycles, out, ratio, edges.JUDGE_FROM, end)
 
 
 @dataclass
@@ -382,8 +367,10 @@ class Blocks:
         if inj[1].max() < self.vdd / 2:
             return False
         name = f"chain_div{ratio}_{frequency_hz / 1e3:.0f}khz_{1e3 * self.amplitude:.0f}mv"
-        text = chain_deck(self.header, self.netlist, frequency_hz, ratio, drive, name + ".txt")
-        return chain_verdict(self.simulate(name, text), frequency_hz, ratio, self.vdd)
+        text = chain_deck(self.header, self.netlist, frequency_hz, ratio, drive, self.amplitude)
+        # judged as the circuit's trials are, stopping at the first bad period
+        verdict = edges.run_trial(self.folder, name, text, frequency_hz, ratio, self.vdd)
+        return verdict.holds
 
     def plain_ring(self):
         wave = self.simulate("plain_ring", plain_deck(self.header, self.netlist, "plain_ring.txt"))

@@ -165,35 +165,18 @@ def test_garbled_block_result_fails(tmp_path):
         measure.read_wave(str(path))
 
 
-def chain_wave(path, frequency_hz, ratio, lengths):
-    end = model.chain_end(frequency_hz, ratio) + 2 / frequency_hz
-    cycles = model.PULSE_START + np.arange(int(end * frequency_hz) + 2) / frequency_hz
-    rises = synth.output_from_periods(cycles, lengths, first=4.25)
-    _, breakpoints = synth.clock(np.zeros(1), rises)
-    t = synth.time_grid(end, step=10 * PS, breakpoints=breakpoints)
-    out, _ = synth.clock(t, rises)
-    return synth.write_wave(path, {"time": t, "v(out)": out, "v(inj)": np.zeros(t.size)})
-
-
-def test_chain_verdict_holds_and_fails(tmp_path):
-    frequency = 4.2 * GHZ
-    periods = int(model.chain_end(frequency, 4) * frequency / 4) + 4
-    held = measure.read_wave(chain_wave(tmp_path / "held.txt", frequency, 4, [4.0] * periods))
-    assert model.chain_verdict(held, frequency, 4, VDD)
-    slipped = [4.0] * periods
-    slipped[periods // 2] = 5.0
-    lost = measure.read_wave(chain_wave(tmp_path / "lost.txt", frequency, 4, slipped))
-    assert not model.chain_verdict(lost, frequency, 4, VDD)
-
-
-def test_chain_run_that_ends_early_fails(tmp_path):
-    frequency = 4.2 * GHZ
-    path = chain_wave(tmp_path / "chain.txt", frequency, 4, [4.0] * 200)
-    wave = measure.read_wave(path)
-    short = {name: wave[name][wave["time"] < 20 * NS] for name in ("time", "v(out)", "v(inj)")}
-    wave = measure.read_wave(synth.write_wave(tmp_path / "short.txt", short))
-    with pytest.raises(MeasureError, match="stops at"):
-        model.chain_verdict(wave, frequency, 4, VDD)
+def test_chain_deck_carries_what_the_trials_judge_needs():
+    drive = (np.array([0, 50 * PS, 1 / 3e9]), np.array([VDD, 0.0, VDD]))
+    text = model.chain_deck("h", "n", 3 * GHZ, 5, drive)
+    assert ".save v(emf) v(pin_in) v(out)" in text
+    assert "Btick tick 0 V=time*1e9" in text
+    assert ".control" not in text
+    start = float(re.search(r"Vcycles emf 0 sin\(0 \{amp\} \{fin\} (\S+)n\)", text).group(1)) * NS
+    assert start == pytest.approx(model.PULSE_START)
+    assert round(start / 10e-12) % 2 == 1
+    assert f"time < {model.PULSE_START / NS:.5f}n ? {VDD:.5f}" in text
+    stop = float(re.search(r"\.tran 20p (\S+)n", text).group(1)) * NS
+    assert stop == pytest.approx(edges.stop_time(3 * GHZ, 5), abs=1e-14)
 
 
 # Decks
@@ -210,7 +193,7 @@ def test_block_decks_use_the_harness_integration():
 
 
 def test_block_decks_copy_the_blocks_they_stand_in_for():
-    deck = model.chain_deck("h", "n", 3 * GHZ, 4, (np.array([0, 1 / 3e9]), np.zeros(2)), "w.txt")
+    deck = model.chain_deck("h", "n", 3 * GHZ, 4, (np.array([0, 1 / 3e9]), np.zeros(2)))
     for device in ("XMD", "XMIN", "XMIP"):
         copy = [line.split() for line in deck.splitlines() if line.startswith(device + " ")]
         inbuf = lines_of("circuit/inbuf.spice", device + " ")
