@@ -109,10 +109,10 @@ Btick tick 0 V=time*1e9
 """
 
 
-def deck(name, header, netlist, frequency_hz, ratio):
+def deck(name, header, netlist, frequency_hz, ratio, amplitude=AMPLITUDE):
     return TRIAL.format(
         name=name, ratio=ratio, mhz=frequency_hz / MHZ,
-        stimulus=spice.stimulus(header, netlist, f"{frequency_hz:.10g}", f"{AMPLITUDE:g}", ratio,
+        stimulus=spice.stimulus(header, netlist, f"{frequency_hz:.10g}", f"{amplitude:g}", ratio,
                                 ENABLE),
         stop=stop_time(frequency_hz, ratio) / NS, saves=" ".join(f"v({node})" for node in SAVED))
 
@@ -243,8 +243,9 @@ def run_trial(folder, name, text, frequency_hz, ratio, vdd):
     return judge(path, frequency_hz, ratio, vdd)
 
 
-def simulated_trial(folder, header, netlist, vdd):
-    """trial(frequency_hz, ratio) -> Verdict, each trial simulated in folder."""
+def simulated_trial(folder, header, netlist, vdd, amplitude=AMPLITUDE):
+    """trial(frequency_hz, ratio) -> Verdict, each trial simulated in folder with a pin
+    amplitude of amplitude volts."""
     names = set()
     lock = threading.Lock()
 
@@ -256,7 +257,7 @@ def simulated_trial(folder, header, netlist, vdd):
                 copy += 1
                 name = f"{base}_{copy}"
             names.add(name)
-        text = deck(name, header, netlist, frequency_hz, ratio)
+        text = deck(name, header, netlist, frequency_hz, ratio, amplitude)
         return run_trial(folder, name, text, frequency_hz, ratio, vdd)
 
     return trial

@@ -462,6 +462,27 @@ def test_deck(ratio):
     assert text.index(".include header.spice") < text.index(".include bench/harness.spice")
 
 
+DECKS = Path(__file__).resolve().parent / "cases" / "edge_decks"
+# written by edges.deck before it took an amplitude
+KEPT_DECKS = [("div4_2700000khz", 2.7 * GHZ, 4), ("div5_3300000khz", 3.3 * GHZ, 5),
+              ("div4_406490khz", 406490304.5, 4), ("div5_4800098khz", 4800098123.4, 5)]
+
+
+@pytest.mark.parametrize("name, frequency, ratio", KEPT_DECKS)
+def test_deck_at_the_default_amplitude_is_unchanged(name, frequency, ratio):
+    kept = (DECKS / f"{name}.spice").read_text()
+    assert edges.deck(name, "header.spice", "cells.spice", frequency, ratio) == kept
+    assert edges.deck(name, "header.spice", "cells.spice", frequency, ratio, 0.3) == kept
+
+
+def test_deck_at_another_amplitude_changes_only_the_parameter():
+    kept = (DECKS / "div4_2700000khz.spice").read_text()
+    text = edges.deck("div4_2700000khz", "header.spice", "cells.spice", 2.7 * GHZ, 4, 0.15)
+    assert text == kept.replace(".param fin=2700000000 amp=0.3\n",
+                                ".param fin=2700000000 amp=0.15\n")
+    assert text != kept
+
+
 # The paused run, with ngspice replaced
 
 class FakeSession:
@@ -532,6 +553,22 @@ def test_failing_trial_stops_after_its_first_bad_period(tmp_path, monkeypatch):
 def test_run_that_ends_short_of_its_checkpoint_fails(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="stopped at"):
         simulate(tmp_path, monkeypatch, 3 * GHZ, 4, None, short=0.2 * NS)
+
+
+@pytest.mark.parametrize("amplitude", [None, 0.3, 0.45])
+def test_simulated_trial_writes_the_kept_deck(tmp_path, monkeypatch, amplitude):
+    source = trial_wave(tmp_path / "source.txt", 2.7 * GHZ, 4)
+    session = FakeSession(source)
+    monkeypatch.setattr(edges.spice, "Session", session)
+    extra = () if amplitude is None else (amplitude,)
+    trial = edges.simulated_trial(str(tmp_path), "header.spice", "cells.spice", VDD, *extra)
+    trial(2.7 * GHZ, 4)
+    kept = (DECKS / "div4_2700000khz.spice").read_text()
+    if amplitude in (None, 0.3):
+        assert session.text == kept
+    else:
+        assert ".param fin=2700000000 amp=0.45\n" in session.text
+        assert session.text.replace("amp=0.45", "amp=0.3") == kept
 
 
 def test_trials_at_one_frequency_keep_their_own_files(tmp_path, monkeypatch):

@@ -1,0 +1,16 @@
+Lock-edge trial div5_3300000khz, /5 at 3300.0 MHz
+.include header.spice
+.include cells.spice
+.param fin=3300000000 amp=0.3
+.include bench/harness.spice
+
+Vsrc emf 0 sin(0 {source_gain * amp} {fin} 0)
+Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd})
+Vmc mc_req 0 {vdd}
+* Time in ns for the stop conditions of the run: a condition on time itself would put a
+* breakpoint at each stop and change the steps.
+Btick tick 0 V=time*1e9
+
+.save v(emf) v(pin_in) v(out)
+.tran 20p 58.97n
+.end
