@@ -9,7 +9,7 @@ CORNER ?= tt
 RUN ?= .
 
 .PHONY: sim test pytest signoff layout crossings results tolerance offcode power-codes \
-	datasheet plots plot-waveform plot-power plot-noise plot-layout
+	amplitude datasheet plots plot-waveform plot-power plot-noise plot-layout
 
 # one bench at one corner, with its figures: make sim BENCH=chirp4 CORNER=ss_cold
 sim: layout
@@ -49,6 +49,12 @@ offcode:
 power-codes: layout
 	signoff sim $(CONFIG) jitter --corner tt --samples 0 --out build/signoff/s_jitter_tt
 	python3 -m prescaler.power_codes --run build/signoff/s_jitter_tt/spec/jitter/tt --output doc/power_codes.md
+
+# the model's lock edges at tt from 150 to 450 mV and four high edges by transistors, around the
+# model bench's run folder, into doc/amplitude.md (about 25 CPU minutes for the bench, 70 for the sweep)
+amplitude: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/s_model_tt
+	python3 -m prescaler.amplitude --run build/signoff/s_model_tt/spec/model/tt --output doc/amplitude.md
 
 # the datasheet's per-corner tables, from the signoff run in $(RUN): make datasheet RUN=../clone
 datasheet:
