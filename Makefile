@@ -9,7 +9,7 @@ CORNER ?= tt
 RUN ?= .
 
 .PHONY: sim test pytest signoff layout crossings results tolerance offcode power-codes \
-	amplitude datasheet plots plot-waveform plot-power plot-noise plot-layout
+	amplitude datasheet plots plot-waveform plot-power plot-noise plot-layout plot-amplitude
 
 # one bench at one corner, with its figures: make sim BENCH=chirp4 CORNER=ss_cold
 sim: layout
@@ -61,7 +61,7 @@ datasheet:
 	python3 -m prescaler.datasheet --run $(RUN)
 
 # the datasheet's figures, each drawn from its own run folder or record into doc/img/
-plots: plot-waveform plot-power plot-noise plot-layout
+plots: plot-waveform plot-power plot-noise plot-layout plot-amplitude
 
 plot-waveform: layout
 	signoff sim $(CONFIG) function --corner tt --samples 0 --out build/signoff/s_function_tt
@@ -77,3 +77,7 @@ plot-noise: layout
 
 plot-layout: layout
 	python3 -m prescaler.plots layout build/gds/core.gds --output doc/img/core_layout.png
+
+# reads the record of make amplitude, which takes about 95 CPU minutes with its model bench run
+plot-amplitude:
+	python3 -m prescaler.plots lock-amplitude doc/amplitude.md --output doc/img/lock_amplitude.png

@@ -256,12 +256,17 @@ def number(value, line, path):
 
 
 def read_record(path):
-    """The record's tables: {mV: {Side: MHz or None}} of the model, and the checks as
-    (mV, Side, circuit MHz or None)."""
+    """The record's tables, {mV: {Side: MHz or None}} of the model and the checks as
+    (mV, Side, circuit MHz or None), and the run it names as {run, corner, commit}."""
     if not os.path.isfile(path):
         raise AmplitudeError(f"{path}: no such file (run make amplitude)")
     with open(path) as handle:
         text = handle.read()
+    named = re.search(r"signoff run folder (\S+) \((\S+), [^)]*\), in which the core is (\w+).*? "
+                      r"at commit (\w+)", " ".join(text.split()))
+    if not named:
+        raise AmplitudeError(f"{path}: names no run folder, corner and commit")
+    source = dict(zip(("run", "corner", "core", "commit"), named.groups()))
 
     heading = "| pin amplitude (mV) | " + " | ".join(label(side) for side in model.SIDES) + " |"
     sweep = {}
@@ -281,7 +286,7 @@ def read_record(path):
             raise AmplitudeError(f"{path}: garbled row {' | '.join(row)}")
         circuit = None if row[3] == "failed" else number(row[3], row, path)
         checks.append((number(row[0], row, path), labels[row[1]], circuit))
-    return sweep, checks
+    return sweep, checks, source
 
 
 # Run

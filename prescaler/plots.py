@@ -12,7 +12,7 @@ import xml.etree.ElementTree as ElementTree
 
 import numpy as np
 
-from prescaler import datasheet, jitter, measure, noise, power_codes
+from prescaler import amplitude, datasheet, jitter, measure, model, noise, power_codes
 from prescaler.measure import MeasureError
 from prescaler.tolerance import commit_of
 
@@ -236,6 +236,66 @@ def phase_noise(run, output, commit, recompute=False):
     return save(figure, output)
 
 
+# Lock range against amplitude
+
+BAND_MHZ = (2850, 3150)
+
+
+def lock_amplitude(record, output):
+    """The model's four edges against pin amplitude, with the checks by transistors."""
+    sweep, checks, source = amplitude.read_record(record)
+    levels = sorted(sweep)
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.axhspan(*BAND_MHZ, color="#cccccc", zorder=0, label="input band")
+    for ratio, colour in ((4, "#1f5fbf"), (5, "#d62728")):
+        low, high = (amplitude.side_of(ratio, name) for name in ("low", "high"))
+        both = [level for level in levels
+                if sweep[level][low] is not None and sweep[level][high] is not None]
+        axis.fill_between(both, [sweep[level][low] for level in both],
+                          [sweep[level][high] for level in both], color=colour, alpha=0.07, lw=0)
+        for side, style in ((low, "--"), (high, "-")):
+            found = [level for level in levels if sweep[level][side] is not None]
+            axis.plot(found, [sweep[level][side] for level in found], style, marker="o", ms=3,
+                      color=colour, lw=1, label=f"/{ratio} {side.name} edge, model")
+
+    shown = [(level, mhz) for level, _, mhz in checks if mhz is not None]
+    if shown:
+        axis.plot(*zip(*shown), "x", color="black", ms=7, mew=1.2, label="circuit, transistors")
+
+    # each amplitude's failures as one line of text, since a failed edge has no point
+    failed = {}
+    for level in levels:
+        failed[level] = [f"/{side.ratio} {side.name}" for side in model.SIDES
+                         if sweep[level][side] is None]
+    for level, side, mhz in checks:
+        if mhz is None:
+            failed.setdefault(level, []).append(f"check /{side.ratio} {side.name}")
+    for level, names in failed.items():
+        if names:
+            axis.annotate("failed: " + ", ".join(names), (level, 320), fontsize=6, rotation=90,
+                          va="bottom", ha="right")
+
+    axis.set_yscale("log")
+    axis.set_ylim(300, 8000)
+    ticks = (300, 500, 1000, 2000, 3000, 5000, 8000)
+    axis.set_yticks(ticks, [str(tick) for tick in ticks])
+    axis.minorticks_off()
+    axis.set_xlabel("pin amplitude (mV)", fontsize=8)
+    axis.set_ylabel("input frequency (MHz)", fontsize=8)
+    axis.set_xticks(levels)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6.5, loc="center", ncol=2)
+    axis.set_title(f"Lock range, model with the {source['core']} core, {source['corner']}",
+                   fontsize=9)
+    figure.text(0.01, 0.01, f"record {record}, run folder {source['run']}, commit "
+                f"{source['commit']}", fontsize=6, color="#555555")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return save(figure, output)
+
+
 # Drawn core
 
 def layer_names(pdk_root):
@@ -299,7 +359,8 @@ def layout(gds, output, commit, pdk_root=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="prescaler.plots")
-    parser.add_argument("kind", choices=("waveform", "power", "phase-noise", "layout"))
+    parser.add_argument("kind", choices=("waveform", "power", "phase-noise", "layout",
+                                         "lock-amplitude"))
     parser.add_argument("source", help="run folder, record or GDS that the figure is drawn from")
     parser.add_argument("--output", required=True)
     parser.add_argument("--commit", help="the run's commit, by default the checkout's")
@@ -313,6 +374,8 @@ def main(argv=None):
             size = waveform(args.source, args.output, commit)
         elif args.kind == "power":
             size = power(args.source, args.output)
+        elif args.kind == "lock-amplitude":
+            size = lock_amplitude(args.source, args.output)
         elif args.kind == "phase-noise":
             size = phase_noise(args.source, args.output, commit, args.recompute)
         else:
