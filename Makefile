@@ -51,7 +51,7 @@ power-codes: layout
 	python3 -m prescaler.power_codes --run build/signoff/s_jitter_tt/spec/jitter/tt --output doc/power_codes.md
 
 # the model's lock edges at tt from 150 to 450 mV and four high edges by transistors, around the
-# model bench's run folder, into doc/amplitude.md (about 25 CPU minutes for the bench, 70 for the sweep)
+# model bench's run folder, into doc/amplitude.md (about 25 CPU minutes for the bench, 65 for the sweep)
 amplitude: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/s_model_tt
 	python3 -m prescaler.amplitude --run build/signoff/s_model_tt/spec/model/tt --output doc/amplitude.md
@@ -78,6 +78,6 @@ plot-noise: layout
 plot-layout: layout
 	python3 -m prescaler.plots layout build/gds/core.gds --output doc/img/core_layout.png
 
-# reads the record of make amplitude, which takes about 95 CPU minutes with its model bench run
+# reads the record of make amplitude, which takes about 90 CPU minutes with its model bench run
 plot-amplitude:
 	python3 -m prescaler.plots lock-amplitude doc/amplitude.md --output doc/img/lock_amplitude.png

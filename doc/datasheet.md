@@ -191,7 +191,20 @@ pulses dropped by the pulse former at 3.24 GHz.
 
 ### Lock range against input amplitude
 
-This curve comes from the model bench.
+![Lock range against pin amplitude at tt](img/lock_amplitude.png)
+
+Lock range of both moduli against the amplitude at the pin, from 150 to 450 mV at tt and
+1.2 V with the recorded code. The lines are the model's edges from block runs of the gated
+chain with the extracted core, taken from a model bench run of commit 8c110bc, swept at commit
+05b02b0 and listed in the amplitude record. The crosses are the circuit's high edges at 150 and
+450 mV, bracketed from the model's by trials of the whole IP (extracted core in schematic
+blocks).
+
+The band stays far inside the lock range at every amplitude. The low edges move by at most
+81 MHz, but the high edges come down as the amplitude falls, /5's from 4780 MHz at 300 mV to
+4078 MHz at 150 mV, so at the specification's least input the nearest edge is /4's at
+4051 MHz, 0.9 GHz above the band. The circuit agrees with the model within 15 MHz at three of
+the checks, and its /5 high edge at 450 mV lies 55 MHz below the model's.
 
 ## Waveforms and noise
 
