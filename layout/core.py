@@ -1,13 +1,22 @@
 """Layout of the prescaler's core (ring, dummies and modulus switch) for IHP SG13G2."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[0:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PyCell library writes and then deletes a fixed file in the temporary folder while it
+# loads, so two layout builds at once (the faults check builds its copies in parallel) remove
+# each other's file. Each build gets its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="core_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 OUTPUT = Path("build/gds/core.gds")

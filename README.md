@@ -146,7 +146,8 @@ the buffer's INJ driver, whose input is one cycle of the pulse former's output r
 run of the buffer at that input frequency and amplitude. The driver is kept because INJ's
 source impedance matters when a stage arms in the tail of a pulse. Each edge is where the chain
 stops keeping its modulus over 24 output periods, bisected in log frequency to 10 MHz between
-the band's middle and 0.3 or 7 GHz. The /4 high edge is the chain's fastest /4 cycle, whose
+the band's middle and 0.3 or 7 GHz. The chain runs are judged by the edge benches' judge and
+stop at their first bad period, as the circuit's trials do. The /4 high edge is the chain's fastest /4 cycle, whose
 long interval (a gated fall, two rises and stage 5's free fall) has to land in the next pulse.
 The /5 high edge is where the pulse former stops giving a pulse the chain accepts on every cycle.
 Each low edge is the longest wait that an armed stage survives. Its node shares charge with its
@@ -186,6 +187,7 @@ Longer runs are make targets outside CI, each writing its record to doc/:
 | `make results` | the results table of this README, from the last signoff run |
 | `make datasheet` | the per-corner tables of doc/datasheet.md, from the signoff run in the checkout `RUN` (default `.`) |
 | `make power-codes` | power by block at trim codes 0 to 7 at tt (doc/power_codes.md) |
+| `make amplitude` | the model's four lock edges at tt from 150 to 450 mV at the pin, with the circuit's high edges at 150 and 450 mV (doc/amplitude.md) |
 | `make plots` | the datasheet's figures in doc/img/, each from its own `signoff sim` run, record or the drawn core |
 
 Block benches, which characterise one block and back the figures quoted in doc/failures.md,
@@ -275,7 +277,7 @@ so far is in doc/failures.md.
 | circuit/ | one block a file: inbuf, trimdac, ring, modsw, core, outbuf and the top level, prescaler |
 | layout/ | core.py, the klayout.db script that draws the core into build/gds/core.gds |
 | bench/ | ngspice decks, the shared harness and the trim table |
-| prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input and trim searches (sens.py, trim.py), the README's results (results.py), the datasheet's tables and figures (datasheet.py, plots.py) and the scripts of the make targets outside CI |
+| prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input, trim and lock-edge searches (sens.py, trim.py, edges.py), the lock-range model and its bench (model.py), the jitter estimate (jitter.py, noise.py), the README's results (results.py), the datasheet's tables and figures (datasheet.py, plots.py) and the scripts of the make targets outside CI |
 | signoff/ | the signoff configurations that CI runs (prescaler.toml, and core.toml for the drawn core), the locked limits and the pending list |
 | characterisation/ | configurations run outside CI: the crossings (crossings.toml) and the block benches (blocks.toml) |
 | tests/ | pytest tests of the measurements, with their synthetic waveforms, and the planted faults (tests/faults/) |

@@ -394,6 +394,7 @@ Two simpler terms were tried before and dropped. A wait measured after a gap in 
 train lasted 5.3 to 7.5 ns, against 1.6 to 2.6 ns in chains at 0.3 to 0.5 GHz, because the
 charge shared at arming depends on the pulse rate before it. So each low edge is now bisected
 on the chain at its own frequency. For the /4 high edge, requiring the late fall to reach 10 %
-of the supply before INJ falls through half put the edge at 3.95 GHz (by hand, from the
-plain ring's fall and the chain's long interval), against 4.36 GHz in the circuit. A late fall that ends as INJ falls leaves its node part-way, and the next rise starts
-slow, so the acceptance is no fixed level, and the edge is bisected on the chain as well.
+of the supply before INJ falls through half put the edge at 3.95 GHz (by hand, from the plain
+ring's fall and the chain's long interval), against 4.36 GHz in the circuit. A late fall that
+ends as INJ falls leaves its node part-way, and the next rise starts slow, so the acceptance is
+no fixed level, and the edge is bisected on the chain as well.
