@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design work, by reading and hand calculation. A
 second review of the plan added case 12, and a review of the revised plan after the first
-circuit added cases 13 to 17. Cases R1 to R9 were found by reading the first circuit's
+circuit added cases 13 to 17. A review of the model and lock-edge plan against measured edges
+added cases 23 to 27. Cases R1 to R9 were found by reading the first circuit's
 netlists, benches and runs. Each row gives the failing case, its severity,
 the fix taken or the reason for none, the bench or run that covers it, and whether that
 has run. "Ran at tt" means a schematic run at the typical corner through
@@ -49,9 +50,10 @@ has run. "Ran at tt" means a schematic run at the typical corner through
    * - 4
      - Edge sweeps stopped at 2.4 and 3.6 GHz and read edges late.
      - blocking
-     - Edges by fixed-frequency trials from 1.5 to 4.5 GHz, to 10 MHz.
+     - Edges by fixed-frequency trials, each a count of output periods (see 23 and 24 for
+       the span and the stop at the 200 MHz bound).
      - edges4, edges5
-     - not built yet
+     - every corner in the CI run of 9aae3d2
    * - 5
      - A one-unit reference diode would make each DAC unit 10 uA and the power too high.
      - serious
@@ -96,9 +98,10 @@ has run. "Ran at tt" means a schematic run at the typical corner through
    * - 11
      - The reference_units fault named a figure that no locked row judges.
      - minor
-     - The project's own row trim_recorded.
-     - the reference_units fault
-     - not built yet
+     - The project's own row trim_recorded, and a second entry on the project row
+       model_window (see 27).
+     - the reference_units faults
+     - faults check of the CI run of 9aae3d2 (the entry on trim_recorded pending, see 27)
    * - 12
      - The five corners pair slow process with low supply and fast with high, so the
        trim range sized from them misses the crossings, where f0 spreads about 1.5 to 1.
@@ -164,10 +167,66 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - An Adler range around N f0 from a no-input run puts N f0 more than 1 GHz below the
        band, and /5 has no upper edge from the ring.
      - serious
-     - The model's parameters are block runs of d_r, d_f, d_ff, w and the buffer's gain, and
-       the edge searches reach 7 GHz.
+     - The model takes no free-running frequency. Its edges come from block runs of the gated
+       chain fed by the pulse former at each frequency (see 26), and its searches reach 7 GHz,
+       where /5's high edge is set by the pulse former.
      - model, edges5
-     - not built
+     - model bench at tt and edges5 at every corner in the CI run of 9aae3d2
+   * - 23
+     - Bisecting every lock edge at tt from 0.3 GHz to 10 MHz would take about 7.5 us of
+       simulation, 120 to 270 CPU minutes on top of the rest.
+     - blocking
+     - edges4 and edges5 stop at the 200 MHz bound at every corner, tt included, and print it
+       as a bound. Only the model bench resolves the four tt edges, bracketing the model's own
+       prediction, and every trial ends at its first bad period.
+     - .ci/run's wall and CPU time, the README's run table; tests/test_edges.py
+     - yes, CI run of 9aae3d2: 2,141 s and 262 CPU
+       minutes, over the budget (pending)
+   * - 24
+     - A search from 1.5 GHz finds no low edge at tt, and a window taken as a fraction of the
+       cycle puts both low edges near 2.8 GHz.
+     - blocking
+     - Edge searches span 0.3 to 7 GHz. The model takes the pulse as it is (a cycle of the
+       pulse former's output at each frequency), and each low edge comes from the longest wait
+       the gated chain survives.
+     - model at tt (edge_error_mhz)
+     - yes, model bench at tt in the CI run of
+       9aae3d2 (edge_error_mhz 35)
+   * - 25
+     - One survived wait for both moduli is 100 MHz or more off for one of them.
+     - blocking
+     - The wait is found for each modulus, by bisecting the gated chain at the low edge's own
+       frequency. A wait measured after a gap in a 3 GHz pulse train was tried and dropped,
+       because the charge a stage shares at arming depends on the pulse rate before it (design
+       failures). In /5 it is stage 5 whose node droops, so stage 1 flips early.
+     - model at tt
+     - yes, model bench at tt in the CI run of
+       9aae3d2 (/4 low 396 against 411 MHz, /5 low 728 against 753)
+   * - 26
+     - The /4 high edge moves about 20 MHz a ps, and the pulse width shrinks with frequency, so
+       figures from a 3 GHz run can put it hundreds of MHz off. The /5 high edge is a dropped
+       pulse.
+     - serious
+     - Every chain run is fed the pulse former's output at its own frequency and amplitude,
+       through the buffer's own INJ driver, with the harness's integration, and nothing is
+       fitted to the circuit's edges. The /5 high edge is where the chain stops accepting the
+       pulses on every cycle.
+     - model at tt; tests/test_model.py (each edge moves with its own block figure)
+     - yes, model bench at tt in the CI run of
+       9aae3d2 (/4 high 4321 against 4356 MHz, /5 high 4780 against 4805); tests
+       in CI
+   * - 27
+     - With the reference_units fault caught by trim_recorded alone, no model figure is
+       computed, and model_agreement would track the fault or crash.
+     - serious
+     - A second fault entry, reference_units_model, names the project row model_window, which
+       holds the model's margin beyond 2.75 to 3.25 GHz at 0 MHz or more. In a patched copy at
+       tt the model put the /5 low edge at 2970 MHz (window_margin_mhz -220) and the trim search
+       recorded code 0 (code_error 1).
+     - the faults check
+     - yes, faults check of the CI run of 9aae3d2:
+       reference_units_model caught; the entry on trim_recorded is pending while that
+       row misses at ss_cold
    * - R1
      - The /4 and /5 windows barely overlap at tt because w is about half the input cycle.
      - blocking

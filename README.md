@@ -40,18 +40,20 @@ From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt fi
 | power | at most 0.7 mW | 0.612333 | 0.612333 | tt | schematic | met |
 | buffer_startup | at most 10 ns | 3.40076 | 7.69351 | ff_hot | schematic | met |
 | buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
-| model_agreement | at most 50 MHz | not measured | not built |  |  | not built |
-| jitter | at most 1 ps rms (stretch) | not measured | not built |  |  | not built |
-| wide_lock_div4 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
-| wide_lock_div5 | at least 0 MHz (stretch) | not measured | not built |  |  | not built |
+| model_agreement | at most 50 MHz | 35 | 35 | tt | schematic | met |
+| jitter | at most 1 ps rms (stretch) | 0.3777 | 0.6814 | ff_hot | schematic | stretch, printed only |
+| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | ss_cold | schematic | stretch, printed only |
+| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -140 | ss_cold | schematic | stretch, printed only |
 | trim_recorded | at most 0 codes | 0 | no value at ss_cold |  | schematic | missed, pending |
+| model_window | at least 0 MHz | 1071.11 | 1071.11 | tt | schematic | met |
 
 <!-- end of results -->
 
 In every row the core is the drawn layout, extracted by signoff (capacitance only), and the
 input buffer, trim DAC and output buffer are schematics with estimated wire loads; signoff
-names such a run "schematic" because of those blocks. The table is from the CI run on a clean
-clone of commit 52b7835 (below).
+names such a run "schematic" because of those blocks. The model rows, model_agreement and
+model_window, come from the model bench, whose block runs use the extracted core too. The
+table is from the CI run on a clean clone of commit 9aae3d2 (below).
 
 ## How it works
 
@@ -153,15 +155,17 @@ The /5 high edge is where the pulse former stops giving a pulse the chain accept
 Each low edge is the longest wait that an armed stage survives. Its node shares charge with its
 pull-down at arming and droops, and its successor, held low only by the leak, flips early.
 Then the bench brackets the circuit's edge from the model's prediction with the trials of the
-edge benches, to 10 MHz, and prints edge_error_mhz, the worst difference. In a single
-`signoff sim` run at tt (extracted core) the model gave 396 to 4321 MHz at /4 and 715 to
-4780 MHz at /5, and the circuit 411 to 4356 MHz and 740 to 4805 MHz, so edge_error_mhz was
-35 MHz.
+edge benches, to 10 MHz, and prints edge_error_mhz, the worst difference. In the
+CI run of commit 9aae3d2 (tt, extracted core) the model gave 396 to 4321 MHz at /4 and 728 to
+4780 MHz at /5, and the circuit 411 to 4356 MHz and 753 to 4805 MHz, so edge_error_mhz was
+35 MHz, with the model 15 to 35 MHz below the circuit at every edge.
 The model row model_window holds the model's margin beyond 2.75 to 3.25 GHz, the window that
 the trim search keeps at the recorded code, at 0 MHz or more (1071 MHz in that run). The
 planted fault reference_units draws the DAC's reference diode with half its units, so every
-leg doubles. In a patched copy at tt the trim search recorded code 0 (code_error 1), and the
-model put the /5 low edge at 2970 MHz, so window_margin_mhz came out at -220 MHz.
+leg doubles. In the faults check of that CI run the patched trim search recorded code 0 at tt
+(code_error 1), and the model put the /5 low edge at 2970 MHz, so window_margin_mhz came out
+at -220 MHz and the entry on model_window caught the fault. The entry on trim_recorded counts
+as no catch, because that row misses at ss_cold without the fault too (signoff/pending).
 
 ## Use
 
@@ -210,16 +214,20 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 52b7835 with an empty HOME, 8
-cores, 2026-12-24) took 1,311 s of wall time and 149 CPU minutes, against a budget of 30
-minutes and 150 CPU minutes. It ended in SIGNOFF OPEN for signoff/prescaler.toml and SIGNOFF
-PASS for signoff/core.toml. The run before it, of commit 3541bdb with the lock bench at trap,
-took 1,198 s and 139 CPU minutes, and the one before that, of commit a685579, 1,455 s and 169.
-Those two differ only by 10 ps moves of some request edges, and the benches of 3541bdb at tt
-took the time points of the trap runs in doc/tolerance.md to within 0.2 % (data rows of the
-run folders; the folders of a685579 were not kept). The CPU figure so moves by about a fifth
-with the machine's state, and the budget holds with no margin. Before the harness moved to
-trap and the chirp sweep to 100 ns, a run took 3,918 s and 408 CPU minutes.
+The last CI run (`bash .ci/run` on a clean clone of commit 9aae3d2 with an empty HOME, 8 cores,
+2026-12-24) took 2,141 s of wall time and 262 CPU minutes, against a budget of 30 minutes and
+150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
+for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml. The one before it, of commit
+b717d1c, whose faults check failed on a layout build, took 2,182 s and 267 CPU minutes. Against
+the run of commit 52b7835, 1,311 s and 149 CPU minutes, these add edges4 and edges5 and jitter
+at five corners, the model bench, and the reference_units faults, which run the trim bench at
+five corners and the model bench once more. The run of 52b7835 followed one of commit 3541bdb
+with the lock bench at trap, which took 1,198 s and 139 CPU minutes, and one of commit a685579,
+1,455 s and 169. Those two differ only by 10 ps moves of some request edges, and the benches of
+3541bdb at tt took the time points of the trap runs in doc/tolerance.md to within 0.2 % (data
+rows of the run folders; the folders of a685579 were not kept). The CPU figure so moves by
+about a fifth with the machine's state. Before the harness moved to trap and the chirp sweep to
+100 ns, a run took 3,918 s and 408 CPU minutes.
 
 Every bench but lock integrates with trap at reltol 3e-4, set in bench/harness.spice. At tt it
 gives the figures of gear at 1e-4 in less than half the time (doc/tolerance.md), while gear at
@@ -249,11 +257,17 @@ because the buffer's gain stage sits near threshold.
 | startup | 5 | 32 ns | 9 s (12 s) |
 | stability | 5 | .ac | 3 s (4 s) |
 | core_div (signoff/core.toml) | 3 | 146 ns | 56 s (139 s) |
+| edges4, edges5 | 5 each | 4 to 8 trials of up to 52 ns | 100 to 120 s, single runs |
+| jitter | 5 | 16 ns and .noise | 13 to 15 s, single runs |
+| model | 1 at tt, 1 under the reference_units fault | 34 buffer runs of 32 ns and three input cycles, 31 chain runs and 18 trials | 19.4 min, single run |
+| trim under reference_units | 5 | as trim | as trim |
 
 The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit 155e47f,
-with several runs sharing the machine, so they grow with its load. Those of core_div are from
-one run of the change that moved it to trap. A machine of 2 cores would need about 70 to 85
-minutes, inside the 120-minute CI limit.
+with several runs sharing the machine, so they grow with its load. Those of the edge, jitter
+and model benches are from single `signoff sim` runs at tt while they were built; the model's
+is of commit 960cfaf, with the amplitude sweep sharing the machine. Those of core_div are from
+one run of the change that moved it to trap. At the last run's 262 CPU minutes a machine of 2 cores would need about 130 minutes,
+over the 120-minute CI limit.
 
 ## Known limits
 
@@ -267,6 +281,13 @@ at the crossing ss_cold_bcs, and the window sits low in the code range at tt (co
 ff_hot (0 to 1) and the crossings ss_hot_high (0) and ff_hot_wcs (0 to 1) (doc/crossings.md).
 The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
 bench, schematic). The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv).
+The model is checked against the circuit only at tt and 300 mV. The amplitude sweep's checks
+by transistors agree within 15 MHz except the /5 high edge at 450 mV (55 MHz), and its low
+edges, which it does not check, do not move steadily with amplitude (doc/amplitude.md). Near a
+low edge the lock is marginal over some tens of MHz, where trials fail late and not in order
+of frequency, so a low edge moves by that much between runs that bracket it from different
+predictions. The reference_units fault's entry on trim_recorded counts as no catch while that
+row misses at ss_cold, and CI runs over its budget (signoff/pending).
 Every open item is in signoff/pending with its figure and reason, and each design failure met
 so far is in doc/failures.md.
 

@@ -83,7 +83,7 @@ Stretch rows gate nothing.
 
 <!-- rows: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit e570f7e, written on 2026-12-24.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9aae3d2, written on 2026-12-24.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -102,11 +102,12 @@ From the values file and logs of `signoff run signoff/prescaler.toml` at commit 
 | power | at most 0.7 mW | 0.6123 | not run | not run | not run | not run | met | power | extracted core, other blocks schematic |
 | buffer_startup | at most 10 ns | 3.401 | 5.152 | 6.194 | 2.062 | 7.694 | met | startup | extracted core, other blocks schematic |
 | buffer_stability | at most 1 dB | 1.695 | 5.239 | 3.629 | 0.2673 | 0.2214 | missed | stability | extracted core, other blocks schematic |
-| model_agreement | at most 50 MHz | not built | not run | not run | not run | not run | not built | model | model |
+| model_agreement | at most 50 MHz | 35 | not run | not run | not run | not run | met | model | model |
 | jitter | at most 1 ps rms (stretch) | 0.3777 | 0.1121 | 0.2672 | 0.337 | 0.6814 | stretch, met | jitter | model |
 | wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | 200 | 200 | 200 | stretch, missed | edges4 | extracted core, other blocks schematic |
 | wide_lock_div5 | at least 0 MHz (stretch) | 200 | -140 | 200 | 200 | 200 | stretch, missed | edges5 | extracted core, other blocks schematic |
 | trim_recorded | at most 0 codes | 0 | no value | 0 | 0 | 0 | missed | trim | extracted core, other blocks schematic |
+| model_window | at least 0 MHz | 1071 | not run | not run | not run | not run | met | model | model |
 
 <!-- end of rows -->
 
@@ -125,7 +126,7 @@ the two.
 
 <!-- trim: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit e570f7e, written on 2026-12-24.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9aae3d2, written on 2026-12-24.
 
 | corner | corner_id | recorded code | codes that hold | middle | note |
 |---|---|---|---|---|---|
@@ -172,7 +173,7 @@ bound with the modulus still locked.
 
 <!-- lock range: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit e570f7e, written on 2026-12-24.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9aae3d2, written on 2026-12-24.
 
 | corner | /4 low (MHz) | /4 high (MHz) | /5 low (MHz) | /5 high (MHz) |
 |---|---|---|---|---|

@@ -398,3 +398,14 @@ of the supply before INJ falls through half put the edge at 3.95 GHz (by hand, f
 ring's fall and the chain's long interval), against 4.36 GHz in the circuit. A late fall that
 ends as INJ falls leaves its node part-way, and the next rise starts slow, so the acceptance is
 no fixed level, and the edge is bisected on the chain as well.
+
+## The model and edge benches take CI over its budget
+
+Adding edges4, edges5 and jitter at five corners, the model bench at tt and the reference_units
+faults (the trim bench at five corners and the model bench again, each on a patched copy)
+took CI from 1,311 s and 149 CPU minutes (commit 52b7835) to 2,141 s and 262 CPU minutes (CI
+run of commit 9aae3d2), against 30 minutes and 150. The model bench's chain runs already stop
+at their first bad period, and a single run of it at tt took 19.4 CPU minutes with other runs
+sharing the machine. The budget stays open in signoff/pending. The levers left are
+the benches still at gear moving to trap, shorter trials near the edges and fewer corners for
+the edge searches, which judge only stretch rows.
