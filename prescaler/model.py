@@ -53,8 +53,9 @@ def adler_lock_range(f0_hz, q, injection_ratio, ratio=1):
 # The gated lock range
 #
 # A pulse can only hold a fall back, so the pull is one-sided and each edge has its own term.
-# The gated chain (the drawn core, biased by the DAC at the recorded code and driven by the
-# pulse former's INJ at f_in) keeps /N between two input periods:
+# The gated chain (the drawn core, biased by the DAC at the recorded code and driven through
+# the buffer's INJ driver by the pulse former's output at f_in) keeps /N between two input
+# periods:
 #   f_high,N = 1 / T_min,N   its fastest cycle, in /4 the long interval against the pulse width,
 #                            in /5 the pulse former's last full pulse
 #   f_low,N  = 1 / W_N       the longest wait an armed stage survives before the leak and the
