@@ -217,7 +217,9 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 The last CI run (`bash .ci/run` on a clean clone of commit 9aae3d2 with an empty HOME, 8 cores,
 2026-12-24) took 2,141 s of wall time and 262 CPU minutes, against a budget of 30 minutes and
 150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
-for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml. The one before it, of commit
+for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml. A CI run of commit e9a1428,
+which changes only a comment and a test, gave the same value in every row in 2,046 s and 247
+CPU minutes. The one before it, of commit
 b717d1c, whose faults check failed on a layout build, took 2,182 s and 267 CPU minutes. Against
 the run of commit 52b7835, 1,311 s and 149 CPU minutes, these add edges4 and edges5 and jitter
 at five corners, the model bench, and the reference_units faults, which run the trim bench at
