@@ -60,7 +60,7 @@ class Found:
     def middle_hz(self):
         if self.edge is None:
             return None
-        if isinstance(self.edge, model.Edge):
+        if isinstance(self.edge, edges.Edge):
             return self.edge.middle_hz
         return 0.5 * sum(self.edge)
 

@@ -74,6 +74,13 @@ class Edge:
         """True when the search stopped at its bound, so the edge lies at least that far out."""
         return self.failing_hz is None
 
+    @property
+    def middle_hz(self):
+        """The middle of the bracket; a search that stopped at its bound has none."""
+        if self.bound:
+            raise MeasureError(f"no bracket: the edge lies beyond {self.holding_hz / MHZ:.0f} MHz")
+        return 0.5 * (self.holding_hz + self.failing_hz)
+
 
 # Trial timing
 

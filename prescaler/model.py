@@ -91,22 +91,12 @@ SIDES = (
 )
 
 
-@dataclass
-class Edge:
-    holding_hz: float
-    failing_hz: float
-    trials: list
-
-    @property
-    def middle_hz(self):
-        return 0.5 * (self.holding_hz + self.failing_hz)
-
-
 def bisect_edge(holds, holding_hz, failing_hz, resolution_hz=RESOLUTION, trials=MODEL_TRIALS,
                 check_ends=True):
     """The edge between a holding and a failing frequency, bisected in log f until the two lie
     within resolution_hz. The ends are assumed, and checked by a trial at the end of the
-    search only if no trial inside held or failed. Returns an Edge; trials are (Hz, holds)."""
+    search only if no trial inside held or failed. Returns an edges.Edge; trials are (Hz,
+    holds)."""
     made = []
 
     def tried(frequency_hz):
@@ -129,7 +119,7 @@ def bisect_edge(holds, holding_hz, failing_hz, resolution_hz=RESOLUTION, trials=
                          f"{holding_hz / MHZ:.0f} MHz")
         if failing == failing_hz and tried(failing_hz):
             raise NoEdge(f"holds at {failing_hz / MHZ:.0f} MHz, the end of the span")
-    return Edge(holding, failing, made)
+    return edges.Edge(holding, failing, made)
 
 
 class NoEdge(MeasureError):
