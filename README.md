@@ -141,8 +141,8 @@ The lock-range model (prescaler/model.py) gives the four lock edges from block r
 the recorded code, and the model bench holds them against the whole circuit. A pulse can only
 hold a fall back, never hasten it, so the pull is one-sided and each edge has its own cause.
 Adler's symmetric range about N times the ring's own frequency does not apply. The plain
-ring (INJ held high) runs at 1369 MHz, which puts N f0 at 5.5 GHz for /4 and 6.8 GHz for /5,
-above both high edges. The block that sets every
+ring (INJ held high, extracted core, model bench of the CI run of 9aae3d2) runs at 1369 MHz,
+which puts N f0 at 5.5 GHz for /4 and 6.8 GHz for /5, above both high edges. The block that sets every
 edge is the gated chain: the drawn core, biased by the DAC at the recorded code and driven by
 the buffer's INJ driver, whose input is one cycle of the pulse former's output replayed from a
 run of the buffer at that input frequency and amplitude. The driver is kept because INJ's
