@@ -174,7 +174,7 @@ Two commands do everything, from the repository's root:
 | command | what it does |
 |---|---|
 | `make sim` | the main job: one bench at one corner, printing its figures (`make sim BENCH=chirp4 CORNER=ss_cold`; the function bench at tt by default) |
-| `make test` | the CI run: pytest, the core's layout, `signoff run` of signoff/prescaler.toml and signoff/core.toml, then the pending list |
+| `make test` | the CI run: pytest, the core's layout, `signoff run` of signoff/prescaler.toml, signoff/core.toml and signoff/mismatch.toml (with `--seed 2`), then the pending list |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
 ngspice 45, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` decides:
@@ -301,7 +301,7 @@ so far is in doc/failures.md.
 | layout/ | core.py, the klayout.db script that draws the core into build/gds/core.gds |
 | bench/ | ngspice decks, the shared harness and the trim table |
 | prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input, trim and lock-edge searches (sens.py, trim.py, edges.py), the lock-range model and its bench (model.py), the jitter estimate (jitter.py, noise.py), the README's results (results.py), the datasheet's tables and figures (datasheet.py, plots.py) and the scripts of the make targets outside CI |
-| signoff/ | the signoff configurations that CI runs (prescaler.toml, and core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the signoff configurations that CI runs (prescaler.toml, core.toml for the drawn core, and mismatch.toml for a second draw of the /5 chirp), the locked limits and the pending list |
 | characterisation/ | configurations run outside CI: the crossings (crossings.toml) and the block benches (blocks.toml) |
 | tests/ | pytest tests of the measurements, with their synthetic waveforms, and the planted faults (tests/faults/) |
 | doc/ | the datasheet and its figures, design review table, design failures, the tolerance comparison and the records of the make targets |
