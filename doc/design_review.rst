@@ -301,3 +301,11 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        otherwise. trim_sweep was removed with the old trim bench.
      - tests/test_post.py
      - yes
+   * - R16
+     - At tt every stage is armed inside the INJ pulse, so one mismatch sample in twenty of a
+       second draw fell a pulse early at /5.
+     - serious
+     - The injection device has two fingers on a shared drain, and the trim code is centred
+       in delay.
+     - chirp_div5_draw (signoff/mismatch.toml)
+     - yes
