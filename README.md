@@ -111,7 +111,10 @@ top of the range, so the middle code of a window lies closer to its fast end in 
 stage is armed in the tail of the pulse before and falls a pulse early (doc/failures.md). On
 the extracted core the search finds codes 0 to 5 at tt (code 1), 3 to 7 at ss_hot (5), 0 to 5
 at ff_cold (1) and 0 to 1 at ff_hot (0), in single `signoff sim` runs of the trim bench. At
-ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there.
+ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there. A recorded code holds at its
+own corner's supply and temperature. At ss no one code holds over the whole supply and
+temperature range, so the code is chosen for the supply and temperature as well as the
+process. The crossings' codes are in doc/crossings.md.
 
 The jitter row is an estimate from .noise through the phase-noise part of the model
 (prescaler/noise.py), because ngspice has no periodic noise analysis and its devices are
@@ -212,7 +215,7 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 | IN | input | 3 GHz input from a 50 ohm source, AC-coupled, not terminated on chip |
 | OUT | output | divided clock, drives one sg13g2_dfrbp_1 clock pin; low while disabled |
 | MC | input | modulus control from the counters' flip-flop: 0 divides by 4, 1 by 5 |
-| EN | input | high enables; low holds the ring, opens the buffer's bias leg and pulls OUT low, while the DAC stays biased |
+| EN | input | high enables, after VDD and IREF have settled; low holds the ring, opens the buffer's bias leg and pulls OUT low, while the DAC stays biased |
 | TRIM2, TRIM1, TRIM0 | input | static 3-bit trim of the ring current, 1.25 uA a step above a 3.75 uA base |
 | IREF | input | 10 uA drawn out of the pin by the user's reference |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -286,7 +289,8 @@ locked 38 ns after enable, because INJ's mean is still moving. At ss_hot the lea
 buffer_stability misses at tt and the ss corners. The trim search finds no code at ss_cold or
 at the crossing ss_cold_bcs, and the window reaches the bottom of the code range at tt and
 ff_cold (codes 0 to 5), ff_hot and the crossings ss_hot_high and ff_hot_wcs (0 to 1)
-(doc/crossings.md).
+(doc/crossings.md). At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the prescaler
+fails inside the band, because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV.
 The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
 bench, schematic). The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv).
 The model is checked against the circuit only at tt and 300 mV. The amplitude sweep's checks

@@ -32,7 +32,7 @@ trim DAC and output buffer are schematics with estimated wire loads.
 | IN | input | 3 GHz input, AC-coupled on chip, not terminated (the driver is the on-chip divide-by-8) |
 | OUT | output | divided clock for one sg13g2_dfrbp_1 clock pin, held low while EN is low |
 | MC | input | modulus control from the flip-flop's Q: low divides by 4, high by 5 |
-| EN | input | static enable, high runs the prescaler |
+| EN | input | enable, high runs the prescaler; must rise after VDD and IREF have settled |
 | TRIM2, TRIM1, TRIM0 | input | static 3-bit code of the ring current, 1.25 uA of DAC current a step above a 3.75 uA base |
 | IREF | input | 10 uA drawn out of the pin by the user's reference |
 | VDD, VSS | supply | core supply |
@@ -60,7 +60,9 @@ rises just after stage 5 falls, so a modulus change launched by an OUT edge has 
 output period to reach the switch. The new modulus holds from the second output period after
 the launching edge, and the first period may have either length.
 
-EN is static. While it is low the ring nodes are held at 0 1 0 1 0, the buffer's bias leg is
+EN must rise after VDD and IREF have settled, and lock_time counts from that edge. With EN
+tied high, lock after power-up takes longer than the lock_time limit. While EN is low the ring
+nodes are held at 0 1 0 1 0, the buffer's bias leg is
 open and OUT is low. The trim DAC stays biased, so at enable only the ring's PBIAS net has to
 settle, and the DAC draws 21 to 36 uA with IREF in that state (standby block bench, schematic,
 tt, ss_cold and ff_hot, codes 0, 4 and 7). A start-up switch shorts the buffer's feedback
@@ -68,8 +70,9 @@ resistor for the first 3 ns after EN, so the buffer's bias does not wait for the
 time constant. The lock_time row below includes this settling.
 
 TRIM2:0 are static. Process moves the ring's free-running rate by more than its lock range,
-so one code is chosen for each corner and serves both moduli over the whole band. The IP
-does not choose its code itself.
+so one code is chosen for each corner and serves both moduli over the whole band. A recorded
+code holds at its own corner's supply and temperature, so at ss the code is chosen for the
+supply and temperature as well (Trim codes, below). The IP does not choose its code itself.
 
 ## Specification rows at each corner
 
@@ -115,7 +118,9 @@ The rows that miss do so at the slow corners. At ss_cold the buffer's gain stage
 threshold and gives no pulse from 150 mV, and the last lock segment (/5 at 3.15 GHz) is not
 locked at the end of its window. The gain stage also rolls off from about 100 MHz, so its gain
 peaks above its 300 MHz value, most at the ss corners. At ss_cold no trim code holds /4 at
-3.25 GHz, so the trim table keeps code 7 there and trim_recorded has no value.
+3.25 GHz, so the trim table keeps code 7 there and trim_recorded has no value. At ss_cold_bcs
+(ss, -40 C, 1.08 V, best-case passives) the prescaler fails inside the band, because the input
+buffer gives no INJ pulse at 3.15 GHz from 300 mV.
 
 ## Trim codes
 
@@ -126,6 +131,10 @@ delay, the code whose one over the DAC current (3 units of 1.25 uA plus the code
 nearest the mean of the two bounds' values, the lower code on a tie. A stage's rise hardly
 quickens with the code near the top of the range, so the plain middle code would sit close to
 the fast end in time, where a stage armed in the tail of a pulse falls a pulse early.
+
+A recorded code holds at its own corner's supply and temperature. At ss no one code holds over
+the whole supply and temperature range, so the code is chosen for the supply and temperature
+as well as the process. The codes of the crossings are in the crossings record.
 
 <!-- trim: written by prescaler/datasheet.py from a signoff run -->
 
