@@ -287,10 +287,10 @@ no pulse from 150 mV, so the least input there is 275.5 mV, and the last lock se
 locked 38 ns after enable, because INJ's mean is still moving. At ss_hot the least input is
 168.1 mV, which is not analysed yet. The buffer's gain stage rolls off from about 100 MHz, so
 buffer_stability misses at tt and the ss corners. The trim search finds no code at ss_cold or
-at the crossing ss_cold_bcs, and the window reaches the bottom of the code range at tt and
-ff_cold (codes 0 to 5), ff_hot and the crossings ss_hot_high and ff_hot_wcs (0 to 1)
-(doc/crossings.md). At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the prescaler
-fails inside the band, because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV.
+at the crossing ss_cold_bcs, and the window sits low in the code range at tt (codes 0 to 3),
+ff_hot (0 to 1) and the crossings ss_hot_high (0) and ff_hot_wcs (0 to 1) (doc/crossings.md).
+At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the prescaler fails inside the band,
+because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV.
 The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
 bench, schematic). The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv).
 The model is checked against the circuit only at tt and 300 mV. The amplitude sweep's checks
