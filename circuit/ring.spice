@@ -11,11 +11,8 @@ XMSTARVEP pullup PBIAS VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p 
 XMUP OUT IN pullup VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * gated pull-down: 2 um injection device so a fall completes inside a 120 ps window at ss_cold
-* Its two fingers share the drain, 0.38 against 0.68 um2 of junction on the pulldown node. A
-* stage armed in the tail of a pulse shares that node's charge with its output, and the smaller
-* share keeps it from falling in that pulse.
 XMDOWN OUT IN pulldown VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMINJ pulldown INJ VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMINJ pulldown INJ VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * leak, a few percent of the pull-down
 XMLEAK pulldown NBIAS VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 

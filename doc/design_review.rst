@@ -303,9 +303,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - yes
    * - R16
      - At tt every stage is armed inside the INJ pulse, so one mismatch sample in twenty of a
-       second draw fell a pulse early at /5.
+       second draw falls a pulse early at /5.
      - serious
-     - The injection device has two fingers on a shared drain, and the trim code is centred
-       in delay.
+     - Not mended: a two-finger injection device held the draw but moved the low lock edges
+       from the model's (design failures).
      - chirp_div5_draw (signoff/mismatch.toml)
-     - yes
+     - yes, misses

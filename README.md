@@ -58,8 +58,7 @@ table is from the CI run on a clean clone of commit 9aae3d2 (below).
 ## How it works
 
 Each stage cell is an inverter whose pull-up is starved by an 8 um PMOS on PBIAS and whose
-pull-down runs through a 2 um NMOS gated by INJ, the buffered input, drawn as two fingers on
-a shared drain to keep the pulldown node small. A falling edge of an
+pull-down runs through a 2 um NMOS gated by INJ, the buffered input. A falling edge of an
 injected stage can only happen while INJ is high, so each injected stage takes one input cycle
 per output period. With MC high all five stages are injected and the ring divides by 5. With
 MC low, INJ5 is held at VDD, stage 5 switches freely, and the ring divides by 4. A weak NBIAS
@@ -87,8 +86,8 @@ schematic, tt, ss_cold and ff_hot, codes 0, 4 and 7), which the IP spends to mee
 
 The core (ring and modulus switch) is drawn by layout/core.py, a klayout.db script that
 `make layout` runs: five identical stage cells in a row between two dummy cells, the modulus
-switch under stage 5, and INJ on an H-tree to the four injected gates. It measures 659 um2
-(core.area_um2 of `signoff run signoff/core.toml --only drc,lvs`).
+switch under stage 5, and INJ on an H-tree to the four injected gates. It measures 602 um2
+(core.area_um2 of the CI run).
 Every row runs the core as extracted by signoff (capacitance only), inside the schematics of
 the other blocks, and signoff/core.toml holds the core's DRC, LVS and its own bench, in which
 the extracted core divides 3.0 GHz by 4 and by 5 fed by the buffer and biased by the DAC.
@@ -104,17 +103,12 @@ CI run the function bench on the extracted core at tt counts 125 pulse errors (3
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
 trim bench searches for it: it bisects the code for the highest one at which both moduli hold
 at 2.75 GHz and the lowest at which /4 holds at 3.25 GHz, watching each trial for 62 ns after
-the 20 ns allowed for lock. The recorded code must be their middle in delay: the code whose
-one over the DAC current (3 units of 1.25 uA plus the code) lies nearest the mean of the two
-bounds' values, the lower code on a tie. A stage's rise hardly quickens with the code near the
-top of the range, so the middle code of a window lies closer to its fast end in time, where a
-stage is armed in the tail of the pulse before and falls a pulse early (doc/failures.md). On
-the extracted core the search finds codes 0 to 5 at tt (code 1), 3 to 7 at ss_hot (5), 0 to 5
-at ff_cold (1) and 0 to 1 at ff_hot (0), in single `signoff sim` runs of the trim bench. At
-ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there. A recorded code holds at its
-own corner's supply and temperature. At ss no one code holds over the whole supply and
-temperature range, so the code is chosen for the supply and temperature as well as the
-process. The crossings' codes are in doc/crossings.md.
+the 20 ns allowed for lock, and the recorded code must be their middle. On the extracted core
+the search finds codes 0 to 3 at tt (code 1), 2 to 7 at ss_hot (4), 0 to 4 at ff_cold (2) and
+0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
+(doc/failures.md). A recorded code holds at its own corner's supply and temperature. At ss no
+one code holds over the whole supply and temperature range, so the code is chosen for the
+supply and temperature as well as the process. The crossings' codes are in doc/crossings.md.
 
 The jitter row is an estimate from .noise through the phase-noise part of the model
 (prescaler/noise.py), because ngspice has no periodic noise analysis and its devices are
@@ -290,7 +284,10 @@ buffer_stability misses at tt and the ss corners. The trim search finds no code 
 at the crossing ss_cold_bcs, and the window sits low in the code range at tt (codes 0 to 3),
 ff_hot (0 to 1) and the crossings ss_hot_high (0) and ff_hot_wcs (0 to 1) (doc/crossings.md).
 At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the prescaler fails inside the band,
-because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV.
+because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV. In the second draw of
+twenty mismatch samples of the /5 chirp at tt (signoff/mismatch.toml, run with `--seed 2`),
+sample 20014 runs five periods of 4 input cycles, because at tt every stage is armed inside
+the INJ pulse that released its predecessor and that sample's pulse is long (doc/failures.md).
 The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
 bench, schematic). The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv).
 The model is checked against the circuit only at tt and 300 mV. The amplitude sweep's checks

@@ -410,35 +410,49 @@ sharing the machine. The budget stays open in signoff/pending. The levers left a
 the benches still at gear moving to trap, shorter trials near the edges and fewer corners for
 the edge searches, which judge only stretch rows.
 
-## A stage armed in the tail of the pulse lost /5 in a mismatch sample
+## A stage armed in the tail of the pulse loses /5 in a mismatch sample: not mended yet
 
 A second fixed-seed draw of twenty samples of the /5 chirp at tt (signoff/mismatch.toml, run
-with `--seed 2`) counted 5 pulse errors in sample 20014, five periods of 4 input cycles
-between 2.89 and 3.0 GHz in the sweep, while the locked row's ten samples and 40 samples of the
-first draw held. That sample's deck, rerun with the ring nodes saved, showed the cause. Each
-gated fall crosses half of VDD 10 to 30 ps after INJ rises, and the next stage's input rises
-through half of VDD about 70 ps later, while INJ stays above half of VDD for 108 ps at tt (124
-ps in this sample, whose pulse former makes a long pulse). So every stage is armed inside the
-pulse that released its predecessor. Its output then shares charge with the pulldown node
-below its switch, which INJ's falling edge has left below ground, and the rest of the pulse
-pulls it down further. Once that crosses half of VDD the stage has fallen a pulse early. Stage
-5 fares worst, because INJ5 reaches it through the switch 17 ps after INJ. Without mismatch
-the same happens from code 4 up (/5 at 2.85 GHz, 70 ns runs, extracted core).
+with `--seed 2`) counts 5 pulse errors in sample 20014, five periods of 4 input cycles between
+2.89 and 3.0 GHz in the sweep, while the locked row's ten samples and 40 samples of the first
+draw hold. That sample's deck, rerun with the ring nodes saved, shows the cause. Each gated
+fall crosses half of VDD 10 to 30 ps after INJ rises, and the next stage's input rises through
+half of VDD about 70 ps later, while INJ stays above half of VDD for 108 ps at tt (124 ps in
+this sample, whose pulse former makes a long pulse). So every stage is armed inside the pulse
+that released its predecessor. Its output then shares charge with the pulldown node below its
+switch, which INJ's falling edge has left below ground, and the rest of the pulse pulls it
+down further. Once it crosses half of VDD the stage has fallen a pulse early. Stage 5 fares
+worst, because INJ5 reaches it through the switch 17 ps after INJ. Without mismatch the same
+happens from code 4 up (/5 at 2.85 GHz, 70 ns runs on copies, extracted core).
 
-Fix: the injection device is two 1 um fingers on a shared drain, which takes the pulldown
-node's junction from 0.68 to 0.38 um2 and from 4.68 to 2.76 um of perimeter. The nominal core
-then holds /5 at 2.85 GHz up to code 5, sample 20014 holds, and the trim search at tt finds
-codes 0 to 5. The stage cell is 0.52 um wider for the second finger, and the core 659 um2.
+Pulse width is the largest share of the spread: over 40 samples of the buffer alone at tt
+(pulse_former load, 3.0 GHz, 300 mV) INJ stays above 0.6 V for 107 ps with a sigma of 6.7 ps.
+Drawing the pulse delay's three weak devices at four times the area, with the same W/L, left
+the sigma at 6.3 ps over 30 samples.
 
-The search's middle code would then have been 2, and there sample 20001 of the same draw ran 81
-pulse errors by the same mechanism (runs on copies with the new extraction). A stage's rise
-hardly quickens with the code near the top of the range, so a window that grows at its fast
-end gives its middle code no more margin in time. The search now records the code whose delay,
-one over the DAC current, lies nearest the middle of the bounds' delays. That is code 1 at tt,
-where all twenty samples of the second draw hold (`signoff run signoff/mismatch.toml --seed 2`,
-SIGNOFF PASS), and it moves ff_cold from code 2 to 1.
+Three changes were tried on copies and are not in the design.
 
-Copies of the modulus switch, held in /5, in front of stages 1 to 4 were tried and not kept.
-They give every stage INJ5's timing, but in a netlist emulation on the extracted core they
-doubled INJ's load, its peak fell to 0.94 V and its pulse to 87 ps at tt, and three of twelve
-samples of the second draw ran /6 or /10 from pulses that no longer reached VDD.
+- The injection device as two 1 um fingers on a shared drain (0.38 against 0.68 um2 of
+  junction on the pulldown node, a stage cell 0.52 um wider, DRC and LVS clean). The nominal
+  core then held /5 at 2.85 GHz up to code 5, sample 20014 held, and the trim search's window
+  at tt grew to codes 0 to 5. Its middle code, 2, left sample 20001 of the same draw with 81
+  errors by the same mechanism, because a stage's rise hardly quickens with the code near the
+  top of the range. With the code taken at the middle of the window in delay instead (code 1),
+  all twenty samples of the draw held (`signoff run signoff/mismatch.toml --seed 2`). But the
+  low lock edges moved apart from the model's: in the model bench of `bash .ci/run` on a clean
+  clone of that version (commit 19f9629, the run stopped after its spec check) the
+  circuit's /4 low edge lay below the 0.3 GHz end of the span and its /5 low edge near 493 MHz
+  against the model's 418 MHz, past model_agreement's 50 MHz. After a long wait the starved
+  rise starts from a fully charged pull-up node and arms the next stage inside the pulse, and
+  the gated chain of the model does not show it. Keeping the INJ pre-driver in the chain moved
+  the model's /5 low edge to 394 MHz, further off.
+- Copies of the modulus switch, held in /5, in front of stages 1 to 4, so every stage sees
+  INJ5's timing. In a netlist emulation on the extracted core they doubled INJ's load, its
+  peak fell to 0.94 V and its pulse to 87 ps at tt, and three of twelve samples of the draw ran
+  /6 or /10 from pulses that no longer reached VDD.
+- A stronger switch (2 and 4 um, two fingers) cut INJ5's lag only from 17 to 12.5 ps in the
+  pulse_former load, and lowered INJ's peak from 1.17 to 1.14 V.
+
+The row chirp_div5_draw stays in signoff/pending. A mend has to move each stage's arming out
+of the pulse's tail by some tens of ps at tt, for example by a narrower pulse at tt and ff
+with ss_cold's kept, and keep the model's low edges with the circuit's.
