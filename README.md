@@ -21,7 +21,7 @@ or made a plain inverter (/4) by a transmission-gate modulus switch.
 
 <!-- results: written by prescaler/results.py from the last signoff run -->
 
-From `signoff run signoff/prescaler.toml` on 2026-12-24 (`make test`). The tt figure is the typical corner's, and the worst column is over every corner and sample that the row runs at. The from column names the netlists that signoff simulated, as its values file gives them, or as the run folders show them for rows that only the logs hold.
+From `signoff run signoff/prescaler.toml` on 2026-12-25 (`make test`). The tt figure is the typical corner's, and the worst column is over every corner and sample that the row runs at. The from column names the netlists that signoff simulated, as its values file gives them, or as the run folders show them for rows that only the logs hold.
 
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ In every row the core is the drawn layout, extracted by signoff (capacitance onl
 input buffer, trim DAC and output buffer are schematics with estimated wire loads; signoff
 names such a run "schematic" because of those blocks. The model rows, model_agreement and
 model_window, come from the model bench, whose block runs use the extracted core too. The
-table is from the CI run on a clean clone of commit 9aae3d2 (below).
+table is from the CI run on a clean clone of commit 85de1c3 (below).
 
 ## How it works
 
@@ -216,10 +216,13 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 9aae3d2 with an empty HOME, 8 cores,
-2026-12-24) took 2,141 s of wall time and 262 CPU minutes, against a budget of 30 minutes and
+The last CI run (`bash .ci/run` on a clean clone of commit 85de1c3 with an empty HOME, 8 cores,
+2026-12-25) took 2,811 s of wall time and 333 CPU minutes, against a budget of 30 minutes and
 150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
-for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml. A CI run of commit e9a1428,
+for signoff/prescaler.toml and signoff/mismatch.toml and SIGNOFF PASS for signoff/core.toml,
+with every row of prescaler.toml at the value of the run of commit 9aae3d2. Against that run,
+2,141 s and 262 CPU minutes, it adds signoff/mismatch.toml, whose spec check of chirp5 at tt
+and over the twenty samples of the second draw took 517 s of the wall time. A CI run of commit e9a1428,
 which changes only a comment and a test, gave the same value in every row in 2,046 s and 247
 CPU minutes. The one before it, of commit
 b717d1c, whose faults check failed on a layout build, took 2,182 s and 267 CPU minutes. Against
@@ -253,6 +256,7 @@ because the buffer's gain stage sits near threshold.
 |---|---|---|---|
 | function | 6 (5 corners and the planted fault) | 356 ns | 112 s (277 s) |
 | chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | 127 s (294 s), 105 s (270 s) |
+| chirp5 (signoff/mismatch.toml) | 21 (tt and 20 samples of the second draw) | 372 ns | as chirp5 |
 | mc | 5 | 127 ns | 43 s (93 s) |
 | lock | 5 | 174 ns | 54 s (131 s), run at gear 1e-4 |
 | power | 1 | 261 ns in three runs | 94 s (229 s) |
@@ -270,7 +274,7 @@ The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of com
 with several runs sharing the machine, so they grow with its load. Those of the edge, jitter
 and model benches are from single `signoff sim` runs at tt while they were built; the model's
 is of commit 960cfaf, with the amplitude sweep sharing the machine. Those of core_div are from
-one run of the change that moved it to trap. At the last run's 262 CPU minutes a machine of 2 cores would need about 130 minutes,
+one run of the change that moved it to trap. At the last run's 333 CPU minutes a machine of 2 cores would need about 170 minutes,
 over the 120-minute CI limit.
 
 ## Known limits
