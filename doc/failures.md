@@ -445,7 +445,10 @@ Three changes were tried on copies and are not in the design.
   against the model's 418 MHz, past model_agreement's 50 MHz. After a long wait the starved
   rise starts from a fully charged pull-up node and arms the next stage inside the pulse, and
   the gated chain of the model does not show it. Keeping the INJ pre-driver in the chain moved
-  the model's /5 low edge to 394 MHz, further off.
+  the model's /5 low edge to 394 MHz, further off. The chain's replayed pulse at 377 MHz and the
+  circuit's INJ at 448 MHz are both 105 ps wide at half of VDD, and the circuit still lost /5
+  at 448 MHz with MC held at VDD by an ideal source in place of the flip-flop (runs on
+  copies), so neither the pulse nor the flip-flop explains the difference.
 - Copies of the modulus switch, held in /5, in front of stages 1 to 4, so every stage sees
   INJ5's timing. In a netlist emulation on the extracted core they doubled INJ's load, its
   peak fell to 0.94 V and its pulse to 87 ps at tt, and three of twelve samples of the draw ran
