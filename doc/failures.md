@@ -448,7 +448,11 @@ Three changes were tried on copies and are not in the design.
   the model's /5 low edge to 394 MHz, further off. The chain's replayed pulse at 377 MHz and the
   circuit's INJ at 448 MHz are both 105 ps wide at half of VDD, and the circuit still lost /5
   at 448 MHz with MC held at VDD by an ideal source in place of the flip-flop (runs on
-  copies), so neither the pulse nor the flip-flop explains the difference.
+  copies), so neither the pulse nor the flip-flop explains the difference. With the buffer's
+  mirror fed from an ideal 10 uA of its own and the DAC's buffer leg loaded by a separate
+  diode, the same copy held /5 at 448 MHz and still lost it at 428 MHz. Much of the difference
+  is then the buffer's footer reaching the DAC through IBUF, where the chain has the mirror
+  diode alone.
 - Copies of the modulus switch, held in /5, in front of stages 1 to 4, so every stage sees
   INJ5's timing. In a netlist emulation on the extracted core they doubled INJ's load, its
   peak fell to 0.94 V and its pulse to 87 ps at tt, and three of twelve samples of the draw ran
