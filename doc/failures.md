@@ -425,10 +425,10 @@ down further. Once it crosses half of VDD the stage has fallen a pulse early. St
 worst, because INJ5 reaches it through the switch 17 ps after INJ. Without mismatch the same
 happens from code 4 up (/5 at 2.85 GHz, 70 ns runs on copies, extracted core).
 
-Pulse width is the largest share of the spread: over 40 samples of the buffer alone at tt
+The pulse width spreads widely over mismatch: over 40 samples of the buffer alone at tt
 (pulse_former load, 3.0 GHz, 300 mV) INJ stays above 0.6 V for 107 ps with a sigma of 6.7 ps.
-Drawing the pulse delay's three weak devices at four times the area, with the same W/L, left
-the sigma at 6.3 ps over 30 samples.
+Drawing the three devices that set the delay's slow edges (XMD1N, XMD2P and XMD3N) at four
+times the area, with the same W/L, left the sigma at 6.3 ps over 30 samples.
 
 Three changes were tried on copies and are not in the design.
 
@@ -442,9 +442,9 @@ Three changes were tried on copies and are not in the design.
   low lock edges moved apart from the model's: in the model bench of `bash .ci/run` on a clean
   clone of that version (commit 19f9629, the run stopped after its spec check) the
   circuit's /4 low edge lay below the 0.3 GHz end of the span and its /5 low edge near 493 MHz
-  against the model's 418 MHz, past model_agreement's 50 MHz. After a long wait the starved
-  rise starts from a fully charged pull-up node and arms the next stage inside the pulse, and
-  the gated chain of the model does not show it. Keeping the INJ pre-driver in the chain moved
+  against the model's 418 MHz, past model_agreement's 50 MHz. In the circuit at 448 MHz the starved
+  rise after the long wait starts from a fully charged pull-up node, so stage 3 rose 38 ps
+  after stage 2 fell and stage 4 fell in the same pulse. Keeping the INJ pre-driver in the chain moved
   the model's /5 low edge to 394 MHz, further off. The chain's replayed pulse at 377 MHz and the
   circuit's INJ at 448 MHz are both 105 ps wide at half of VDD, and the circuit still lost /5
   at 448 MHz with MC held at VDD by an ideal source in place of the flip-flop (runs on
@@ -454,8 +454,8 @@ Three changes were tried on copies and are not in the design.
   is then the buffer's footer reaching the DAC through IBUF, where the chain has the mirror
   diode alone.
 - Copies of the modulus switch, held in /5, in front of stages 1 to 4, so every stage sees
-  INJ5's timing. In a netlist emulation on the extracted core they doubled INJ's load, its
-  peak fell to 0.94 V and its pulse to 87 ps at tt, and three of twelve samples of the draw ran
+  INJ5's timing. In a netlist emulation on the extracted core their junctions and the gates
+  behind them loaded INJ so that its peak fell to 0.94 V and its pulse to 87 ps at tt, and three of twelve samples of the draw ran
   /6 or /10 from pulses that no longer reached VDD.
 - A stronger switch (2 and 4 um, two fingers) cut INJ5's lag only from 17 to 12.5 ps in the
   pulse_former load, and lowered INJ's peak from 1.17 to 1.14 V.
