@@ -5,14 +5,17 @@
 * while INJ rests low. Every stage drives a sense inverter: stage 1's is the tap, and the
 * others' are equal dummy loads.
 .subckt ring_stage IN OUT INJ HOLDN HOLDP SENSE PBIAS NBIAS VDD VSS
-* starved pull-up: 8 um carries 50 to 172 uA over the codes at tt, 120 uA at the recorded
-* code 4, with its drain at mid-rail (dac_load bench, schematic)
+* starved pull-up: 8 um carries 50 to 172 uA over the codes at tt, 67 uA at the recorded
+* code 1, with its drain at mid-rail (dac_load bench, schematic)
 XMSTARVEP pullup PBIAS VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMUP OUT IN pullup VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * gated pull-down: 2 um injection device so a fall completes inside a 120 ps window at ss_cold
+* Its two fingers share the drain, 0.38 against 0.68 um2 of junction on the pulldown node. A
+* stage armed in the tail of a pulse shares that node's charge with its output, and the smaller
+* share keeps it from falling in that pulse.
 XMDOWN OUT IN pulldown VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMINJ pulldown INJ VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMINJ pulldown INJ VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * leak, a few percent of the pull-down
 XMLEAK pulldown NBIAS VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 

@@ -302,10 +302,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - tests/test_post.py
      - yes
    * - R16
-     - At tt every stage is armed inside the INJ pulse, so one mismatch sample in twenty of a
-       second draw falls a pulse early at /5.
+     - At tt every stage was armed inside the INJ pulse, so a mismatch sample fell a pulse
+       early at /5.
      - serious
-     - Not mended: a two-finger injection device held the draw but moved the low lock edges
-       from the model's (design failures).
+     - Two-finger injection device, trim middle taken in delay (design failures).
      - chirp_div5_draw (signoff/mismatch.toml)
-     - yes, misses
+     - yes

@@ -32,7 +32,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
 # all dimensions in nm
 CONTACT, VIA = 160, 190
-PITCH = 5200                   # stage cell width
+PITCH = 5720                   # stage cell width
 RAIL = 480                     # supply rail height
 NMOS_Y = 1140                  # NMOS active bottom
 PMOS_TOP = 8800                # PMOS active top
@@ -132,20 +132,20 @@ def stage_cell():
     # pull-up, holds and sense inverter meet at the row's middle, so the ring node and
     # the shared gates span only the gap between the wells.
     middle_n, middle_p = WELL_BOTTOM - 610, WELL_BOTTOM + 310
-    inj = Device(cell, "nmos", 2, 0.13, 300, NMOS_Y)
-    leak = Device(cell, "nmos", 0.15, 2, 1320, NMOS_Y, turn=True)
-    down = Device(cell, "nmos", 1, 0.13, 2135, middle_n - 1000)
-    holdn = Device(cell, "nmos", 0.15, 0.13, 3205, middle_n - 300)
-    sensen = Device(cell, "nmos", 0.22, 0.13, 4335, middle_n - 300)
+    inj = Device(cell, "nmos", 2, 0.13, 300, NMOS_Y, ng=2)
+    leak = Device(cell, "nmos", 0.15, 2, 1840, NMOS_Y, turn=True)
+    down = Device(cell, "nmos", 1, 0.13, 2655, middle_n - 1000)
+    holdn = Device(cell, "nmos", 0.15, 0.13, 3725, middle_n - 300)
+    sensen = Device(cell, "nmos", 0.22, 0.13, 4855, middle_n - 300)
 
     # PMOS drawn upside down, placed by their active's top
     starve = Device(cell, "pmos", 8, 0.26, 300, PMOS_TOP, ng=2, flip=True)
-    up = Device(cell, "pmos", 1, 0.13, 2135, middle_p + 1000, flip=True)
-    holdp = Device(cell, "pmos", 0.15, 0.13, 3205, middle_p + 300, flip=True)
-    sensep = Device(cell, "pmos", 0.44, 0.13, 4365, middle_p + 440, flip=True)
+    up = Device(cell, "pmos", 1, 0.13, 2655, middle_p + 1000, flip=True)
+    holdp = Device(cell, "pmos", 0.15, 0.13, 3725, middle_p + 300, flip=True)
+    sensep = Device(cell, "pmos", 0.44, 0.13, 4885, middle_p + 440, flip=True)
 
     # sources
-    for strip in (inj.strips[0], leak.strips[0], holdn.strips[1], sensen.strips[0]):
+    for strip in (inj.strips[0], inj.strips[2], leak.strips[0], holdn.strips[1], sensen.strips[0]):
         to_rail(cell, strip, vss)
     for strip in (starve.strips[0], starve.strips[2], holdp.strips[1], sensep.strips[0]):
         to_rail(cell, strip, vdd)
@@ -177,9 +177,12 @@ def stage_cell():
 
     # gate contacts
     pins = {}
-    gate = inj.gates[0]
-    rect(cell, "GatPoly", 300, gate.top, gate.right, gate.top + 300)
-    pins["INJ"] = (450, gate.top + 150)
+    # Both injection gates join above the device, and a riser takes INJ up between the ring
+    # and PBIAS tracks.
+    first, last = inj.gates[0], inj.gates[-1]
+    rect(cell, "GatPoly", 300, first.top, last.right, first.top + 300)
+    rect(cell, "GatPoly", 300, first.top, 600, first.top + 1300)
+    pins["INJ"] = (450, first.top + 1150)
 
     gate = leak.gates[0]
     pins["NBIAS"] = (gate.right + 150, TRACK["NBIAS"])

@@ -169,8 +169,11 @@ def report(setting, run, model_found, checks, commit, cpu, bench=None, date=None
              "# Lock range against input amplitude", "",
              f"The model's edges come from block runs of the gated chain (the core, the DAC at "
              f"the recorded code and the buffer's INJ driver, fed one cycle of the pulse former's "
-             f"output at each trial frequency), bisected in log f from 3.0 GHz toward 0.3 or "
-             f"7 GHz to a 10 MHz bracket. Only the pulse former's source changes from row to "
+             f"output at each trial frequency), bisected in log f from 3.0 GHz toward "
+             f"{model.LOWEST / 1e9:g} or {model.HIGHEST / 1e9:g} GHz to a 10 MHz bracket and "
+             f"confirmed by chain trials "
+             f"{', '.join(str(round(steps * model.RESOLUTION / 1e6)) for steps in model.CONFIRM_STEPS)}"
+             f" MHz further toward the band. Only the pulse former's source changes from row to "
              f"row. The decks include copies of the header and cells of the signoff run folder {run} "
              f"({setting['corner']}, {setting['vdd']:g} V), in which the core is "
              f"{setting['core']} and the other blocks are schematics, at commit {commit}. Each "

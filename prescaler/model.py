@@ -20,12 +20,20 @@ PS = 1e-12
 MHZ = 1e6
 
 AMPLITUDE = edges.AMPLITUDE
-LOWEST = edges.LOWEST
+# The chain's /4 low edge lies near 0.28 GHz at tt, below the 0.3 GHz of the edge benches'
+# span, so the model's searches and the circuit's brackets reach down to 0.2 GHz.
+LOWEST = 0.2e9
 HIGHEST = edges.HIGHEST
 BAND_MIDDLE = 3.0e9
 RESOLUTION = 10 * MHZ
-# bisection in log f from 0.3 to 3 GHz, or from 3 to 7 GHz, to 10 MHz at the edge
-MODEL_TRIALS = 12
+# bisection in log f from 0.2 to 3 GHz, or from 3 to 7 GHz, to 10 MHz at the edge, about 9
+# trials, then the confirmations, and a second bisection where one fails
+MODEL_TRIALS = 24
+# Below its low edge the chain holds again in islands of 10 to 30 MHz (at tt, /5: holds at 440
+# and 450 MHz, fails at 459 and 470, holds from 480 up), so a bisection can end inside one. An
+# edge stands once the chain holds 20, 40 and 60 MHz further toward the band, which spans the
+# specification's 50 MHz of model agreement.
+CONFIRM_STEPS = (2, 4, 6)
 
 # the window the trim search holds at the recorded code: 2.75 GHz both moduli, 3.25 GHz /4
 WINDOW = (2.75e9, 3.25e9)
@@ -92,15 +100,15 @@ SIDES = (
 
 
 def bisect_edge(holds, holding_hz, failing_hz, resolution_hz=RESOLUTION, trials=MODEL_TRIALS,
-                check_ends=True):
+                check_ends=True, made=None):
     """The edge between a holding and a failing frequency, bisected in log f until the two lie
     within resolution_hz. The ends are assumed, and checked by a trial at the end of the
     search only if no trial inside held or failed. Returns an edges.Edge; trials are (Hz,
-    holds)."""
-    made = []
+    holds), appended to made when it is given, and trials counts them all."""
+    made = [] if made is None else made
 
     def tried(frequency_hz):
-        if len(made) == trials:
+        if len(made) >= trials:
             raise MeasureError(f"no edge within {trials} trials")
         verdict = bool(holds(frequency_hz))
         made.append((frequency_hz, verdict))
@@ -130,10 +138,43 @@ class NoHold(MeasureError):
     pass
 
 
-def model_edge(chain_holds, side, resolution_hz=RESOLUTION, trials=MODEL_TRIALS):
-    """One edge of the gated chain's lock range, between the band's middle and the span's end."""
-    return bisect_edge(lambda frequency_hz: chain_holds(frequency_hz, side.ratio), BAND_MIDDLE,
-                       side.far_hz, resolution_hz, trials)
+def model_edge(chain_holds, side, resolution_hz=RESOLUTION, trials=MODEL_TRIALS,
+               confirm_steps=CONFIRM_STEPS):
+    """One edge of the gated chain's lock range, between the band's middle and the span's end:
+    bisected, then confirmed by trials confirm_steps resolutions further toward the band. Where
+    one fails, the edge is bisected again between it and the nearest holding trial beyond it."""
+    made = []
+    toward_band = +1 if side.low else -1
+
+    def holds(frequency_hz):
+        return chain_holds(frequency_hz, side.ratio)
+
+    def counted(frequency_hz):
+        if len(made) >= trials:
+            raise MeasureError(f"no confirmed edge within {trials} trials")
+        verdict = bool(holds(frequency_hz))
+        made.append((frequency_hz, verdict))
+        return verdict
+
+    holding, failing, first = BAND_MIDDLE, side.far_hz, True
+    while True:
+        edge = bisect_edge(holds, holding, failing, resolution_hz, trials, check_ends=first,
+                           made=made)
+        first = False
+        failed = None
+        for steps in confirm_steps:
+            frequency_hz = edge.holding_hz + toward_band * steps * resolution_hz
+            if toward_band * (frequency_hz - BAND_MIDDLE) >= 0:
+                break
+            if not counted(frequency_hz):
+                failed = frequency_hz
+                break
+        if failed is None:
+            return edges.Edge(edge.holding_hz, edge.failing_hz, made)
+        beyond = [tried for tried, verdict in made
+                  if verdict and toward_band * (tried - failed) > 0]
+        holding = min(beyond + [BAND_MIDDLE], key=lambda tried: abs(tried - failed))
+        failing = failed
 
 
 def window_margin(model_edges, window=WINDOW):
@@ -391,7 +432,8 @@ def circuit_edge(side, predicted_hz, trial, say):
         say(f"circuit {side.name} edge trial: {edges.describe(frequency_hz, ratio, verdict)}")
         return verdict
 
-    return edges.bracket_edge(printed, predicted, side.holds_side, RESOLUTION, ratio=side.ratio)
+    return edges.bracket_edge(printed, predicted, side.holds_side, RESOLUTION, ratio=side.ratio,
+                              lowest_hz=LOWEST)
 
 
 def compare(model_edges, circuit_edges):

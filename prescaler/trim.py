@@ -1,4 +1,4 @@
-"""Trim code search at one corner: the codes that hold at both ends of the band, and their middle.
+"""Trim code search at one corner: the codes that hold at both ends of the band, and their middle in delay.
 
 Run by signoff as a command bench: `python3 -m prescaler.trim`.
 """
@@ -11,6 +11,7 @@ import re
 import sys
 import threading
 from dataclasses import dataclass
+from fractions import Fraction
 
 import numpy as np
 
@@ -26,6 +27,8 @@ STOP = 85 * NS
 JUDGE_TO = STOP - 1 * NS
 AMPLITUDE = 0.3
 CODES = tuple(range(8))
+# the DAC's base leg in units of its code step (3.75 uA against 1.25 uA)
+BASE_UNITS = 3
 TRIALS_PER_SEARCH = 3
 TRIM_PINS = ("trim2", "trim1", "trim0")
 SAVED = ("emf", "pin_in", "out") + TRIM_PINS
@@ -105,7 +108,15 @@ def bisect(holds, low_codes_hold, trials=TRIALS_PER_SEARCH):
 
 
 def middle_code(code_low, code_high):
-    return (code_low + code_high) // 2
+    """The code whose stage delay lies nearest the middle of the two bounds' delays, the lower
+    code on a tie. A stage's rise goes as one over the DAC current, BASE_UNITS plus the code, so
+    the middle code of a window sits nearer its fast end in delay, where the tt window's margin
+    to a stage armed in the tail of a pulse is only some tens of ps."""
+    def delay(code):
+        return Fraction(1, BASE_UNITS + code)
+
+    target = (delay(code_low) + delay(code_high)) / 2
+    return min(range(code_low, code_high + 1), key=lambda code: (abs(delay(code) - target), code))
 
 
 # Trial deck

@@ -107,7 +107,7 @@ def test_missing_edge_is_a_failure_row(tmp_path):
     text = written(tmp_path, found, checks).read_text()
     assert "| 150 | failed | failed | " in text
     assert "| 150 | /4 high | model | holds at 7000 MHz, the end of the span |" in text
-    assert "| 150 | /4 low | model | holds at 300 MHz, the end of the span |" in text
+    assert "| 150 | /4 low | model | holds at 200 MHz, the end of the span |" in text
     assert "| 150 | /4 high | check | no model edge to start from |" in text
     assert "| 150 | /4 high | failed | failed | | 0 |  |" in text
     table, checked, _ = amplitude.read_record(str(tmp_path / "amplitude.md"))

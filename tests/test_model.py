@@ -100,6 +100,46 @@ def test_each_edge_moves_with_its_own_block_figure(figure, changed, edge_name, r
             assert shift == 0
 
 
+class IslandChain(Chain):
+    """A chain whose /5 low edge is at 520 MHz, with an island below it that holds from 460
+    to 475 MHz, where a plain bisection from 3 GHz ends."""
+
+    def __init__(self):
+        super().__init__(wait5=1 / (520 * MHZ))
+
+    def __call__(self, frequency_hz, ratio):
+        if ratio == 5 and 460 * MHZ <= frequency_hz <= 475 * MHZ:
+            self.calls.append((frequency_hz, ratio))
+            return True
+        return super().__call__(frequency_hz, ratio)
+
+
+def test_plain_bisection_ends_in_the_island():
+    chain = IslandChain()
+    edge = model.bisect_edge(lambda frequency_hz: chain(frequency_hz, 5), model.BAND_MIDDLE,
+                             model.LOWEST)
+    assert 455 * MHZ <= edge.middle_hz <= 480 * MHZ
+
+
+def test_confirmation_lifts_the_edge_out_of_an_island():
+    chain = IslandChain()
+    edge = model.model_edge(chain, side("low", 5))
+    assert edge.failing_hz <= 520 * MHZ <= edge.holding_hz
+    assert abs(edge.holding_hz - edge.failing_hz) <= model.RESOLUTION
+    # the last three trials are the confirmations, and they hold
+    assert [verdict for _, verdict in edge.trials[-3:]] == [True, True, True]
+    assert len(edge.trials) <= model.MODEL_TRIALS
+
+
+def test_a_confirmed_edge_costs_three_trials_more_than_its_bisection():
+    chain = Chain()
+    plain = model.bisect_edge(lambda frequency_hz: chain(frequency_hz, 4), model.BAND_MIDDLE,
+                              model.LOWEST)
+    confirmed = model.model_edge(Chain(), side("low", 4))
+    assert confirmed.middle_hz == plain.middle_hz
+    assert len(confirmed.trials) == len(plain.trials) + len(model.CONFIRM_STEPS)
+
+
 def test_chain_that_holds_at_the_span_end_fails():
     chain = Chain(wait4=10 * NS)
     with pytest.raises(model.NoEdge):

@@ -329,29 +329,41 @@ def test_search_takes_lower_of_both_moduli(high4, high5):
     assert status == 0 and not problems
     assert figures["code_high"] == 5
     assert figures["code_low"] == 1
-    assert figures["code"] == 3
-    assert figures["code_error"] == 0
+    assert figures["code"] == 2
+    assert figures["code_error"] == 1
     assert figures["recorded_code"] == 3
     assert figures["vpin_mv"] == pytest.approx(298.0)
 
 
-@pytest.mark.parametrize("recorded, error", [(1, 2), (5, 2), (3, 0)])
+@pytest.mark.parametrize("recorded, error", [(0, 2), (5, 3), (2, 0)])
 def test_search_code_error_both_signs(recorded, error):
     status, figures, _, _ = run(FakeTrials(5, 6, 1, recorded))
     assert status == 0
     assert figures["code_error"] == error
 
 
-def test_search_rounds_middle_down():
+def test_search_middle_in_delay():
+    # codes 1 and 4 are 4 and 7 units: delays 1/4 and 1/7, middle 11/56, nearest 1/5
     status, figures, _, _ = run(FakeTrials(4, 7, 1))
     assert status == 0
     assert figures["code"] == 2
 
 
 def test_search_ends_of_range():
+    # delays 1/3 and 1/10, middle 13/60: code 2 (1/5) is 1/60 off, code 1 (1/4) 2/60
     status, figures, _, _ = run(FakeTrials(7, 7, 0))
     assert status == 0
-    assert (figures["code_low"], figures["code_high"], figures["code"]) == (0, 7, 3)
+    assert (figures["code_low"], figures["code_high"], figures["code"]) == (0, 7, 2)
+
+
+@pytest.mark.parametrize("low, high, code", [(0, 5, 1), (3, 7, 5), (0, 3, 1), (2, 3, 2)])
+def test_middle_code_in_delay(low, high, code):
+    assert trim.middle_code(low, high) == code
+
+
+def test_middle_code_tie_takes_lower():
+    # delays 1/3 and 1/4: middle 7/24, and both codes lie 1/24 from it
+    assert trim.middle_code(0, 1) == 0
 
 
 def test_search_equal_bounds():

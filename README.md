@@ -58,7 +58,8 @@ table is from the CI run on a clean clone of commit 85de1c3 (below).
 ## How it works
 
 Each stage cell is an inverter whose pull-up is starved by an 8 um PMOS on PBIAS and whose
-pull-down runs through a 2 um NMOS gated by INJ, the buffered input. A falling edge of an
+pull-down runs through a 2 um NMOS gated by INJ, the buffered input, drawn as two fingers on
+a shared drain so that the node under the pull-down switch stays small. A falling edge of an
 injected stage can only happen while INJ is high, so each injected stage takes one input cycle
 per output period. With MC high all five stages are injected and the ring divides by 5. With
 MC low, INJ5 is held at VDD, stage 5 switches freely, and the ring divides by 4. A weak NBIAS
@@ -86,7 +87,7 @@ schematic, tt, ss_cold and ff_hot, codes 0, 4 and 7), which the IP spends to mee
 
 The core (ring and modulus switch) is drawn by layout/core.py, a klayout.db script that
 `make layout` runs: five identical stage cells in a row between two dummy cells, the modulus
-switch under stage 5, and INJ on an H-tree to the four injected gates. It measures 602 um2
+switch under stage 5, and INJ on an H-tree to the four injected gates. It measures 659 um2
 (core.area_um2 of the CI run).
 Every row runs the core as extracted by signoff (capacitance only), inside the schematics of
 the other blocks, and signoff/core.toml holds the core's DRC, LVS and its own bench, in which
@@ -103,9 +104,13 @@ CI run the function bench on the extracted core at tt counts 125 pulse errors (3
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
 trim bench searches for it: it bisects the code for the highest one at which both moduli hold
 at 2.75 GHz and the lowest at which /4 holds at 3.25 GHz, watching each trial for 62 ns after
-the 20 ns allowed for lock, and the recorded code must be their middle. On the extracted core
-the search finds codes 0 to 3 at tt (code 1), 2 to 7 at ss_hot (4), 0 to 4 at ff_cold (2) and
-0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
+the 20 ns allowed for lock, and the recorded code must be their middle in delay: the code
+whose delay, one over the DAC current (three units of base and the code), lies nearest the
+middle of the two bounds' delays, the lower one on a tie. A stage's rise hardly quickens with
+the code near the top of the range, so the plain middle of the window lies near its fast end
+in delay, and there a stage armed in the tail of a pulse can fall in it (doc/failures.md). On the extracted
+core the search finds codes 0 to 5 at tt (code 1), 3 to 7 at ss_hot (5), 0 to 5 at ff_cold (1)
+and 0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
 (doc/failures.md). A recorded code holds at its own corner's supply and temperature. At ss no
 one code holds over the whole supply and temperature range, so the code is chosen for the
 supply and temperature as well as the process. The crossings' codes are in doc/crossings.md.
@@ -150,7 +155,9 @@ the buffer's INJ driver, whose input is one cycle of the pulse former's output r
 run of the buffer at that input frequency and amplitude. The driver is kept because INJ's
 source impedance matters when a stage arms in the tail of a pulse. Each edge is where the chain
 stops keeping its modulus over 24 output periods, bisected in log frequency to 10 MHz between
-the band's middle and 0.3 or 7 GHz. The chain runs are judged by the edge benches' judge and
+the band's middle and 0.2 or 7 GHz. Below a low edge the chain holds again in islands some
+tens of MHz wide, so the search confirms each edge by chain trials 20, 40 and 60 MHz further
+toward the band, and bisects again above one that fails. The chain runs are judged by the edge benches' judge and
 stop at their first bad period, as the circuit's trials do. The /4 high edge is the chain's fastest /4 cycle, whose
 long interval (a gated fall, two rises and stage 5's free fall) has to land in the next pulse.
 The /5 high edge is where the pulse former stops giving a pulse the chain accepts on every cycle.
@@ -285,8 +292,8 @@ no pulse from 150 mV, so the least input there is 275.5 mV, and the last lock se
 locked 38 ns after enable, because INJ's mean is still moving. At ss_hot the least input is
 168.1 mV, which is not analysed yet. The buffer's gain stage rolls off from about 100 MHz, so
 buffer_stability misses at tt and the ss corners. The trim search finds no code at ss_cold or
-at the crossing ss_cold_bcs, and the window sits low in the code range at tt (codes 0 to 3),
-ff_hot (0 to 1) and the crossings ss_hot_high (0) and ff_hot_wcs (0 to 1) (doc/crossings.md).
+at the crossing ss_cold_bcs, and the window sits low in the code range at ff_hot (codes 0 to
+1) and the crossings ss_hot_high (0 to 1) and ff_hot_wcs (0 to 1) (doc/crossings.md).
 At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the prescaler fails inside the band,
 because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV. In the second draw of
 twenty mismatch samples of the /5 chirp at tt (signoff/mismatch.toml, run with `--seed 2`),

@@ -126,8 +126,11 @@ buffer gives no INJ pulse at 3.15 GHz from 300 mV.
 
 The recorded code for each corner is selected by corner_id in the trim table of the benches.
 The trim bench bisects the codes for the highest one at which both moduli hold at 2.75 GHz
-and the lowest at which /4 holds at 3.25 GHz, and the recorded code must be the middle of
-the two.
+and the lowest at which /4 holds at 3.25 GHz. The recorded code must be their middle in
+delay, the code whose one over the DAC current (3 units of 1.25 uA plus the code) lies
+nearest the mean of the two bounds' values, the lower code on a tie. A stage's rise hardly
+quickens with the code near the top of the range, so the plain middle code would sit close to
+the fast end in time, where a stage armed in the tail of a pulse can fall a pulse early.
 
 A recorded code holds at its own corner's supply and temperature. At ss no one code holds over
 the whole supply and temperature range, so the code is chosen for the supply and temperature
@@ -239,10 +242,12 @@ dominates. Integrated from 10 kHz to 10 MHz (shaded), the curves give the bench'
 
 ![Drawn core](img/core_layout.png)
 
-The core as drawn by its klayout.db script (build/gds/core.gds at commit da23d9f), drawn
+The core as drawn by its klayout.db script (build/gds/core.gds at commit 19f9629, whose
+layout/core.py is the one in the tree), drawn
 layers only. Five identical stage cells sit in a row between two dummy cells, with the
-modulus switch under stage 5 and INJ on an H-tree to the four injected gates. The bounding box
-is 38.40 by 15.68 um, or 602 um2.
+modulus switch under stage 5 and INJ on an H-tree to the four injected gates. Each injection
+device is two 1 um fingers on a shared drain, which keeps the node between it and the
+pull-down switch small. The bounding box is 42.04 by 15.68 um, or 659 um2.
 
 ## What changed from the reference design
 

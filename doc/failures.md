@@ -410,56 +410,64 @@ sharing the machine. The budget stays open in signoff/pending. The levers left a
 the benches still at gear moving to trap, shorter trials near the edges and fewer corners for
 the edge searches, which judge only stretch rows.
 
-## A stage armed in the tail of the pulse loses /5 in a mismatch sample: not mended yet
+## A stage armed in the tail of the pulse lost /5 in a mismatch sample
 
 A second fixed-seed draw of twenty samples of the /5 chirp at tt (signoff/mismatch.toml, run
-with `--seed 2`) counts 5 pulse errors in sample 20014, five periods of 4 input cycles between
-2.89 and 3.0 GHz in the sweep, while the locked row's ten samples and 40 samples of the first
-draw hold. That sample's deck, rerun with the ring nodes saved, shows the cause. Each gated
-fall crosses half of VDD 10 to 30 ps after INJ rises, and the next stage's input rises through
-half of VDD about 70 ps later, while INJ stays above half of VDD for 108 ps at tt (124 ps in
-this sample, whose pulse former makes a long pulse). So every stage is armed inside the pulse
-that released its predecessor. Its output then shares charge with the pulldown node below its
-switch, which INJ's falling edge has left below ground, and the rest of the pulse pulls it
-down further. Once it crosses half of VDD the stage has fallen a pulse early. Stage 5 fares
-worst, because INJ5 reaches it through the switch 17 ps after INJ. Without mismatch the same
-happens from code 4 up (/5 at 2.85 GHz, 70 ns runs on copies, extracted core).
+with `--seed 2`) counted 5 pulse errors in sample 20014 on the core with a one-finger
+injection device, five periods of 4 input cycles between 2.89 and 3.0 GHz in the sweep, while
+the locked row's ten samples and 40 samples of the first draw held. That sample's deck, rerun
+with the ring nodes saved, shows the cause. Each gated fall crosses half of VDD 10 to 30 ps
+after INJ rises, and the next stage's input rises through half of VDD about 70 ps later, while
+INJ stays above half of VDD for 108 ps at tt (124 ps in this sample, whose pulse former makes
+a long pulse). So every stage is armed inside the pulse that released its predecessor. Its
+output then shares charge with the pulldown node below its switch, which INJ's falling edge
+has left below ground, and the rest of the pulse pulls it down further. Once it crosses half
+of VDD the stage has fallen a pulse early. Stage 5 fares worst, because INJ5 reaches it
+through the switch 17 ps after INJ. Without mismatch the same happened from code 4 up (/5 at
+2.85 GHz, 70 ns runs on copies, extracted core).
 
 The pulse width spreads widely over mismatch: over 40 samples of the buffer alone at tt
 (pulse_former load, 3.0 GHz, 300 mV) INJ stays above 0.6 V for 107 ps with a sigma of 6.7 ps.
 Drawing the three devices that set the delay's slow edges (XMD1N, XMD2P and XMD3N) at four
 times the area, with the same W/L, left the sigma at 6.3 ps over 30 samples.
 
-Three changes were tried on copies and are not in the design.
+The mend is in the ring and the trim search. The injection device is two 1 um fingers on a
+shared drain, 0.38 against 0.68 um2 of junction on the pulldown node, so an armed stage shares
+less charge. The stage cell is 0.52 um wider and the core 659 um2, DRC and LVS clean. The
+nominal core then holds /5 at 2.85 GHz up to code 5, and the search's window at tt grows to
+codes 0 to 5. Its middle code, 2, left sample 20001 of the same draw with 81 errors by the same
+mechanism, because a stage's rise hardly quickens with the code near the top of the range. So
+the search records the code whose delay, one over the DAC current, lies nearest the middle of
+its bounds' delays: 1 at tt, 5 at ss_hot, 1 at ff_cold and 0 at ff_hot.
 
-- The injection device as two 1 um fingers on a shared drain (0.38 against 0.68 um2 of
-  junction on the pulldown node, a stage cell 0.52 um wider, DRC and LVS clean). The nominal
-  core then held /5 at 2.85 GHz up to code 5, sample 20014 held, and the trim search's window
-  at tt grew to codes 0 to 5. Its middle code, 2, left sample 20001 of the same draw with 81
-  errors by the same mechanism, because a stage's rise hardly quickens with the code near the
-  top of the range. With the code taken at the middle of the window in delay instead (code 1),
-  all twenty samples of the draw held (`signoff run signoff/mismatch.toml --seed 2`). But the
-  low lock edges moved apart from the model's: in the model bench of `bash .ci/run` on a clean
-  clone of that version (commit 19f9629, the run stopped after its spec check) the
-  circuit's /4 low edge lay below the 0.3 GHz end of the span and its /5 low edge near 493 MHz
-  against the model's 418 MHz, past model_agreement's 50 MHz. In the circuit at 448 MHz the starved
-  rise after the long wait starts from a fully charged pull-up node, so stage 3 rose 38 ps
-  after stage 2 fell and stage 4 fell in the same pulse. Keeping the INJ pre-driver in the chain moved
-  the model's /5 low edge to 394 MHz, further off. The chain's replayed pulse at 377 MHz and the
-  circuit's INJ at 448 MHz are both 105 ps wide at half of VDD, and the circuit still lost /5
-  at 448 MHz with MC held at VDD by an ideal source in place of the flip-flop (runs on
-  copies), so neither the pulse nor the flip-flop explains the difference. With the buffer's
-  mirror fed from an ideal 10 uA of its own and the DAC's buffer leg loaded by a separate
-  diode, the same copy held /5 at 448 MHz and still lost it at 428 MHz. Much of the difference
-  is then the buffer's footer reaching the DAC through IBUF, where the chain has the mirror
-  diode alone.
+The low lock edges moved with the device, and the model's first search lost them. In the model
+bench of `bash .ci/run` on a clean clone of the first version of this mend (commit 19f9629)
+the circuit's /4 low edge lay below the 0.3 GHz end of the span, and its /5 low edge near 493
+MHz against the model's 418 MHz, past model_agreement's 50 MHz. The chain does not hold or fail
+in order of frequency below its low edge. At tt, /5, fixed-frequency chain runs held at 440
+and 450 MHz, failed at 400 to 430 and at 459 and 470 MHz, and held from 480 MHz up, and the
+circuit's trials failed at 440 and 459 MHz and held at 480 and 500 MHz (runs on copies). A
+bisection can end in such an island. In the chain at 459 MHz the armed stage's droop grows
+from one round of the ring to the next: each rise comes a little earlier (stage 4's at 86, 82
+and then 76 ps after INJ in three rounds), until stage 5's pull-up turns on during a long wait
+and the ring runs a period of 4 cycles. The model's search now confirms each edge with chain
+trials 20, 40 and 60 MHz toward the band, bisects again above a failing one, and reaches down
+to 0.2 GHz. The model bench at tt (signoff sim, extracted core) then put the edges at 284, 4208,
+452 and 4772 MHz and the circuit's at 309, 4223, 487 and 4787 MHz, so edge_error_mhz is 35,
+with the model 15 to 35 MHz below the circuit at every edge, as before the mend.
+
+An earlier note put much of the /5 low-edge difference on the buffer's footer reaching the DAC
+through IBUF, from a copy whose buffer mirror was fed by an ideal 10 uA and which held /5 at
+448 MHz. That run was 120 ns long, and its ring left /5 at about 90 ns. PBIAS's mean agreed to
+0.1 mV with and without the change, so no run shows that the footer matters.
+
+Tried and not kept:
+
+- Keeping the INJ pre-driver in the chain moved the model's /5 low edge to 394 MHz on the
+  first version of the mend, further from the circuit's.
 - Copies of the modulus switch, held in /5, in front of stages 1 to 4, so every stage sees
   INJ5's timing. In a netlist emulation on the extracted core their junctions and the gates
-  behind them loaded INJ so that its peak fell to 0.94 V and its pulse to 87 ps at tt, and three of twelve samples of the draw ran
-  /6 or /10 from pulses that no longer reached VDD.
+  behind them loaded INJ so that its peak fell to 0.94 V and its pulse to 87 ps at tt, and
+  three of twelve samples of the draw ran /6 or /10 from pulses that no longer reached VDD.
 - A stronger switch (2 and 4 um, two fingers) cut INJ5's lag only from 17 to 12.5 ps in the
   pulse_former load, and lowered INJ's peak from 1.17 to 1.14 V.
-
-The row chirp_div5_draw stays in signoff/pending. A mend has to move each stage's arming out
-of the pulse's tail by some tens of ps at tt, for example by a narrower pulse at tt and ff
-with ss_cold's kept, and keep the model's low edges with the circuit's.
