@@ -52,7 +52,7 @@ power-codes: layout
 	python3 -m prescaler.power_codes --run build/signoff/s_jitter_tt/spec/jitter/tt --output doc/power_codes.md
 
 # the model's lock edges at tt from 150 to 450 mV and four high edges by transistors, around the
-# model bench's run folder, into doc/amplitude.md (about 25 CPU minutes for the bench, 65 for the sweep)
+# model bench's run folder, into doc/amplitude.md (about 25 CPU minutes for the bench, 96 for the sweep)
 amplitude: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/s_model_tt
 	python3 -m prescaler.amplitude --run build/signoff/s_model_tt/spec/model/tt --output doc/amplitude.md

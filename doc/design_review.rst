@@ -138,7 +138,7 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - trim at every corner; chirp4, chirp5; chirps with the code one step off (``make
        offcode``, doc/offcode.md)
      - trim and chirps at every corner; off-code chirps at tt on the extracted core, no
-       errors at codes 0 and 2, both inside the search's window of 0 to 3
+       errors at codes 0 and 2, both inside the search's window of 0 to 5
    * - 15
      - The revised bench table came to about 175 CPU minutes, over the 150 budgeted.
      - serious

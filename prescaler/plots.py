@@ -274,12 +274,13 @@ def lock_amplitude(record, output):
             failed.setdefault(level, []).append(f"check /{side.ratio} {side.name}")
     for level, names in failed.items():
         if names:
-            axis.annotate("failed: " + ", ".join(names), (level, 320), fontsize=6, rotation=90,
+            axis.annotate("failed: " + ", ".join(names), (level, 220), fontsize=6, rotation=90,
                           va="bottom", ha="right")
 
     axis.set_yscale("log")
-    axis.set_ylim(300, 8000)
-    ticks = (300, 500, 1000, 2000, 3000, 5000, 8000)
+    # from the model's span end, 0.2 GHz, so the /4 low edge near 0.28 GHz shows
+    axis.set_ylim(model.LOWEST / 1e6, 8000)
+    ticks = (200, 300, 500, 1000, 2000, 3000, 5000, 8000)
     axis.set_yticks(ticks, [str(tick) for tick in ticks])
     axis.minorticks_off()
     axis.set_xlabel("pin amplitude (mV)", fontsize=8)

@@ -159,11 +159,11 @@ total equals the power row's figure.
 
 | block | /4 | /5 |
 |---|---|---|
-| inbuf | 0.465 | 0.490 |
+| inbuf | 0.469 | 0.495 |
 | trimdac, with IREF | 0.034 | 0.034 |
-| core | 0.065 | 0.051 |
+| core | 0.065 | 0.052 |
 | outbuf | 0.047 | 0.037 |
-| total | 0.610 | 0.612 |
+| total | 0.614 | 0.617 |
 
 Most of the power is the input buffer's, and most of that is its INJ driver, which charges
 the injection gates, the modulus switch and the wire once per input cycle.
@@ -172,10 +172,10 @@ the injection gates, the modulus switch and the wire once per input cycle.
 
 Supply power against trim code at tt, 3.0 GHz and 300 mV, both moduli, from the power-codes
 record (ngspice runs of the power bench's stimulus at codes 0 to 7 around the jitter bench's
-run folder, tt, commit da23d9f, extracted core in schematic blocks). An open marker is a
-modulus that did not hold lock at that code. /5 slips from code 4 up, as the ring runs too
-fast for it, which agrees with the trim search's window of codes 0 to 3 at tt. The power
-stays under the 0.7 mW limit at every code.
+run folder, tt, commit 7c20f0a, extracted core in schematic blocks). An open marker is a
+modulus that did not hold lock at that code. /5 slips at code 7, as the ring runs too fast
+for it. The trim search's window at tt ends at code 5, where its /5 trial is at 2.75 GHz and
+these runs are at 3.0 GHz. The power stays under the 0.7 mW limit at every code.
 
 ## Lock range at each corner
 
@@ -208,29 +208,30 @@ pulses dropped by the pulse former at 3.24 GHz.
 
 Lock range of both moduli against the amplitude at the pin, from 150 to 450 mV at tt and
 1.2 V with the recorded code. The lines are the model's edges from block runs of the gated
-chain with the extracted core, taken from a model bench run of commit 8c110bc, swept at commit
-05b02b0 and listed in the amplitude record. The crosses are the circuit's high edges at 150 and
+chain with the extracted core, taken from a model bench run and swept at commit 7c20f0a, and
+listed in the amplitude record. The crosses are the circuit's high edges at 150 and
 450 mV, bracketed from the model's by trials of the whole IP (extracted core in schematic
 blocks).
 
 The band stays far inside the lock range at every amplitude. The low edges move by at most
-81 MHz, but the high edges come down as the amplitude falls, /5's from 4780 MHz at 300 mV to
-4078 MHz at 150 mV, so at the specification's least input the nearest edge is /4's at
-4051 MHz, 0.9 GHz above the band. The circuit agrees with the model within 15 MHz at three of
-the checks, and its /5 high edge at 450 mV lies 55 MHz below the model's.
+49 MHz, and not steadily with amplitude, but the high edges come down as the amplitude falls,
+/5's from 4772 MHz at 300 mV to 4071 MHz at 150 mV, so at the specification's least input the
+nearest edge is /4's at 4024 MHz, 0.87 GHz above the band. The circuit agrees with the model
+within 25 MHz at three of the checks, and its /5 high edge at 450 mV lies 65 MHz below the
+model's.
 
 ## Waveforms and noise
 
 ![OUT and the input at tt, /4 and /5](img/waveform_tt.png)
 
 OUT at the flip-flop's clock pin and the source's EMF (309 mV peak, which put 307 mV on the pin),
-four output periods of each modulus at 3.0 GHz. Function bench, tt, commit 05b9a2c, one
+four output periods of each modulus at 3.0 GHz. Function bench, tt, commit 7c20f0a, one
 `signoff sim` run, extracted core in schematic blocks.
 
 ![Phase noise of the locked output at tt](img/phase_noise_tt.png)
 
 Phase noise of the locked output at 3.0 GHz in, both moduli, rebuilt from the files of the
-jitter bench's run (tt, commit da23d9f) with the phase-noise part of the model. This is a
+jitter bench's run (tt, commit 7c20f0a) with the phase-noise part of the model. This is a
 model estimate: the noise comes from .noise of the buffer, a copy of its first squarer and
 one stage cell (schematics), and the slopes at the crossings from a transient of the IP with
 the extracted core at /5. The dashed curves are the ring's share, high-passed by the locking
@@ -242,8 +243,7 @@ dominates. Integrated from 10 kHz to 10 MHz (shaded), the curves give the bench'
 
 ![Drawn core](img/core_layout.png)
 
-The core as drawn by its klayout.db script (build/gds/core.gds at commit 19f9629, whose
-layout/core.py is the one in the tree), drawn
+The core as drawn by its klayout.db script (build/gds/core.gds at commit 7c20f0a), drawn
 layers only. Five identical stage cells sit in a row between two dummy cells, with the
 modulus switch under stage 5 and INJ on an H-tree to the four injected gates. Each injection
 device is two 1 um fingers on a shared drain, which keeps the node between it and the

@@ -438,7 +438,10 @@ nominal core then holds /5 at 2.85 GHz up to code 5, and the search's window at 
 codes 0 to 5. Its middle code, 2, left sample 20001 of the same draw with 81 errors by the same
 mechanism, because a stage's rise hardly quickens with the code near the top of the range. So
 the search records the code whose delay, one over the DAC current, lies nearest the middle of
-its bounds' delays: 1 at tt, 5 at ss_hot, 1 at ff_cold and 0 at ff_hot.
+its bounds' delays: 1 at tt, 5 at ss_hot, 1 at ff_cold and 0 at ff_hot. On the tree of commit
+7c20f0a the twenty samples of the second draw hold with no error (`signoff sim
+signoff/mismatch.toml chirp5 --corner tt --samples 20 --seed 2`), and so do thirty samples
+each of chirp4 and chirp5 at tt from a third draw (`--samples 30 --seed 3`).
 
 The low lock edges moved with the device, and the model's first search lost them. In the model
 bench of `bash .ci/run` on a clean clone of the first version of this mend (commit 19f9629)

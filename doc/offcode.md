@@ -1,4 +1,4 @@
-Written by prescaler/offcode.py (`make offcode`) on 2026-12-24.
+Written by prescaler/offcode.py (`make offcode`) on 2026-12-25.
 
 # Chirps with the trim code one step off
 
@@ -6,7 +6,7 @@ Each row is one `signoff sim` of a chirp bench at tt on a copy of the project wh
 
 | code | bench | errors | duty_worst_pct | vpin_mv |
 |---|---|---|---|---|
-| 0 | chirp4 | 0 | 52.184 | 306.58 |
-| 0 | chirp5 | 0 | 51.396 | 306.23 |
-| 2 | chirp4 | 0 | 58.851 | 306.52 |
-| 2 | chirp5 | 0 | 53.985 | 306.67 |
+| 0 | chirp4 | 0 | 51.75 | 306.53 |
+| 0 | chirp5 | 0 | 51.211 | 305.3 |
+| 2 | chirp4 | 0 | 58.534 | 306.19 |
+| 2 | chirp5 | 0 | 53.775 | 306.57 |
