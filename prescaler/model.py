@@ -99,6 +99,19 @@ SIDES = (
 )
 
 
+def counted(holds, made, trials, complaint):
+    """holds(frequency_hz), with each trial appended to made as (Hz, holds), and complaint
+    raised once made holds trials of them."""
+    def tried(frequency_hz):
+        if len(made) >= trials:
+            raise MeasureError(complaint)
+        verdict = bool(holds(frequency_hz))
+        made.append((frequency_hz, verdict))
+        return verdict
+
+    return tried
+
+
 def bisect_edge(holds, holding_hz, failing_hz, resolution_hz=RESOLUTION, trials=MODEL_TRIALS,
                 check_ends=True, made=None):
     """The edge between a holding and a failing frequency, bisected in log f until the two lie
@@ -106,13 +119,7 @@ def bisect_edge(holds, holding_hz, failing_hz, resolution_hz=RESOLUTION, trials=
     search only if no trial inside held or failed. Returns an edges.Edge; trials are (Hz,
     holds), appended to made when it is given, and trials counts them all."""
     made = [] if made is None else made
-
-    def tried(frequency_hz):
-        if len(made) >= trials:
-            raise MeasureError(f"no edge within {trials} trials")
-        verdict = bool(holds(frequency_hz))
-        made.append((frequency_hz, verdict))
-        return verdict
+    tried = counted(holds, made, trials, f"no edge within {trials} trials")
 
     holding, failing = holding_hz, failing_hz
     while abs(holding - failing) > resolution_hz:
@@ -149,12 +156,7 @@ def model_edge(chain_holds, side, resolution_hz=RESOLUTION, trials=MODEL_TRIALS,
     def holds(frequency_hz):
         return chain_holds(frequency_hz, side.ratio)
 
-    def counted(frequency_hz):
-        if len(made) >= trials:
-            raise MeasureError(f"no confirmed edge within {trials} trials")
-        verdict = bool(holds(frequency_hz))
-        made.append((frequency_hz, verdict))
-        return verdict
+    confirmed = counted(holds, made, trials, f"no confirmed edge within {trials} trials")
 
     holding, failing, first = BAND_MIDDLE, side.far_hz, True
     while True:
@@ -166,7 +168,7 @@ def model_edge(chain_holds, side, resolution_hz=RESOLUTION, trials=MODEL_TRIALS,
             frequency_hz = edge.holding_hz + toward_band * steps * resolution_hz
             if toward_band * (frequency_hz - BAND_MIDDLE) >= 0:
                 break
-            if not counted(frequency_hz):
+            if not confirmed(frequency_hz):
                 failed = frequency_hz
                 break
         if failed is None:

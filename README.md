@@ -32,20 +32,20 @@ From `signoff run signoff/prescaler.toml` on 2026-12-25 (`make test`). The tt fi
 | chirp_div4_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | ss_cold | schematic | missed, pending |
-| sensitivity_div5 | at most 150 mV | 79.8 | 275.5 | ss_cold | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 56.6235 | 61.4593 | ff_cold | schematic | met |
-| duty_div5 | at least 35, at most 65 % | 53.0679 | 54.929 | ff_cold | schematic | met |
+| sensitivity_div5 | at most 150 mV | 79.88 | 275.5 | ss_cold | schematic | missed, pending |
+| duty_div4 | at least 35, at most 65 % | 56.2508 | 59.0375 | ff_cold | schematic | met |
+| duty_div5 | at least 35, at most 65 % | 52.8674 | 53.9018 | ff_hot | schematic | met |
 | mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
-| lock_time | at most 20 ns | 4.1834 | 38 | ss_cold | schematic | missed, pending |
-| power | at most 0.7 mW | 0.612333 | 0.612333 | tt | schematic | met |
-| buffer_startup | at most 10 ns | 3.40076 | 7.69351 | ff_hot | schematic | met |
+| lock_time | at most 20 ns | 4.72184 | 38 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.617034 | 0.617034 | tt | schematic | met |
+| buffer_startup | at most 10 ns | 3.39911 | 7.68218 | ff_hot | schematic | met |
 | buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
 | model_agreement | at most 50 MHz | 35 | 35 | tt | schematic | met |
-| jitter | at most 1 ps rms (stretch) | 0.3777 | 0.6814 | ff_hot | schematic | stretch, printed only |
+| jitter | at most 1 ps rms (stretch) | 0.3777 | 0.6602 | ff_hot | schematic | stretch, printed only |
 | wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | ss_cold | schematic | stretch, printed only |
 | wide_lock_div5 | at least 0 MHz (stretch) | 200 | -140 | ss_cold | schematic | stretch, printed only |
 | trim_recorded | at most 0 codes | 0 | no value at ss_cold |  | schematic | missed, pending |
-| model_window | at least 0 MHz | 1071.11 | 1071.11 | tt | schematic | met |
+| model_window | at least 0 MHz | 958.201 | 958.201 | tt | schematic | met |
 
 <!-- end of results -->
 
@@ -58,7 +58,7 @@ samples of a second draw of the /5 chirp (`--seed 2`), and a third draw of thirt
 of chirp4 and chirp5 at tt (`signoff sim signoff/prescaler.toml chirp4 --corner tt --samples 30
 --seed 3`, and chirp5 the same, on the tree of commit 7c20f0a, not in CI) gave no pulse error
 in any sample, with duty_worst_pct from 54.6 to 57.2 % at /4 and 51.9 to 53.5 % at /5. The
-table is from the CI run on a clean clone of commit 85de1c3 (below).
+table is from the CI run on a clean clone of commit 3ede972 (below).
 
 ## How it works
 
@@ -153,8 +153,8 @@ The lock-range model (prescaler/model.py) gives the four lock edges from block r
 the recorded code, and the model bench holds them against the whole circuit. A pulse can only
 hold a fall back, never hasten it, so the pull is one-sided and each edge has its own cause.
 Adler's symmetric range about N times the ring's own frequency does not apply. The plain
-ring (INJ held high, extracted core, model bench of the CI run of 9aae3d2) runs at 1369 MHz,
-which puts N f0 at 5.5 GHz for /4 and 6.8 GHz for /5, above both high edges. The block that sets every
+ring (INJ held high, extracted core, model bench of the CI run of 3ede972) runs at 1349 MHz,
+which puts N f0 at 5.4 GHz for /4 and 6.7 GHz for /5, above both high edges. The block that sets every
 edge is the gated chain: the drawn core, biased by the DAC at the recorded code and driven by
 the buffer's INJ driver, whose input is one cycle of the pulse former's output replayed from a
 run of the buffer at that input frequency and amplitude. The driver is kept because INJ's
@@ -170,16 +170,19 @@ Each low edge is the longest wait that an armed stage survives. Its node shares 
 pull-down at arming and droops, and its successor, held low only by the leak, flips early.
 Then the bench brackets the circuit's edge from the model's prediction with the trials of the
 edge benches, to 10 MHz, and prints edge_error_mhz, the worst difference. In the
-CI run of commit 9aae3d2 (tt, extracted core) the model gave 396 to 4321 MHz at /4 and 728 to
-4780 MHz at /5, and the circuit 411 to 4356 MHz and 753 to 4805 MHz, so edge_error_mhz was
+CI run of commit 3ede972 (tt, extracted core) the model gave 284 to 4208 MHz at /4 and 452 to
+4772 MHz at /5, and the circuit 309 to 4223 MHz and 487 to 4787 MHz, so edge_error_mhz was
 35 MHz, with the model 15 to 35 MHz below the circuit at every edge.
 The model row model_window holds the model's margin beyond 2.75 to 3.25 GHz, the window that
-the trim search keeps at the recorded code, at 0 MHz or more (1071 MHz in that run). The
+the trim search keeps at the recorded code, at 0 MHz or more (958 MHz in that run). The
 planted fault reference_units draws the DAC's reference diode with half its units, so every
 leg doubles. In the faults check of that CI run the patched trim search recorded code 0 at tt
-(code_error 1), and the model put the /5 low edge at 2970 MHz, so window_margin_mhz came out
-at -220 MHz and the entry on model_window caught the fault. The entry on trim_recorded counts
-as no catch, because that row misses at ss_cold without the fault too (signoff/pending).
+and ff_cold and 4 at ss_hot (code_error 1 each) and found no code at ff_hot. The entry on
+trim_recorded counts as no catch, because that row misses at ss_cold without the fault too,
+and the entry on model_window is not caught on the two-finger core: the model's chain ran
+faster (plain ring at 1670 MHz, /4 edges at 1014 and 5015 MHz, /5 high edge at 5447 MHz), and
+its /5 low search found no confirmed edge within 24 trials, holding and failing in islands from
+1.4 to 1.8 GHz, so model_window had no value (both in signoff/pending).
 
 ## Use
 
@@ -228,13 +231,18 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 85de1c3 with an empty HOME, 8 cores,
-2026-12-25) took 2,811 s of wall time and 333 CPU minutes, against a budget of 30 minutes and
-150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
-for signoff/prescaler.toml and signoff/mismatch.toml and SIGNOFF PASS for signoff/core.toml,
-with every row of prescaler.toml at the value of the run of commit 9aae3d2. Against that run,
-2,141 s and 262 CPU minutes, it adds signoff/mismatch.toml, whose spec check of chirp5 at tt
-and over the twenty samples of the second draw took 517 s of the wall time. A CI run of commit e9a1428,
+The last CI run (`bash .ci/run` on a clean clone of commit 3ede972 with an empty HOME, 8 cores,
+2026-12-25) took 3,445 s of wall time and 360 CPU minutes, against a budget of 30 minutes and
+150 CPU minutes, so it is over both (ci-budget in signoff/pending); a model bench run on a
+copy shared the machine for its last 20 minutes. It ended in SIGNOFF FAIL for
+signoff/prescaler.toml, because the fault reference_units_model was not caught and was not yet
+in signoff/pending, SIGNOFF PASS for signoff/core.toml and signoff/mismatch.toml. Its spec
+check took 2,160 s, its faults check 566 s and the spec check of signoff/mismatch.toml 619 s.
+Against the run of commit 85de1c3, 2,811 s and 333 CPU minutes, the model bench's searches
+reach down to 0.2 GHz and confirm each edge with three more chain runs. That run added
+signoff/mismatch.toml to the run of commit 9aae3d2, 2,141 s and 262 CPU minutes, and its spec
+check of chirp5 at tt and over the twenty samples of the second draw took 517 s of the wall
+time. A CI run of commit e9a1428,
 which changes only a comment and a test, gave the same value in every row in 2,046 s and 247
 CPU minutes. The one before it, of commit
 b717d1c, whose faults check failed on a layout build, took 2,182 s and 267 CPU minutes. Against
@@ -258,9 +266,10 @@ and stops at an odd multiple of 10 ps. The lock bench runs at gear 1e-4 (bench/e
 Under trap 3e-4 at tt the second output period of its first /5 segment is 5.50 input cycles,
 on the lock measure's half-cycle bound, so t_lock_ns moved by one output period, 4.72 ns
 against 4.18 ns at gear 1e-4 (doc/tolerance.md). Single runs of the lock bench at tt on
-scratch copies of the harness, not kept, gave 4.18 ns at gear 1e-5 and 1e-6 and at trap 1e-5.
+scratch copies of the harness, not kept, gave 4.18 ns at gear 1e-5 and 1e-6 and at trap 1e-5. On the
+two-finger core the lock bench at gear 1e-4 gives 4.72 ns at tt as well (CI run of 3ede972).
 At ss_cold the lock bench's last segment is not locked within its 38 ns at gear 1e-4 in the
-last CI run, because the ring's first output edge comes 27.7 ns after enable, while trap 3e-4
+last CI run, because the ring's first output edge comes 27.6 ns after enable, while trap 3e-4
 locked it in 20.2 ns in the run of 3541bdb. The start-up there moves with the integration
 because the buffer's gain stage sits near threshold.
 
@@ -279,15 +288,16 @@ because the buffer's gain stage sits near threshold.
 | core_div (signoff/core.toml) | 3 | 146 ns | 56 s (139 s) |
 | edges4, edges5 | 5 each | 4 to 8 trials of up to 52 ns | 100 to 120 s, single runs |
 | jitter | 5 | 16 ns and .noise | 13 to 15 s, single runs |
-| model | 1 at tt, 1 under the reference_units fault | 34 buffer runs of 32 ns and three input cycles, 31 chain runs and 18 trials | 19.4 min, single run |
+| model | 1 at tt, 1 under the reference_units fault | 45 buffer runs of 32 ns and three input cycles, 42 chain runs and 21 trials (CI run of 3ede972, tt) | 19.4 min, single run |
 | trim under reference_units | 5 | as trim | as trim |
 
 The CPU figures are single `signoff sim` runs at tt from doc/tolerance.md of commit 155e47f,
 with several runs sharing the machine, so they grow with its load. Those of the edge, jitter
 and model benches are from single `signoff sim` runs at tt while they were built; the model's
-is of commit 960cfaf, with the amplitude sweep sharing the machine. Those of core_div are from
-one run of the change that moved it to trap. At the last run's 333 CPU minutes a machine of 2 cores would need about 170 minutes,
-over the 120-minute CI limit.
+is of commit 960cfaf, with the amplitude sweep sharing the machine, before its searches
+reached 0.2 GHz and confirmed each edge. Those of core_div are from one run of the change that
+moved it to trap. At the last run's 360 CPU minutes a machine of 2 cores would need about 180
+minutes, over the 120-minute CI limit.
 
 ## Known limits
 
@@ -309,7 +319,8 @@ edges, which it does not check, do not move steadily with amplitude (doc/amplitu
 low edge the lock is marginal over some tens of MHz, where trials fail late and not in order
 of frequency, so a low edge moves by that much between runs that bracket it from different
 predictions. The reference_units fault's entry on trim_recorded counts as no catch while that
-row misses at ss_cold, and CI runs over its budget (signoff/pending).
+row misses at ss_cold, its entry on model_window is not caught on the two-finger core, and CI
+runs over its budget (signoff/pending).
 Every open item is in signoff/pending with its figure and reason, and each design failure met
 so far is in doc/failures.md.
 

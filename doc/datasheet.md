@@ -2,7 +2,7 @@
 
 The prescaler divides the 2.85 to 3.15 GHz output of the synthesizer's static divide-by-8 by 4
 or by 5 and clocks the modulus-control flip-flop of the pulse-swallow counters. It is built
-from sg13_lv devices, runs from 1.08 to 1.32 V and draws 0.61 mW at tt, 1.2 V and 3.0 GHz.
+from sg13_lv devices, runs from 1.08 to 1.32 V and draws 0.62 mW at tt, 1.2 V and 3.0 GHz.
 
 The divider is an injection-locked ring of five identical current-starved stages. The input
 buffer turns the input sine into a short pulse, INJ, once per input cycle. INJ drives an NMOS
@@ -86,7 +86,7 @@ Stretch rows gate nothing.
 
 <!-- rows: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 85de1c3, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 3ede972, written on 2026-12-25.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -97,20 +97,20 @@ From the values file and logs of `signoff run signoff/prescaler.toml` at commit 
 | chirp_div4_mismatch | at most 0 pulses | 10 samples, worst 0 | not run | not run | not run | not run | met | chirp4 | extracted core, other blocks schematic |
 | chirp_div5_mismatch | at most 0 pulses | 10 samples, worst 0 | not run | not run | not run | not run | met | chirp5 | extracted core, other blocks schematic |
 | sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | 168.1 | 79.86 | 121.3 | missed | sens4 | extracted core, other blocks schematic |
-| sensitivity_div5 | at most 150 mV | 79.8 | 275.5 | 168.1 | 79.86 | 121.3 | missed | sens5 | extracted core, other blocks schematic |
-| duty_div4 | at least 35, at most 65 % | 56.62 | 53.48 | 53.16 | 61.46 | 59.01 | met | chirp4 | extracted core, other blocks schematic |
-| duty_div5 | at least 35, at most 65 % | 53.07 | 51.9 | 51.88 | 54.93 | 54.02 | met | chirp5 | extracted core, other blocks schematic |
+| sensitivity_div5 | at most 150 mV | 79.88 | 275.5 | 168.1 | 79.86 | 121.3 | missed | sens5 | extracted core, other blocks schematic |
+| duty_div4 | at least 35, at most 65 % | 56.25 | 53.1 | 53.33 | 59.04 | 58.81 | met | chirp4 | extracted core, other blocks schematic |
+| duty_div5 | at least 35, at most 65 % | 52.87 | 51.62 | 51.82 | 53.86 | 53.9 | met | chirp5 | extracted core, other blocks schematic |
 | mc_response | at most 0 periods | 0 | 0 | 0 | 0 | 0 | met | mc | extracted core, other blocks schematic |
-| lock_time | at most 20 ns | 4.183 | 38 | 14.17 | 4.516 | 6.401 | missed | lock | extracted core, other blocks schematic |
-| power | at most 0.7 mW | 0.6123 | not run | not run | not run | not run | met | power | extracted core, other blocks schematic |
-| buffer_startup | at most 10 ns | 3.401 | 5.152 | 6.194 | 2.062 | 7.694 | met | startup | extracted core, other blocks schematic |
+| lock_time | at most 20 ns | 4.722 | 38 | 14.17 | 4.536 | 6.406 | missed | lock | extracted core, other blocks schematic |
+| power | at most 0.7 mW | 0.617 | not run | not run | not run | not run | met | power | extracted core, other blocks schematic |
+| buffer_startup | at most 10 ns | 3.399 | 5.151 | 6.193 | 2.072 | 7.682 | met | startup | extracted core, other blocks schematic |
 | buffer_stability | at most 1 dB | 1.695 | 5.239 | 3.629 | 0.2673 | 0.2214 | missed | stability | extracted core, other blocks schematic |
 | model_agreement | at most 50 MHz | 35 | not run | not run | not run | not run | met | model | model |
-| jitter | at most 1 ps rms (stretch) | 0.3777 | 0.1121 | 0.2672 | 0.337 | 0.6814 | stretch, met | jitter | model |
-| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | 200 | 200 | 200 | stretch, missed | edges4 | extracted core, other blocks schematic |
+| jitter | at most 1 ps rms (stretch) | 0.3777 | 0.1129 | 0.2572 | 0.4553 | 0.6602 | stretch, met | jitter | model |
+| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | 180 | 200 | 200 | stretch, missed | edges4 | extracted core, other blocks schematic |
 | wide_lock_div5 | at least 0 MHz (stretch) | 200 | -140 | 200 | 200 | 200 | stretch, missed | edges5 | extracted core, other blocks schematic |
 | trim_recorded | at most 0 codes | 0 | no value | 0 | 0 | 0 | missed | trim | extracted core, other blocks schematic |
-| model_window | at least 0 MHz | 1071 | not run | not run | not run | not run | met | model | model |
+| model_window | at least 0 MHz | 958.2 | not run | not run | not run | not run | met | model | model |
 
 <!-- end of rows -->
 
@@ -138,14 +138,14 @@ as well as the process. The codes of the crossings are in the crossings record.
 
 <!-- trim: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 85de1c3, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 3ede972, written on 2026-12-25.
 
 | corner | corner_id | recorded code | codes that hold | middle | note |
 |---|---|---|---|---|---|
-| tt | 0 | 1 | 0 to 3 | 1 |  |
+| tt | 0 | 1 | 0 to 5 | 1 |  |
 | ss_cold | 1 | 7 | none at 3.25 GHz, up to 7 at 2.75 GHz |  | /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range |
-| ss_hot | 2 | 4 | 2 to 7 | 4 |  |
-| ff_cold | 3 | 2 | 0 to 4 | 2 |  |
+| ss_hot | 2 | 5 | 3 to 7 | 5 |  |
+| ff_cold | 3 | 1 | 0 to 5 | 1 |  |
 | ff_hot | 4 | 0 | 0 to 1 | 0 |  |
 
 <!-- end of trim -->
@@ -185,13 +185,13 @@ bound with the modulus still locked.
 
 <!-- lock range: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 85de1c3, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 3ede972, written on 2026-12-25.
 
 | corner | /4 low (MHz) | /4 high (MHz) | /5 low (MHz) | /5 high (MHz) |
 |---|---|---|---|---|
 | tt | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
 | ss_cold | 2500 or lower | 3160 | 2500 or lower | 3160 |
-| ss_hot | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
+| ss_hot | 2500 or lower | 3480 | 2500 or lower | 3500 or higher |
 | ff_cold | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
 | ff_hot | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
 
@@ -288,6 +288,6 @@ The output and its load. OUT drives one sg13g2_dfrbp_1, the flip-flop that drive
 taken at stage 1 so that a modulus change launched by OUT has most of a period to reach the
 switch.
 
-Power. The IP draws 0.61 mW against the reference's 0.22 mW, for which the survey does not
+Power. The IP draws 0.62 mW against the reference's 0.22 mW, for which the survey does not
 say which blocks it covers. The core takes 0.05 to 0.065 mW of it, and the input buffer 0.47
-to 0.49 mW, most of it in the driver that makes a full-swing INJ pulse from 300 mV at the pin.
+to 0.50 mW, most of it in the driver that makes a full-swing INJ pulse from 300 mV at the pin.

@@ -459,6 +459,19 @@ to 0.2 GHz. The model bench at tt (signoff sim, extracted core) then put the edg
 452 and 4772 MHz and the circuit's at 309, 4223, 487 and 4787 MHz, so edge_error_mhz is 35,
 with the model 15 to 35 MHz below the circuit at every edge, as before the mend.
 
+The mend cost a planted fault its catch. reference_units draws the DAC's reference diode with
+half its units, so every leg doubles, and on the one-finger core the model then put its /5 low
+edge at 2970 MHz, inside the trim window, which failed model_window. In the faults check of
+the CI run of commit 3ede972 the model's chain under the fault ran faster (plain ring at 1670
+against 1349 MHz, /4 edges at 1014 and 5015 MHz, /5 high edge at 5447 MHz), and its /5 low
+search held and failed in islands from 1.4 to 1.8 GHz and found no confirmed edge within its
+24 trials, so model_window had no value and the fault counted as not caught. Its first
+bisection had ended near 1.49 GHz, so the wider /5 range of the two-finger device, not the
+confirmation, keeps this fault out of the window. A reference drawn with sixteen units, every
+leg at half current, put the model's /5 high edge at 3.2 GHz, inside the window, but /4 failed
+at 3 GHz and both low edges held at 0.2 GHz, so the model bench gave no value either (a run on
+a copy, not kept as a fault). The entry stays in signoff/pending.
+
 An earlier note put much of the /5 low-edge difference on the buffer's footer reaching the DAC
 through IBUF, from a copy whose buffer mirror was fed by an ideal 10 uA and which held /5 at
 448 MHz. That run was 120 ns long, and its ring left /5 at about 90 ns. PBIAS's mean agreed to
