@@ -58,7 +58,8 @@ samples of a second draw of the /5 chirp (`--seed 2`), and a third draw of thirt
 of chirp4 and chirp5 at tt (`signoff sim signoff/prescaler.toml chirp4 --corner tt --samples 30
 --seed 3`, and chirp5 the same, on the tree of commit 7c20f0a, not in CI) gave no pulse error
 in any sample, with duty_worst_pct from 54.6 to 57.2 % at /4 and 51.9 to 53.5 % at /5. The
-table is from the CI run on a clean clone of commit 3ede972 (below).
+table is from the CI run on a clean clone of commit 9f7b4c0 (below), whose rows have the values
+of the run of 3ede972.
 
 ## How it works
 
@@ -231,13 +232,15 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 3ede972 with an empty HOME, 8 cores,
-2026-12-25) took 3,445 s of wall time and 360 CPU minutes, against a budget of 30 minutes and
-150 CPU minutes, so it is over both (ci-budget in signoff/pending); a model bench run on a
-copy shared the machine for its last 20 minutes. It ended in SIGNOFF FAIL for
-signoff/prescaler.toml, because the fault reference_units_model was not caught and was not yet
-in signoff/pending, SIGNOFF PASS for signoff/core.toml and signoff/mismatch.toml. Its spec
-check took 2,160 s, its faults check 566 s and the spec check of signoff/mismatch.toml 619 s.
+The last CI run (`bash .ci/run` on a clean clone of commit 9f7b4c0 with an empty HOME, 8 cores,
+2026-12-25) took 2,906 s of wall time and 315 CPU minutes, against a budget of 30 minutes and
+150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
+for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml and signoff/mismatch.toml.
+Its spec check took 1,923 s, its faults check 524 s and the spec check of
+signoff/mismatch.toml 377 s. The run of commit 3ede972 before it, with a model bench run on a
+copy sharing the machine for its last 20 minutes, took 3,445 s and 360 CPU minutes and ended
+in SIGNOFF FAIL for prescaler.toml, because reference_units_model was not caught and was not
+yet in signoff/pending.
 Against the run of commit 85de1c3, 2,811 s and 333 CPU minutes, the model bench's searches
 reach down to 0.2 GHz and confirm each edge with three more chain runs. That run added
 signoff/mismatch.toml to the run of commit 9aae3d2, 2,141 s and 262 CPU minutes, and its spec
@@ -296,7 +299,7 @@ with several runs sharing the machine, so they grow with its load. Those of the 
 and model benches are from single `signoff sim` runs at tt while they were built; the model's
 is of commit 960cfaf, with the amplitude sweep sharing the machine, before its searches
 reached 0.2 GHz and confirmed each edge. Those of core_div are from one run of the change that
-moved it to trap. At the last run's 360 CPU minutes a machine of 2 cores would need about 180
+moved it to trap. At the last run's 315 CPU minutes a machine of 2 cores would need about 160
 minutes, over the 120-minute CI limit.
 
 ## Known limits

@@ -86,7 +86,7 @@ Stretch rows gate nothing.
 
 <!-- rows: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 3ede972, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9f7b4c0, written on 2026-12-25.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ as well as the process. The codes of the crossings are in the crossings record.
 
 <!-- trim: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 3ede972, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9f7b4c0, written on 2026-12-25.
 
 | corner | corner_id | recorded code | codes that hold | middle | note |
 |---|---|---|---|---|---|
@@ -185,7 +185,7 @@ bound with the modulus still locked.
 
 <!-- lock range: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 3ede972, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9f7b4c0, written on 2026-12-25.
 
 | corner | /4 low (MHz) | /4 high (MHz) | /5 low (MHz) | /5 high (MHz) |
 |---|---|---|---|---|

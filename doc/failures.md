@@ -450,12 +450,14 @@ MHz against the model's 418 MHz, past model_agreement's 50 MHz. The chain does n
 in order of frequency below its low edge. At tt, /5, fixed-frequency chain runs held at 440
 and 450 MHz, failed at 400 to 430 and at 459 and 470 MHz, and held from 480 MHz up, and the
 circuit's trials failed at 440 and 459 MHz and held at 480 and 500 MHz (runs on copies). A
-bisection can end in such an island. In the chain at 459 MHz the armed stage's droop grows
-from one round of the ring to the next: each rise comes a little earlier (stage 4's at 86, 82
-and then 76 ps after INJ in three rounds), until stage 5's pull-up turns on during a long wait
-and the ring runs a period of 4 cycles. The model's search now confirms each edge with chain
+bisection can end in such an island. In the chain at 459 MHz the rises come earlier from one
+round of the ring to the next (stage 3's at 105, 97 and then 67 ps after INJ in three rounds),
+so each armed stage waits longer and droops further, until node 4 droops far enough during a
+wait to turn on stage 5's pull-up, and stages 4 and 1 fall in the same pulse: a period of 4
+cycles. The model's search now confirms each edge with chain
 trials 20, 40 and 60 MHz toward the band, bisects again above a failing one, and reaches down
-to 0.2 GHz. The model bench at tt (signoff sim, extracted core) then put the edges at 284, 4208,
+to 0.2 GHz. The model bench at tt (signoff sim, extracted core, and the CI run of commit
+3ede972) then put the edges at 284, 4208,
 452 and 4772 MHz and the circuit's at 309, 4223, 487 and 4787 MHz, so edge_error_mhz is 35,
 with the model 15 to 35 MHz below the circuit at every edge, as before the mend.
 
