@@ -20,8 +20,9 @@ PS = 1e-12
 MHZ = 1e6
 
 AMPLITUDE = edges.AMPLITUDE
-# The chain's /4 low edge lies near 0.28 GHz at tt, below the 0.3 GHz of the edge benches'
-# span, so the model's searches and the circuit's brackets reach down to 0.2 GHz.
+# The chain's /4 low edge lies near 0.28 GHz at tt (284 MHz, model bench of the CI run of
+# 3ede972), below the 0.3 GHz of the edge benches' span, so the model's searches and the
+# circuit's brackets reach down to 0.2 GHz.
 LOWEST = 0.2e9
 HIGHEST = edges.HIGHEST
 BAND_MIDDLE = 3.0e9
@@ -29,8 +30,9 @@ RESOLUTION = 10 * MHZ
 # bisection in log f from 0.2 to 3 GHz, or from 3 to 7 GHz, to 10 MHz at the edge, about 9
 # trials, then the confirmations, and a second bisection where one fails
 MODEL_TRIALS = 24
-# Below its low edge the chain holds again in islands of 10 to 30 MHz (at tt, /5: holds at 440
-# and 450 MHz, fails at 459 and 470, holds from 480 up), so a bisection can end inside one. An
+# Below its low edge the chain holds again in islands of 10 to 30 MHz (at tt, /5, fixed-frequency
+# chain runs on the extracted core: holds at 440 and 450 MHz, fails at 459 and 470, holds from
+# 480 up, design failures), so a bisection can end inside one. An
 # edge stands once the chain holds 20, 40 and 60 MHz further toward the band, which spans the
 # specification's 50 MHz of model agreement.
 CONFIRM_STEPS = (2, 4, 6)

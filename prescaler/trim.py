@@ -110,8 +110,9 @@ def bisect(holds, low_codes_hold, trials=TRIALS_PER_SEARCH):
 def middle_code(code_low, code_high):
     """The code whose stage delay lies nearest the middle of the two bounds' delays, the lower
     code on a tie. A stage's rise goes as one over the DAC current, BASE_UNITS plus the code, so
-    the middle code of a window sits nearer its fast end in delay, where the tt window's margin
-    to a stage armed in the tail of a pulse is only some tens of ps."""
+    the plain middle code of a window sits nearer its fast end in delay: at tt, codes 0 to 5,
+    code 2 left a sample of the second mismatch draw with 81 pulse errors, where code 1 held
+    every sample (design failures)."""
     def delay(code):
         return Fraction(1, BASE_UNITS + code)
 

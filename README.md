@@ -56,7 +56,8 @@ model_window, come from the model bench, whose block runs use the extracted core
 mismatch rows run ten samples of the first draw at tt. signoff/mismatch.toml runs twenty
 samples of a second draw of the /5 chirp (`--seed 2`), and a third draw of thirty samples each
 of chirp4 and chirp5 at tt (`signoff sim signoff/prescaler.toml chirp4 --corner tt --samples 30
---seed 3`, and chirp5 the same, on the tree of commit 7c20f0a, not in CI) gave no pulse error
+--seed 3`, and chirp5 the same, on the tree of commit 7c20f0a, extracted core in schematic
+blocks, not in CI) gave no pulse error
 in any sample, with duty_worst_pct from 54.6 to 57.2 % at /4 and 51.9 to 53.5 % at /5. The
 table is from the CI run on a clean clone of commit 9f7b4c0 (below), whose rows have the values
 of the run of 3ede972.

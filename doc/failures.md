@@ -433,9 +433,10 @@ times the area, with the same W/L, left the sigma at 6.3 ps over 30 samples.
 
 The mend is in the ring and the trim search. The injection device is two 1 um fingers on a
 shared drain, 0.38 against 0.68 um2 of junction on the pulldown node, so an armed stage shares
-less charge. The stage cell is 0.52 um wider and the core 659 um2, DRC and LVS clean. The
-nominal core then holds /5 at 2.85 GHz up to code 5, and the search's window at tt grows to
-codes 0 to 5. Its middle code, 2, left sample 20001 of the same draw with 81 errors by the same
+less charge. The stage cell is 0.52 um wider and the core 659 um2, DRC and LVS clean
+(signoff/core.toml in the CI run of commit 9f7b4c0). The
+nominal core then holds /5 at 2.85 GHz up to code 5 (70 ns runs on copies, extracted core),
+and the search's window at tt grows to codes 0 to 5 (trim bench, CI run of commit 9f7b4c0). Its middle code, 2, left sample 20001 of the same draw with 81 errors by the same
 mechanism, because a stage's rise hardly quickens with the code near the top of the range. So
 the search records the code whose delay, one over the DAC current, lies nearest the middle of
 its bounds' delays: 1 at tt, 5 at ss_hot, 1 at ff_cold and 0 at ff_hot. On the tree of commit
@@ -449,7 +450,8 @@ the circuit's /4 low edge lay below the 0.3 GHz end of the span, and its /5 low 
 MHz against the model's 418 MHz, past model_agreement's 50 MHz. The chain does not hold or fail
 in order of frequency below its low edge. At tt, /5, fixed-frequency chain runs held at 440
 and 450 MHz, failed at 400 to 430 and at 459 and 470 MHz, and held from 480 MHz up, and the
-circuit's trials failed at 440 and 459 MHz and held at 480 and 500 MHz (runs on copies). A
+circuit's trials failed at 440 and 459 MHz and held at 480 and 500 MHz (runs on copies,
+extracted core in schematic blocks). A
 bisection can end in such an island. In the chain at 459 MHz the rises come earlier from one
 round of the ring to the next (stage 3's at 105, 97 and then 67 ps after INJ in three rounds),
 so each armed stage waits longer and droops further, until node 4 droops far enough during a
