@@ -28,6 +28,7 @@ layout:
 signoff: layout
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/core.toml || status=$$?; \
 	signoff run signoff/mismatch.toml --seed 2 || status=$$?; \
+	signoff run signoff/draw.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # trim search, start-up and function at every crossing, two corners at a time, into doc/crossings.md

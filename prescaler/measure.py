@@ -430,6 +430,33 @@ def duty_worst(t, vclk, vdd, start, end):
     return float(duty[np.argmax(np.abs(duty - 50))])
 
 
+# Injection pulses
+
+def pulses(t, v, level, start, end):
+    """Width and peak of each pulse above level that begins and ends inside the window.
+
+    A pulse's width runs between its interpolated crossings of level, and its peak is the
+    highest sample between them.
+    """
+    t, v = _trace(t, v)
+    start, end = _span(start, end)
+    level = _number(level, "level")
+    rises = crossings(t, v, level, 0.0, "rise")
+    falls = crossings(t, v, level, 0.0, "fall")
+    rises = rises[(rises >= start) & (rises <= end)]
+    widths, peaks = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0 or later[0] > end:
+            break
+        inside = (t >= rise) & (t <= later[0])
+        widths.append(later[0] - rise)
+        peaks.append(v[inside].max() if inside.any() else level)
+    if not widths:
+        raise MeasureError(f"no pulse above {level} V in the window")
+    return np.array(widths), np.array(peaks)
+
+
 # Modulus changes
 
 def mc_bad_periods(in_edges, out_edges, switches, end):

@@ -84,6 +84,23 @@ def chirp(args):
     _print("duty_worst_pct", duty)
 
 
+
+def draw(args):
+    """The chirp's pulse errors, with INJ's and INJ5's mean width at half of VDD and their
+    lowest peak over the counted window."""
+    wave = _wave()
+    vdd = _vdd()
+    in_edges, out_edges = _edges(wave, vdd)
+    end = min(wave["time"][-1], in_edges[-1])
+    start_count, end_count = measure.cycle_counts(in_edges, [args.start * NS, end])
+    periods = int(math.floor((end_count - start_count) / args.ratio)) - 2
+    _print("errors", counted_errors(in_edges, out_edges, args.ratio, args.start * NS, periods))
+    for name in ("inj", "inj5"):
+        widths, peaks = measure.pulses(wave["time"], wave[name], vdd / 2, args.start * NS, end)
+        _print(f"{name}_width_ps", widths.mean() / 1e-12)
+        _print(f"{name}_peak_v", peaks.min())
+
+
 def _settle(t, v, final, tolerance, t_from, t_to):
     """Time after t_from from which v stays within tolerance of final up to t_to."""
     inside = (t >= t_from) & (t <= t_to)
@@ -264,6 +281,11 @@ def main(argv=None):
     item.add_argument("--ratio", type=int, required=True)
     item.add_argument("--start", type=float, required=True, help="ns")
     item.set_defaults(run=chirp)
+
+    item = commands.add_parser("draw")
+    item.add_argument("--ratio", type=int, required=True)
+    item.add_argument("--start", type=float, required=True, help="ns")
+    item.set_defaults(run=draw)
 
     item = commands.add_parser("lock")
     item.add_argument("--segment", type=float, nargs=3, action="append", required=True,

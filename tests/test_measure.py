@@ -611,3 +611,38 @@ def test_mc_rejects_nonsense():
         measure.mc_bad_periods(in_edges, out_edges, [(out_edges[10], 0)], end)
     with pytest.raises(MeasureError):
         measure.mc_bad_periods(in_edges, out_edges, [(out_edges[10], 5)], math.nan)
+
+
+# injection pulses
+
+def pulse_train(t, first, period, width, peak, rise=10e-12):
+    """Trapezoid pulses of the given width at half of peak."""
+    phase = np.mod(t - first + rise / 2, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((width + rise - phase) / rise, 0, 1)
+    return peak * np.minimum(up, down) * (t >= first - rise / 2)
+
+
+def test_pulses_width_and_peak():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = pulse_train(t, 1e-9, 1 / 3e9, 100e-12, 1.1)
+    widths, peaks = measure.pulses(t, v, 0.55, 2e-9, 18e-9)
+    assert widths == pytest.approx(np.full(widths.size, 100e-12), abs=0.5e-12)
+    assert peaks == pytest.approx(np.full(peaks.size, 1.1), abs=1e-3)
+    assert widths.size == pytest.approx(16 * 3, abs=1)
+
+
+def test_pulses_skip_a_pulse_cut_by_the_window():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = pulse_train(t, 1e-9, 1e-9, 300e-12, 1.2)
+    # the window ends inside the fifth pulse, which is left out
+    widths, _ = measure.pulses(t, v, 0.6, 0.9e-9, 5.1e-9)
+    assert widths.size == 4
+
+
+def test_pulses_low_train_and_empty_window_fail():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.pulses(t, pulse_train(t, 1e-9, 1e-9, 300e-12, 0.5), 0.6, 0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.pulses(t, pulse_train(t, 1e-9, 1e-9, 300e-12, 1.2), 0.6, 5e-9, 4e-9)

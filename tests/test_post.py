@@ -142,6 +142,53 @@ def test_chirp_bad_wave_fails(monkeypatch, tmp_path, capsys, case):
     assert figures == {}
 
 
+# draw bench figures: the chirp's errors and the INJ pulses
+
+def draw_wave(path, lengths, inj_width, inj5_width):
+    chirp_wave(path, lengths, columns="emf out")
+    wave = measure.read_wave(path)
+    t = wave["time"]
+    in_edges = measure.input_edges(t, wave["emf"])
+
+    def train(width, peak):
+        v = np.zeros(t.size)
+        for edge in in_edges:
+            v = np.where((t > edge) & (t < edge + width), peak, v)
+        return v
+
+    synth.write_wave(path, {"time": t, "v(emf)": wave["emf"], "v(out)": wave["out"],
+                            "inj": train(inj_width, 1.15), "inj5": train(inj5_width, 1.1)})
+
+
+DRAW5 = ["draw", "--ratio", "5", "--start", "25"]
+
+
+def test_draw_prints_errors_and_pulses(monkeypatch, tmp_path, capsys):
+    draw_wave(tmp_path / "wave.txt", [5] * 190, 105e-12, 98e-12)
+    status, figures = run_post(monkeypatch, tmp_path, capsys, DRAW5)
+    assert status == 0
+    assert figures["errors"] == 0
+    assert figures["inj_width_ps"] == pytest.approx(105, abs=7)
+    assert figures["inj5_width_ps"] == pytest.approx(98, abs=7)
+    assert figures["inj_peak_v"] == pytest.approx(1.15) and figures["inj5_peak_v"] == pytest.approx(1.1)
+
+
+def test_draw_counts_a_slip(monkeypatch, tmp_path, capsys):
+    lengths = [5] * 190
+    lengths[100] = 6
+    draw_wave(tmp_path / "wave.txt", lengths, 105e-12, 98e-12)
+    status, figures = run_post(monkeypatch, tmp_path, capsys, DRAW5)
+    assert status == 0
+    assert figures["errors"] == 1
+
+
+def test_draw_without_inj5_fails(monkeypatch, tmp_path, capsys):
+    chirp_wave(tmp_path / "wave.txt", [5] * 190, columns="emf out inj")
+    status, figures = run_post(monkeypatch, tmp_path, capsys, DRAW5)
+    assert status == 1
+    assert "inj5_width_ps" not in figures
+
+
 # stability figures from an .ac sweep
 
 def gain_file(path, pole, peak_db=0.0):
