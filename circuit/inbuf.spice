@@ -2,8 +2,8 @@
 *
 * Operating point at tt without input (inbuf_switch bench): gate and amp 0.646 V, foot
 * 0.073 V, IBUF 0.550 V, 77 uA in all. At 3.0 GHz and 300 mV at the pin (pulse_former
-* bench) it draws 408 uA, most of it in the INJ driver, and INJ pulses are 107 ps wide at
-* half swing, 152 ps at ss_cold and 70 ps at ff_hot.
+* bench) it draws 428 uA, most of it in the INJ driver, and INJ pulses are 105 ps wide at
+* half swing, 142 ps at ss_cold and 72 ps at ff_hot.
 .subckt inbuf IN INJ EN IBUF VDD VSS
 
 * input coupling, about 100 fF, several times the gate's own load
@@ -40,27 +40,32 @@ XMS2N edge square VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=
 XMS2P edge square VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * pulse delay
-* Each inverter is weak for the edge that ends the pulse (0.45 um) and strong for the
-* recovery (1 um), so delay_b is back high within a half cycle even at ss_cold. The weak
+* Each inverter is weak for the edge that ends the pulse (0.45 to 0.52 um) and strong for
+* the recovery (1 um), so delay_b is back high within a half cycle even at ss_cold. The weak
 * devices follow gate speed, which widens the window at ss and narrows it at ff as the ring
-* needs. Below about 0.4 um the window outgrows a third of the cycle, and above 0.5 um the
-* pulse is too short to pass the gate and driver.
+* needs. XMD3N sets the width at tt between two limits: at 0.45 um the widest mismatch
+* samples hold a stage armed in the tail of the pulse, and at 0.6 um the ss_cold pulses are
+* too short for /4 near 3.15 GHz.
 XMD1N delay_1 edge VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMD1P delay_1 edge VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD2N delay_2 delay_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD2P delay_2 delay_1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMD3N delay_b delay_2 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMD3N delay_b delay_2 VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u
 XMD3P delay_b delay_2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* pulse gate, pulse_b = not (edge and delay_b), small so the window is the delay
+* pulse gate, pulse_b = not (edge and delay_b)
+* The edge side stays small, because the squarers can drive no more at ss_cold. The delay_b
+* side is twice as strong, so pulse_b ends sharply and the driver passes the width that the
+* delay sets without stretching its mismatch spread.
 XMAN1 pulse_b edge and_mid VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMAN2 and_mid delay_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMAN2 and_mid delay_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMAP1 pulse_b edge VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMAP2 pulse_b delay_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMAP2 pulse_b delay_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INJ driver, tapered about 2.5x into the injection gates, modulus switch and wire
-XMI1N pulse_1 pulse_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMI1P pulse_1 pulse_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The first stage is 0.7/1.4 um, so pulse_1 reaches the rail inside the pulse.
+XMI1N pulse_1 pulse_b VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMI1P pulse_1 pulse_b VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 XMI2N pulse_2 pulse_1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMI2P pulse_2 pulse_1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XMIN INJ pulse_2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u

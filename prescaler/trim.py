@@ -1,4 +1,4 @@
-"""Trim code search at one corner: the codes that hold at both ends of the band, and their middle in delay.
+"""Trim code search at one corner: the codes that hold at both ends of the band, and the code recorded between them.
 
 Run by signoff as a command bench: `python3 -m prescaler.trim`.
 """
@@ -29,6 +29,8 @@ AMPLITUDE = 0.3
 CODES = tuple(range(8))
 # the DAC's base leg in units of its code step (3.75 uA against 1.25 uA)
 BASE_UNITS = 3
+# where the recorded code lies between the bounds' delays, from the slow bound
+SLOW_SHARE = Fraction(1, 3)
 TRIALS_PER_SEARCH = 3
 TRIM_PINS = ("trim2", "trim1", "trim0")
 SAVED = ("emf", "pin_in", "out") + TRIM_PINS
@@ -108,15 +110,15 @@ def bisect(holds, low_codes_hold, trials=TRIALS_PER_SEARCH):
 
 
 def middle_code(code_low, code_high):
-    """The code whose stage delay lies nearest the middle of the two bounds' delays, the lower
-    code on a tie. A stage's rise goes as one over the DAC current, BASE_UNITS plus the code, so
-    the plain middle code of a window sits nearer its fast end in delay: at tt, codes 0 to 5,
-    code 2 left a sample of the second mismatch draw with 81 pulse errors, where code 1 held
-    every sample (design failures)."""
+    """The code whose stage delay lies nearest the point a third of the way from the slow
+    bound's delay to the fast bound's, the lower code on a tie. A stage's rise goes as one over
+    the DAC current, BASE_UNITS plus the code. The fast side gets twice the room because a
+    mismatch sample's wider INJ pulse is lost there first: at tt the nominal ring holds /5 with
+    pulses up to about 127 ps at code 1 but only about 119 ps at code 2 (design failures)."""
     def delay(code):
         return Fraction(1, BASE_UNITS + code)
 
-    target = (delay(code_low) + delay(code_high)) / 2
+    target = delay(code_low) - (delay(code_low) - delay(code_high)) * SLOW_SHARE
     return min(range(code_low, code_high + 1), key=lambda code: (abs(delay(code) - target), code))
 
 

@@ -343,27 +343,29 @@ def test_search_code_error_both_signs(recorded, error):
 
 
 def test_search_middle_in_delay():
-    # codes 1 and 4 are 4 and 7 units: delays 1/4 and 1/7, middle 11/56, nearest 1/5
+    # codes 1 and 4 are 4 and 7 units: delays 1/4 and 1/7, a third of the way 3/14, nearest 1/5
     status, figures, _, _ = run(FakeTrials(4, 7, 1))
     assert status == 0
     assert figures["code"] == 2
 
 
 def test_search_ends_of_range():
-    # delays 1/3 and 1/10, middle 13/60: code 2 (1/5) is 1/60 off, code 1 (1/4) 2/60
+    # delays 1/3 and 1/10, a third of the way 23/90: code 1 (1/4) is 1/180 off, code 2 (1/5) 5/90
     status, figures, _, _ = run(FakeTrials(7, 7, 0))
     assert status == 0
-    assert (figures["code_low"], figures["code_high"], figures["code"]) == (0, 7, 2)
+    assert (figures["code_low"], figures["code_high"], figures["code"]) == (0, 7, 1)
 
 
-@pytest.mark.parametrize("low, high, code", [(0, 5, 1), (3, 7, 5), (0, 3, 1), (2, 3, 2)])
+@pytest.mark.parametrize("low, high, code", [(0, 5, 1), (3, 7, 4), (4, 7, 5), (0, 3, 1), (2, 3, 2)])
 def test_middle_code_in_delay(low, high, code):
     assert trim.middle_code(low, high) == code
 
 
-def test_middle_code_tie_takes_lower():
-    # delays 1/3 and 1/4: middle 7/24, and both codes lie 1/24 from it
+def test_middle_code_leans_to_the_slow_bound():
+    # delays 1/3 and 1/4: the point a third of the way is 11/36, 1/36 from code 0 and 2/36 from
+    # code 1; in plain delay both would lie 1/24 from the middle
     assert trim.middle_code(0, 1) == 0
+    assert trim.middle_code(0, 7) == 1 and trim.middle_code(0, 6) == 1
 
 
 def test_search_equal_bounds():

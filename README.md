@@ -111,12 +111,12 @@ CI run the function bench on the extracted core at tt counts 125 pulse errors (3
 The trim code for each corner is in bench/trim.spice, selected by the corner's corner_id. The
 trim bench searches for it: it bisects the code for the highest one at which both moduli hold
 at 2.75 GHz and the lowest at which /4 holds at 3.25 GHz, watching each trial for 62 ns after
-the 20 ns allowed for lock, and the recorded code must be their middle in delay: the code
-whose delay, one over the DAC current (three units of base and the code), lies nearest the
-middle of the two bounds' delays, the lower one on a tie. A stage's rise hardly quickens with
-the code near the top of the range, so the plain middle of the window lies near its fast end
-in delay, and there a stage armed in the tail of a pulse can fall in it (doc/failures.md). On the extracted
-core the search finds codes 0 to 5 at tt (code 1), 3 to 7 at ss_hot (5), 0 to 5 at ff_cold (1)
+the 20 ns allowed for lock, and the recorded code must lie a third of the way from the slow
+bound to the fast one in delay: the code whose delay, one over the DAC current (three units of
+base and the code), lies nearest that point, the lower one on a tie. A mismatch sample whose
+INJ pulse is wide loses /5 on the fast side first, because a stage armed in the tail of a pulse
+can fall in it, so the fast side gets twice the room (doc/failures.md). On the extracted core
+the search finds codes 0 to 7 at tt (code 1), 4 to 7 at ss_hot (5), 0 to 6 at ff_cold (1)
 and 0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
 (doc/failures.md). A recorded code holds at its own corner's supply and temperature. At ss no
 one code holds over the whole supply and temperature range, so the code is chosen for the
