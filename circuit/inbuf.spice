@@ -43,9 +43,9 @@ XMS2P edge square VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 * Each inverter is weak for the edge that ends the pulse (0.45 to 0.52 um) and strong for
 * the recovery (1 um), so delay_b is back high within a half cycle even at ss_cold. The weak
 * devices follow gate speed, which widens the window at ss and narrows it at ff as the ring
-* needs. XMD3N sets the width at tt between two limits: at 0.45 um the widest mismatch
-* samples hold a stage armed in the tail of the pulse, and at 0.6 um the ss_cold pulses are
-* too short for /4 near 3.15 GHz.
+* needs. XMD3N sets the width at tt between two limits: at 0.45 um a stage armed in the tail
+* of the widest mismatch samples' pulse falls in it, and at 0.6 um the ss_cold pulses are too
+* short for /4 near 3.15 GHz.
 XMD1N delay_1 edge VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMD1P delay_1 edge VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD2N delay_2 delay_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -63,7 +63,7 @@ XMAP1 pulse_b edge VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 XMAP2 pulse_b delay_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INJ driver, tapered about 2.5x into the injection gates, modulus switch and wire
-* The first stage is 0.7/1.4 um, so pulse_1 reaches the rail inside the pulse.
+* The first stage is 0.7/1.4 um, so pulse_1 swings nearly to the rail inside the pulse.
 XMI1N pulse_1 pulse_b VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 XMI1P pulse_1 pulse_b VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 XMI2N pulse_2 pulse_1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u

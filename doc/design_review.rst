@@ -308,3 +308,10 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - Two-finger injection device, trim middle taken in delay (design failures).
      - chirp_div5_draw (signoff/mismatch.toml)
      - yes
+   * - R17
+     - INJ's width spread with mismatch past both ends of the /5 window.
+     - serious
+     - Strong delay side in the pulse gate, wider first driver stage, trim code nearer the
+       slow bound (design failures).
+     - draw_div5 (signoff/draw.toml)
+     - yes

@@ -84,7 +84,6 @@ def chirp(args):
     _print("duty_worst_pct", duty)
 
 
-
 def draw(args):
     """The chirp's pulse errors, with INJ's and INJ5's mean width at half of VDD and their
     lowest peak over the counted window."""

@@ -32,20 +32,20 @@ From `signoff run signoff/prescaler.toml` on 2026-12-25 (`make test`). The tt fi
 | chirp_div4_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | ss_cold | schematic | missed, pending |
-| sensitivity_div5 | at most 150 mV | 79.88 | 275.5 | ss_cold | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 56.2508 | 59.0375 | ff_cold | schematic | met |
-| duty_div5 | at least 35, at most 65 % | 52.8674 | 53.9018 | ff_hot | schematic | met |
+| sensitivity_div5 | at most 150 mV | 79.89 | 280 | ss_cold | schematic | missed, pending |
+| duty_div4 | at least 35, at most 65 % | 56.3494 | 58.8414 | ff_cold | schematic | met |
+| duty_div5 | at least 35, at most 65 % | 52.9757 | 44.0293 | ss_cold | schematic | met |
 | mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
-| lock_time | at most 20 ns | 4.72184 | 38 | ss_cold | schematic | missed, pending |
-| power | at most 0.7 mW | 0.617034 | 0.617034 | tt | schematic | met |
-| buffer_startup | at most 10 ns | 3.39911 | 7.68218 | ff_hot | schematic | met |
+| lock_time | at most 20 ns | 4.18175 | 38 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.647415 | 0.647415 | tt | schematic | met |
+| buffer_startup | at most 10 ns | 3.39068 | 7.69319 | ff_hot | schematic | met |
 | buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
-| model_agreement | at most 50 MHz | 35 | 35 | tt | schematic | met |
-| jitter | at most 1 ps rms (stretch) | 0.3777 | 0.6602 | ff_hot | schematic | stretch, printed only |
+| model_agreement | at most 50 MHz | 25 | 25 | tt | schematic | met |
+| jitter | at most 1 ps rms (stretch) | 0.3807 | 0.6858 | ff_hot | schematic | stretch, printed only |
 | wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | ss_cold | schematic | stretch, printed only |
-| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -140 | ss_cold | schematic | stretch, printed only |
+| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -160 | ss_cold | schematic | stretch, printed only |
 | trim_recorded | at most 0 codes | 0 | no value at ss_cold |  | schematic | missed, pending |
-| model_window | at least 0 MHz | 958.201 | 958.201 | tt | schematic | met |
+| model_window | at least 0 MHz | 882.29 | 882.29 | tt | schematic | met |
 
 <!-- end of results -->
 
@@ -54,13 +54,14 @@ input buffer, trim DAC and output buffer are schematics with estimated wire load
 names such a run "schematic" because of those blocks. The model rows, model_agreement and
 model_window, come from the model bench, whose block runs use the extracted core too. The
 mismatch rows run ten samples of the first draw at tt. signoff/mismatch.toml runs twenty
-samples of a second draw of the /5 chirp (`--seed 2`), and a third draw of thirty samples each
-of chirp4 and chirp5 at tt (`signoff sim signoff/prescaler.toml chirp4 --corner tt --samples 30
---seed 3`, and chirp5 the same, on the tree of commit 7c20f0a, extracted core in schematic
-blocks, not in CI) gave no pulse error
-in any sample, with duty_worst_pct from 54.6 to 57.2 % at /4 and 51.9 to 53.5 % at /5. The
-table is from the CI run on a clean clone of commit 9f7b4c0 (below), whose rows have the values
-of the run of 3ede972.
+samples of a second draw of the /5 chirp (`--seed 2`), and signoff/draw.toml runs /5 on a
+40 ns chirp over the first 64 samples of the first draw, printing INJ's and INJ5's width and
+lowest peak in each. In the CI run of commit 65332f8 every sample of both held with no pulse
+error, and in the draw INJ was 89.3 to 126.2 ps wide (sigma 6.3 ps) with its lowest peak at
+1.10 V, and INJ5 at 87.3 to 124.3 ps and 1.05 V. The widest sample lies within a few ps of the
+ring's /5 wide edge at tt (doc/failures.md). A third draw of thirty samples each of chirp4 and
+chirp5 at tt, on the tree of commit 7c20f0a with the earlier buffer, gave no pulse error. The
+table is from the CI run on a clean clone of commit 65332f8 (below).
 
 ## How it works
 
@@ -78,8 +79,11 @@ self-biased inverter whose current runs through a footer copying the trim DAC's 
 leg, so it sits at the squarers' trip point and is capped at tt and ff. Two inverters square
 its output, and a pulse former makes INJ: it rises at the input's rising crossing and falls a
 delay later, set by three inverters that are weak for that edge. The delay follows the
-corner's gate speed, which the ring needs (about 150 ps at ss_cold, 107 ps at tt and 70 ps
-at ff_hot, pulse_former block bench, schematic), and it does not move with the buffer's bias. A start-up switch
+corner's gate speed, which the ring needs (about 142 ps at ss_cold, 105 ps at tt and 72 ps
+at ff_hot, pulse_former block bench, schematic), and it does not move with the buffer's bias.
+The gate that ends the pulse is strong on its delay side, so the INJ driver passes the width
+that the delay sets. Over 100 mismatch samples of the buffer alone at tt INJ's width has a
+sigma of 6.2 ps and pulse_b's, at the gate, 3.2 ps (pulse_spread block bench, schematic). A start-up switch
 across the feedback resistor is closed for the first 3 ns after EN. The trim DAC mirrors IREF
 through an 8-unit reference diode into a 3-unit base leg and 1, 2 and 4-unit legs, and makes
 NBIAS and, from half of that current, the PBIAS diode's voltage. The legs and both diodes stay
@@ -155,7 +159,7 @@ The lock-range model (prescaler/model.py) gives the four lock edges from block r
 the recorded code, and the model bench holds them against the whole circuit. A pulse can only
 hold a fall back, never hasten it, so the pull is one-sided and each edge has its own cause.
 Adler's symmetric range about N times the ring's own frequency does not apply. The plain
-ring (INJ held high, extracted core, model bench of the CI run of 3ede972) runs at 1349 MHz,
+ring (INJ held high, extracted core, model bench of the CI run of 65332f8) runs at 1349 MHz,
 which puts N f0 at 5.4 GHz for /4 and 6.7 GHz for /5, above both high edges. The block that sets every
 edge is the gated chain: the drawn core, biased by the DAC at the recorded code and driven by
 the buffer's INJ driver, whose input is one cycle of the pulse former's output replayed from a
@@ -172,19 +176,18 @@ Each low edge is the longest wait that an armed stage survives. Its node shares 
 pull-down at arming and droops, and its successor, held low only by the leak, flips early.
 Then the bench brackets the circuit's edge from the model's prediction with the trials of the
 edge benches, to 10 MHz, and prints edge_error_mhz, the worst difference. In the
-CI run of commit 3ede972 (tt, extracted core) the model gave 284 to 4208 MHz at /4 and 452 to
-4772 MHz at /5, and the circuit 309 to 4223 MHz and 487 to 4787 MHz, so edge_error_mhz was
-35 MHz, with the model 15 to 35 MHz below the circuit at every edge.
+CI run of commit 65332f8 (tt, extracted core) the model gave 272 to 4132 MHz at /4 and 433 to
+4678 MHz at /5, and the circuit 287 to 4157 MHz and 458 to 4693 MHz, so edge_error_mhz was
+25 MHz, with the model 15 to 25 MHz below the circuit at every edge.
 The model row model_window holds the model's margin beyond 2.75 to 3.25 GHz, the window that
-the trim search keeps at the recorded code, at 0 MHz or more (958 MHz in that run). The
+the trim search keeps at the recorded code, at 0 MHz or more (882 MHz in that run). The
 planted fault reference_units draws the DAC's reference diode with half its units, so every
-leg doubles. In the faults check of that CI run the patched trim search recorded code 0 at tt
-and ff_cold and 4 at ss_hot (code_error 1 each) and found no code at ff_hot. The entry on
+leg doubles. In the faults check of that CI run the patched trim search gave code_error 0 at
+tt, 1 at ff_cold and 3 at ss_hot and ss_cold, and found no code at ff_hot. The entry on
 trim_recorded counts as no catch, because that row misses at ss_cold without the fault too,
 and the entry on model_window is not caught on the two-finger core: the model's chain ran
-faster (plain ring at 1670 MHz, /4 edges at 1014 and 5015 MHz, /5 high edge at 5447 MHz), and
-its /5 low search found no confirmed edge within 24 trials, holding and failing in islands from
-1.4 to 1.8 GHz, so model_window had no value (both in signoff/pending).
+faster (plain ring at 1670 MHz), and its edges lay at 908 and 4949 MHz at /4 and 1615 and 5305
+MHz at /5, all outside 2.75 to 3.25 GHz (window_margin_mhz 1135, both in signoff/pending).
 
 ## Use
 
@@ -193,7 +196,7 @@ Two commands do everything, from the repository's root:
 | command | what it does |
 |---|---|
 | `make sim` | the main job: one bench at one corner, printing its figures (`make sim BENCH=chirp4 CORNER=ss_cold`; the function bench at tt by default) |
-| `make test` | the CI run: pytest, the core's layout, `signoff run` of signoff/prescaler.toml, signoff/core.toml and signoff/mismatch.toml (with `--seed 2`), then the pending list |
+| `make test` | the CI run: pytest, the core's layout, `signoff run` of signoff/prescaler.toml, signoff/core.toml, signoff/mismatch.toml (with `--seed 2`) and signoff/draw.toml, then the pending list |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
 ngspice 45, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` decides:
@@ -233,12 +236,14 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 9f7b4c0 with an empty HOME, 8 cores,
-2026-12-25) took 2,906 s of wall time and 315 CPU minutes, against a budget of 30 minutes and
+The last CI run (`bash .ci/run` on a clean clone of commit 65332f8 with an empty HOME, 8 cores,
+2026-12-25) took 3,516 s of wall time and 394 CPU minutes, against a budget of 30 minutes and
 150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
-for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml and signoff/mismatch.toml.
-Its spec check took 1,923 s, its faults check 524 s and the spec check of
-signoff/mismatch.toml 377 s. The run of commit 3ede972 before it, with a model bench run on a
+for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml, signoff/mismatch.toml and
+signoff/draw.toml. Its spec check took 2,099 s, its faults check 687 s, the spec check of
+signoff/mismatch.toml 382 s and that of signoff/draw.toml 237 s. The run of commit 9f7b4c0
+before it, without signoff/draw.toml, took 2,906 s and 315 CPU minutes.
+The run of commit 3ede972 before it, with a model bench run on a
 copy sharing the machine for its last 20 minutes, took 3,445 s and 360 CPU minutes and ended
 in SIGNOFF FAIL for prescaler.toml, because reference_units_model was not caught and was not
 yet in signoff/pending.
@@ -282,6 +287,7 @@ because the buffer's gain stage sits near threshold.
 | function | 6 (5 corners and the planted fault) | 356 ns | 112 s (277 s) |
 | chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | 127 s (294 s), 105 s (270 s) |
 | chirp5 (signoff/mismatch.toml) | 21 (tt and 20 samples of the second draw) | 372 ns | as chirp5 |
+| draw5 (signoff/draw.toml) | 64 samples of the first draw | 80 ns | about 50 s, from 64 samples run in 6 minutes on 8 cores |
 | mc | 5 | 127 ns | 43 s (93 s) |
 | lock | 5 | 174 ns | 54 s (131 s), run at gear 1e-4 |
 | power | 1 | 261 ns in three runs | 94 s (229 s) |
@@ -308,11 +314,11 @@ minutes, over the 120-minute CI limit.
 Every row runs the drawn core as extracted, inside the schematics of the other blocks. In the
 last CI run the rows hold at every corner with these exceptions. At ss_cold the buffer gives
 no pulse from 150 mV, so the least input there is 275.5 mV, and the last lock segment is not
-locked 38 ns after enable, because INJ's mean is still moving. At ss_hot the least input is
-168.1 mV, which is not analysed yet. The buffer's gain stage rolls off from about 100 MHz, so
+locked 38 ns after enable, because INJ's mean is still moving (sensitivity_div5 280 mV there).
+At ss_hot the least input is 168.1 mV at /4 and 172.5 mV at /5, which is not analysed yet. The buffer's gain stage rolls off from about 100 MHz, so
 buffer_stability misses at tt and the ss corners. The trim search finds no code at ss_cold or
 at the crossing ss_cold_bcs, and the window sits low in the code range at ff_hot (codes 0 to
-1) and the crossings ss_hot_high (0 to 1) and ff_hot_wcs (0 to 1) (doc/crossings.md).
+1) and the crossings ff_hot_wcs (0 to 1) and ss_hot_high (0 to 2) (doc/crossings.md).
 At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the prescaler fails inside the band,
 because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV.
 The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
@@ -324,7 +330,9 @@ low edge the lock is marginal over some tens of MHz, where trials fail late and 
 of frequency, so a low edge moves by that much between runs that bracket it from different
 predictions. The reference_units fault's entry on trim_recorded counts as no catch while that
 row misses at ss_cold, its entry on model_window is not caught on the two-finger core, and CI
-runs over its budget (signoff/pending).
+runs over its budget (signoff/pending). At tt the widest INJ pulse of the 64-sample draw lies
+within a few ps of the ring's /5 wide edge at the recorded code, so a draw with a wider sample
+could lose /5 (doc/failures.md).
 Every open item is in signoff/pending with its figure and reason, and each design failure met
 so far is in doc/failures.md.
 
@@ -336,7 +344,7 @@ so far is in doc/failures.md.
 | layout/ | core.py, the klayout.db script that draws the core into build/gds/core.gds |
 | bench/ | ngspice decks, the shared harness and the trim table |
 | prescaler/ | measurements (measure.py), the benches' post scripts (post.py), the least-input, trim and lock-edge searches (sens.py, trim.py, edges.py), the lock-range model and its bench (model.py), the jitter estimate (jitter.py, noise.py), the README's results (results.py), the datasheet's tables and figures (datasheet.py, plots.py) and the scripts of the make targets outside CI |
-| signoff/ | the signoff configurations that CI runs (prescaler.toml, core.toml for the drawn core, and mismatch.toml for a second draw of the /5 chirp), the locked limits and the pending list |
+| signoff/ | the signoff configurations that CI runs (prescaler.toml, core.toml for the drawn core, mismatch.toml for a second draw of the /5 chirp and draw.toml for 64 samples of the first draw on a short /5 chirp), the locked limits and the pending list |
 | characterisation/ | configurations run outside CI: the crossings (crossings.toml) and the block benches (blocks.toml) |
 | tests/ | pytest tests of the measurements, with their synthetic waveforms, and the planted faults (tests/faults/) |
 | doc/ | the datasheet and its figures, design review table, design failures, the tolerance comparison and the records of the make targets |

@@ -2,7 +2,7 @@
 
 The prescaler divides the 2.85 to 3.15 GHz output of the synthesizer's static divide-by-8 by 4
 or by 5 and clocks the modulus-control flip-flop of the pulse-swallow counters. It is built
-from sg13_lv devices, runs from 1.08 to 1.32 V and draws 0.62 mW at tt, 1.2 V and 3.0 GHz.
+from sg13_lv devices, runs from 1.08 to 1.32 V and draws 0.65 mW at tt, 1.2 V and 3.0 GHz.
 
 The divider is an injection-locked ring of five identical current-starved stages. The input
 buffer turns the input sine into a short pulse, INJ, once per input cycle. INJ drives an NMOS
@@ -86,7 +86,7 @@ Stretch rows gate nothing.
 
 <!-- rows: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9f7b4c0, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 65332f8, written on 2026-12-25.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -96,21 +96,21 @@ From the values file and logs of `signoff run signoff/prescaler.toml` at commit 
 | chirp_div5 | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | met | chirp5 | extracted core, other blocks schematic |
 | chirp_div4_mismatch | at most 0 pulses | 10 samples, worst 0 | not run | not run | not run | not run | met | chirp4 | extracted core, other blocks schematic |
 | chirp_div5_mismatch | at most 0 pulses | 10 samples, worst 0 | not run | not run | not run | not run | met | chirp5 | extracted core, other blocks schematic |
-| sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | 168.1 | 79.86 | 121.3 | missed | sens4 | extracted core, other blocks schematic |
-| sensitivity_div5 | at most 150 mV | 79.88 | 275.5 | 168.1 | 79.86 | 121.3 | missed | sens5 | extracted core, other blocks schematic |
-| duty_div4 | at least 35, at most 65 % | 56.25 | 53.1 | 53.33 | 59.04 | 58.81 | met | chirp4 | extracted core, other blocks schematic |
-| duty_div5 | at least 35, at most 65 % | 52.87 | 51.62 | 51.82 | 53.86 | 53.9 | met | chirp5 | extracted core, other blocks schematic |
+| sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | 168.1 | 79.85 | 121.3 | missed | sens4 | extracted core, other blocks schematic |
+| sensitivity_div5 | at most 150 mV | 79.89 | 280 | 172.5 | 79.84 | 121.3 | missed | sens5 | extracted core, other blocks schematic |
+| duty_div4 | at least 35, at most 65 % | 56.35 | 53.09 | 53.29 | 58.84 | 58.79 | met | chirp4 | extracted core, other blocks schematic |
+| duty_div5 | at least 35, at most 65 % | 52.98 | 44.03 | 51.62 | 53.97 | 53.92 | met | chirp5 | extracted core, other blocks schematic |
 | mc_response | at most 0 periods | 0 | 0 | 0 | 0 | 0 | met | mc | extracted core, other blocks schematic |
-| lock_time | at most 20 ns | 4.722 | 38 | 14.17 | 4.536 | 6.406 | missed | lock | extracted core, other blocks schematic |
-| power | at most 0.7 mW | 0.617 | not run | not run | not run | not run | met | power | extracted core, other blocks schematic |
-| buffer_startup | at most 10 ns | 3.399 | 5.151 | 6.193 | 2.072 | 7.682 | met | startup | extracted core, other blocks schematic |
+| lock_time | at most 20 ns | 4.182 | 38 | 11.31 | 4.527 | 6.397 | missed | lock | extracted core, other blocks schematic |
+| power | at most 0.7 mW | 0.6474 | not run | not run | not run | not run | met | power | extracted core, other blocks schematic |
+| buffer_startup | at most 10 ns | 3.391 | 5.151 | 6.193 | 2.073 | 7.693 | met | startup | extracted core, other blocks schematic |
 | buffer_stability | at most 1 dB | 1.695 | 5.239 | 3.629 | 0.2673 | 0.2214 | missed | stability | extracted core, other blocks schematic |
-| model_agreement | at most 50 MHz | 35 | not run | not run | not run | not run | met | model | model |
-| jitter | at most 1 ps rms (stretch) | 0.3777 | 0.1129 | 0.2572 | 0.4553 | 0.6602 | stretch, met | jitter | model |
-| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | 180 | 200 | 200 | stretch, missed | edges4 | extracted core, other blocks schematic |
-| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -140 | 200 | 200 | 200 | stretch, missed | edges5 | extracted core, other blocks schematic |
+| model_agreement | at most 50 MHz | 25 | not run | not run | not run | not run | met | model | model |
+| jitter | at most 1 ps rms (stretch) | 0.3807 | 0.114 | 0.2524 | 0.4541 | 0.6858 | stretch, met | jitter | model |
+| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | 20 | 200 | 200 | stretch, missed | edges4 | extracted core, other blocks schematic |
+| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -160 | 120 | 200 | 200 | stretch, missed | edges5 | extracted core, other blocks schematic |
 | trim_recorded | at most 0 codes | 0 | no value | 0 | 0 | 0 | missed | trim | extracted core, other blocks schematic |
-| model_window | at least 0 MHz | 958.2 | not run | not run | not run | not run | met | model | model |
+| model_window | at least 0 MHz | 882.3 | not run | not run | not run | not run | met | model | model |
 
 <!-- end of rows -->
 
@@ -126,11 +126,11 @@ buffer gives no INJ pulse at 3.15 GHz from 300 mV.
 
 The recorded code for each corner is selected by corner_id in the trim table of the benches.
 The trim bench bisects the codes for the highest one at which both moduli hold at 2.75 GHz
-and the lowest at which /4 holds at 3.25 GHz. The recorded code must be their middle in
-delay, the code whose one over the DAC current (3 units of 1.25 uA plus the code) lies
-nearest the mean of the two bounds' values, the lower code on a tie. A stage's rise hardly
-quickens with the code near the top of the range, so the plain middle code would sit close to
-the fast end in time, where a stage armed in the tail of a pulse can fall a pulse early.
+and the lowest at which /4 holds at 3.25 GHz. The recorded code must lie a third of the way
+from the slow bound to the fast one in delay: the code whose one over the DAC current (3 units
+of 1.25 uA plus the code) lies nearest that point, the lower code on a tie. The fast side gets
+twice the room because a mismatch sample with a wide INJ pulse loses /5 there first, when a
+stage armed in the tail of a pulse falls in it.
 
 A recorded code holds at its own corner's supply and temperature. At ss no one code holds over
 the whole supply and temperature range, so the code is chosen for the supply and temperature
@@ -138,14 +138,14 @@ as well as the process. The codes of the crossings are in the crossings record.
 
 <!-- trim: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9f7b4c0, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 65332f8, written on 2026-12-25.
 
 | corner | corner_id | recorded code | codes that hold | middle | note |
 |---|---|---|---|---|---|
-| tt | 0 | 1 | 0 to 5 | 1 |  |
+| tt | 0 | 1 | 0 to 7 | 1 |  |
 | ss_cold | 1 | 7 | none at 3.25 GHz, up to 7 at 2.75 GHz |  | /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range |
-| ss_hot | 2 | 5 | 3 to 7 | 5 |  |
-| ff_cold | 3 | 1 | 0 to 5 | 1 |  |
+| ss_hot | 2 | 5 | 4 to 7 | 5 |  |
+| ff_cold | 3 | 1 | 0 to 6 | 1 |  |
 | ff_hot | 4 | 0 | 0 to 1 | 0 |  |
 
 <!-- end of trim -->
@@ -159,11 +159,11 @@ total equals the power row's figure.
 
 | block | /4 | /5 |
 |---|---|---|
-| inbuf | 0.469 | 0.495 |
+| inbuf | 0.499 | 0.525 |
 | trimdac, with IREF | 0.034 | 0.034 |
 | core | 0.065 | 0.052 |
 | outbuf | 0.047 | 0.037 |
-| total | 0.614 | 0.617 |
+| total | 0.645 | 0.647 |
 
 Most of the power is the input buffer's, and most of that is its INJ driver, which charges
 the injection gates, the modulus switch and the wire once per input cycle.
@@ -172,10 +172,9 @@ the injection gates, the modulus switch and the wire once per input cycle.
 
 Supply power against trim code at tt, 3.0 GHz and 300 mV, both moduli, from the power-codes
 record (ngspice runs of the power bench's stimulus at codes 0 to 7 around the jitter bench's
-run folder, tt, commit 7c20f0a, extracted core in schematic blocks). An open marker is a
-modulus that did not hold lock at that code. /5 slips at code 7, as the ring runs too fast
-for it. The trim search's window at tt ends at code 5, where its /5 trial is at 2.75 GHz and
-these runs are at 3.0 GHz. The power stays under the 0.7 mW limit at every code.
+run folder, tt, commit 65332f8, extracted core in schematic blocks). An open marker is a
+modulus that did not hold lock at that code. Both moduli hold at every code, as the trim
+search's window at tt spans all eight. The power stays under the 0.7 mW limit at every code.
 
 ## Lock range at each corner
 
@@ -185,13 +184,13 @@ bound with the modulus still locked.
 
 <!-- lock range: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 9f7b4c0, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 65332f8, written on 2026-12-25.
 
 | corner | /4 low (MHz) | /4 high (MHz) | /5 low (MHz) | /5 high (MHz) |
 |---|---|---|---|---|
 | tt | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
-| ss_cold | 2500 or lower | 3160 | 2500 or lower | 3160 |
-| ss_hot | 2500 or lower | 3480 | 2500 or lower | 3500 or higher |
+| ss_cold | 2500 or lower | 3160 | 2500 or lower | 3140 |
+| ss_hot | 2500 or lower | 3320 | 2500 or lower | 3420 |
 | ff_cold | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
 | ff_hot | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
 
@@ -225,13 +224,13 @@ model's.
 ![OUT and the input at tt, /4 and /5](img/waveform_tt.png)
 
 OUT at the flip-flop's clock pin and the source's EMF (309 mV peak, which put 307 mV on the pin),
-four output periods of each modulus at 3.0 GHz. Function bench, tt, commit 7c20f0a, one
+four output periods of each modulus at 3.0 GHz. Function bench, tt, commit 65332f8, one
 `signoff sim` run, extracted core in schematic blocks.
 
 ![Phase noise of the locked output at tt](img/phase_noise_tt.png)
 
 Phase noise of the locked output at 3.0 GHz in, both moduli, rebuilt from the files of the
-jitter bench's run (tt, commit 7c20f0a) with the phase-noise part of the model. This is a
+jitter bench's run (tt, commit 65332f8) with the phase-noise part of the model. This is a
 model estimate: the noise comes from .noise of the buffer, a copy of its first squarer and
 one stage cell (schematics), and the slopes at the crossings from a transient of the IP with
 the extracted core at /5. The dashed curves are the ring's share, high-passed by the locking
@@ -280,14 +279,16 @@ and one code is recorded for each corner.
 A pulse former in the input buffer. The survey describes no buffer. Ours is a self-biased
 AC-coupled inverter followed by two squarers and an edge-triggered pulse former. The part of
 each input cycle in which a gated stage may fall bounds how far the ring's delay may move, so
-INJ is a pulse that starts at the input's rising crossing and ends a delay later, about 107 ps
-at tt. The delay follows the corner's gate speed (about 150 ps at ss_cold and 70 ps at
+INJ is a pulse that starts at the input's rising crossing and ends a delay later, about 105 ps
+at tt. The delay follows the corner's gate speed (about 142 ps at ss_cold and 72 ps at
 ff_hot, pulse_former block bench, schematic), as the ring needs, and not the buffer's bias.
+The gate and the driver after it are sized so that INJ keeps the width the delay sets, with a
+sigma of 6.2 ps over 100 mismatch samples at tt (pulse_spread block bench, schematic).
 
 The output and its load. OUT drives one sg13g2_dfrbp_1, the flip-flop that drives MC, and is
 taken at stage 1 so that a modulus change launched by OUT has most of a period to reach the
 switch.
 
-Power. The IP draws 0.62 mW against the reference's 0.22 mW, for which the survey does not
-say which blocks it covers. The core takes 0.05 to 0.065 mW of it, and the input buffer 0.47
-to 0.50 mW, most of it in the driver that makes a full-swing INJ pulse from 300 mV at the pin.
+Power. The IP draws 0.65 mW against the reference's 0.22 mW, for which the survey does not
+say which blocks it covers. The core takes 0.05 to 0.065 mW of it, and the input buffer 0.50
+to 0.53 mW, most of it in the driver that makes a full-swing INJ pulse from 300 mV at the pin.

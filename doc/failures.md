@@ -491,3 +491,57 @@ Tried and not kept:
   three of twelve samples of the draw ran /6 or /10 from pulses that no longer reached VDD.
 - A stronger switch (2 and 4 um, two fingers) cut INJ5's lag only from 17 to 12.5 ps in the
   pulse_former load, and lowered INJ's peak from 1.17 to 1.14 V.
+
+## INJ's width spread with mismatch past both ends of the ring's /5 window
+
+The draw bench (signoff/draw.toml: /5 on a 40 ns chirp from 2.85 to 3.15 GHz, the first 64
+samples of the first fixed-seed draw at tt) counted 9 pulse errors in sample 64 on the buffer
+of commit 2a4884e. INJ stayed above half of VDD for 135.8 ps there, against about 107 ps
+nominal, so a stage armed in the tail of a pulse fell in it, as in sample 20014 above. Over the
+64 samples INJ was 83.0 to 135.8 ps wide with a sigma of 9.0 ps, and the narrow samples were
+low as well: INJ's lowest peak was 0.99 V and INJ5's 0.89 V. A pulse that left the gate short
+came out of the driver shorter and lower, and behind the modulus switch stage 5 then needs
+longer than the pulse to fall.
+
+The driver stretched the spread. Over 100 samples of the buffer alone at tt (pulse_spread
+block bench, the pulse_former load, 3.0 GHz and 300 mV) INJ's width had a sigma of 9.4 ps but
+pulse_b's, at the gate, only 3.3 ps. The gate ended the pulse through one 0.5 um PMOS into a
+0.5/1 um first driver stage, so pulse_1 and pulse_2 did not reach the rails within a 100 ps
+pulse, and each stage narrowed a short pulse more than a long one.
+
+These were tried on copies of the tree:
+
+- The whole gate doubled (edge side too), the first driver stage at 0.7/1.4 um and a faster
+  delay. INJ was 100 ps at tt, but at ss_cold from 300 mV it peaked at 0.85 V at 3.0 GHz and
+  gave no pulse at 3.25 GHz (pulse_former bench), because the squarers can't drive the larger
+  edge load there.
+- Only the gate's delay_b side doubled (NMOS 1.2 um, PMOS 1 um) and the first driver stage at
+  0.7/1.4 um. The sigma fell to 6.1 ps, and no sample of the draw was narrower than 95.5 ps or
+  lower than 1.13 V, but INJ was 110 ps at tt and sample 64 still lost lock at 130.5 ps (draw
+  bench, 14 errors).
+- The same with XMD3N at 0.6 um: INJ was 101 ps at tt, but 137 ps at ss_cold at 3.0 GHz and
+  103 ps at 3.25 GHz, and at ss_cold chirp_div4 counted 44 errors and chirp_div5 17 (chirp
+  benches). The ss_cold pulse at 3.0 GHz stays about 1.35 times the tt one in every variant
+  tried, so tt can't go much below 105 ps.
+- Longer delay devices (XMD3N 0.9/0.26 um) narrowed the ss_cold pulses more than the tt ones
+  (103 ps at tt, 124 and 54 ps at ss_cold at 3.0 and 3.25 GHz, pulse_former bench).
+
+The buffer keeps the second form with XMD3N at 0.52 um: INJ is 105 ps at tt, 142 and 114 ps at
+ss_cold at 3.0 and 3.25 GHz and 72 ps at ff_hot (pulse_former bench), both chirps hold at
+ss_cold (chirp benches on a copy), and pulse_spread gives a sigma of 6.2 ps for INJ and 3.2 ps
+for pulse_b, with INJ's lowest peak at 1.16 V. The buffer draws 428 against 403 uA at 3.0 GHz.
+
+The narrower pulse moved the trim code. The trim bench's window grew to codes 0 to 7 at tt
+and 0 to 6 at ff_cold, and the middle in delay became code 2 at both. At code 2 sample 64 lost
+lock again (11 errors, draw bench with tt at code 2). A 102 ns version of the draw5 deck without
+mismatch, with XMD3N narrowed on copies, puts the nominal ring's /5 wide edge between 119 and
+123 ps at code 2 and between 127 and 131 ps at code 1, so a code costs about 8 ps of pulse.
+The narrow end lies far below the draws: the nominal ring held /5 with 80 ps pulses of 0.98 V
+peak on a copy with a shorter delay.
+The recorded code therefore lies a third of the way from the slow bound's delay to the fast
+one's, which gives code 1 at tt and ff_cold, 5 at ss_hot and 0 at ff_hot, as before. With it
+the draw bench counts no error in the 64 samples, INJ is 89.3 to 126.2 ps wide (sigma 6.3 ps),
+and its lowest peak is 1.10 V and INJ5's 1.05 V, in the CI run of commit 65332f8 as on the
+copies. The twenty samples of the second draw (signoff/mismatch.toml) hold in that run too.
+The widest sample, 64, lies within about 1 to 5 ps of the wide edge at code 1, so the wide end
+of the window keeps little room for a sample much wider than the draws so far.

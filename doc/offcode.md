@@ -6,7 +6,7 @@ Each row is one `signoff sim` of a chirp bench at tt on a copy of the project wh
 
 | code | bench | errors | duty_worst_pct | vpin_mv |
 |---|---|---|---|---|
-| 0 | chirp4 | 0 | 51.75 | 306.53 |
-| 0 | chirp5 | 0 | 51.211 | 305.3 |
-| 2 | chirp4 | 0 | 58.534 | 306.19 |
-| 2 | chirp5 | 0 | 53.775 | 306.57 |
+| 0 | chirp4 | 0 | 51.641 | 305.95 |
+| 0 | chirp5 | 0 | 51.305 | 306.55 |
+| 2 | chirp4 | 0 | 58.612 | 306.61 |
+| 2 | chirp5 | 0 | 53.881 | 306.45 |
