@@ -324,8 +324,9 @@ because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV.
 The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
 bench, schematic). The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv).
 The model is checked against the circuit only at tt and 300 mV. The amplitude sweep's checks
-by transistors agree within 25 MHz except the /5 high edge at 450 mV (65 MHz), and its low
-edges, which it does not check, do not move steadily with amplitude (doc/amplitude.md). Near a
+by transistors agree within 15 MHz, its /5 high search at 450 mV found no edge within its 24
+trials, and its low edges, which it does not check, do not move steadily with amplitude
+(doc/amplitude.md). Near a
 low edge the lock is marginal over some tens of MHz, where trials fail late and not in order
 of frequency, so a low edge moves by that much between runs that bracket it from different
 predictions. The reference_units fault's entry on trim_recorded counts as no catch while that

@@ -207,17 +207,17 @@ pulses dropped by the pulse former at 3.24 GHz.
 
 Lock range of both moduli against the amplitude at the pin, from 150 to 450 mV at tt and
 1.2 V with the recorded code. The lines are the model's edges from block runs of the gated
-chain with the extracted core, taken from a model bench run and swept at commit 7c20f0a, and
+chain with the extracted core, taken from a model bench run and swept at commit 65332f8, and
 listed in the amplitude record. The crosses are the circuit's high edges at 150 and
 450 mV, bracketed from the model's by trials of the whole IP (extracted core in schematic
 blocks).
 
-The band stays far inside the lock range at every amplitude. The low edges move by at most
-49 MHz, and not steadily with amplitude, but the high edges come down as the amplitude falls,
-/5's from 4772 MHz at 300 mV to 4071 MHz at 150 mV, so at the specification's least input the
-nearest edge is /4's at 4024 MHz, 0.87 GHz above the band. The circuit agrees with the model
-within 25 MHz at three of the checks, and its /5 high edge at 450 mV lies 65 MHz below the
-model's.
+The band stays far inside the lock range at every amplitude swept. The low edges move by at
+most 28 MHz, and not steadily with amplitude, but the high edges come down as the amplitude
+falls, /5's from 4678 MHz at 300 mV to 4051 MHz at 150 mV, so at the specification's least
+input the nearest edge is /4's at 3985 MHz, 0.83 GHz above the band. The circuit agrees with
+the model within 15 MHz at the three checks that ran. At 450 mV the model's /5 high search
+found no edge within its 24 trials, so that edge and its check have no value.
 
 ## Waveforms and noise
 

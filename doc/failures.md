@@ -522,7 +522,7 @@ These were tried on copies of the tree:
 - The same with XMD3N at 0.6 um: INJ was 101 ps at tt, but 137 ps at ss_cold at 3.0 GHz and
   103 ps at 3.25 GHz, and at ss_cold chirp_div4 counted 44 errors and chirp_div5 17 (chirp
   benches). The ss_cold pulse at 3.0 GHz stays about 1.35 times the tt one in every variant
-  tried, so tt can't go much below 105 ps.
+  tried with the small edge side, so tt can't go much below 105 ps.
 - Longer delay devices (XMD3N 0.9/0.26 um) narrowed the ss_cold pulses more than the tt ones
   (103 ps at tt, 124 and 54 ps at ss_cold at 3.0 and 3.25 GHz, pulse_former bench).
 
