@@ -72,14 +72,21 @@ def function(args):
     _print("errors", total)
 
 
-def chirp(args):
-    wave = _wave()
-    vdd = _vdd()
+def _chirp_errors(wave, vdd, args):
+    """Print the pulse errors of a chirp over its whole periods from args.start, and return
+    the end of that window."""
     in_edges, out_edges = _edges(wave, vdd)
     end = min(wave["time"][-1], in_edges[-1])
     start_count, end_count = measure.cycle_counts(in_edges, [args.start * NS, end])
     periods = int(math.floor((end_count - start_count) / args.ratio)) - 2
     _print("errors", counted_errors(in_edges, out_edges, args.ratio, args.start * NS, periods))
+    return end
+
+
+def chirp(args):
+    wave = _wave()
+    vdd = _vdd()
+    end = _chirp_errors(wave, vdd, args)
     duty = measure.duty_worst(wave["time"], wave["out"], vdd, args.start * NS, end)
     _print("duty_worst_pct", duty)
 
@@ -89,11 +96,7 @@ def draw(args):
     lowest peak over the counted window."""
     wave = _wave()
     vdd = _vdd()
-    in_edges, out_edges = _edges(wave, vdd)
-    end = min(wave["time"][-1], in_edges[-1])
-    start_count, end_count = measure.cycle_counts(in_edges, [args.start * NS, end])
-    periods = int(math.floor((end_count - start_count) / args.ratio)) - 2
-    _print("errors", counted_errors(in_edges, out_edges, args.ratio, args.start * NS, periods))
+    end = _chirp_errors(wave, vdd, args)
     for name in ("inj", "inj5"):
         widths, peaks = measure.pulses(wave["time"], wave[name], vdd / 2, args.start * NS, end)
         _print(f"{name}_width_ps", widths.mean() / 1e-12)
