@@ -55,8 +55,8 @@ XMD3P delay_b delay_2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p p
 
 * pulse gate, pulse_b = not (edge and delay_b)
 * The edge side stays small, because the squarers can drive no more at ss_cold. The delay_b
-* side is twice as strong, so pulse_b ends sharply and the driver passes the width that the
-* delay sets without stretching its mismatch spread.
+* side is twice as strong, so pulse_b ends sharply. With mismatch INJ's width still spreads
+* about twice as far as pulse_b's (sigma 6.2 against 3.2 ps at tt, pulse_spread bench).
 XMAN1 pulse_b edge and_mid VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMAN2 and_mid delay_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMAP1 pulse_b edge VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

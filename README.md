@@ -56,10 +56,10 @@ model_window, come from the model bench, whose block runs use the extracted core
 mismatch rows run ten samples of the first draw at tt. signoff/mismatch.toml runs twenty
 samples of a second draw of the /5 chirp (`--seed 2`), and signoff/draw.toml runs /5 on a
 40 ns chirp over the first 64 samples of the first draw, printing INJ's and INJ5's width and
-lowest peak in each. In the CI run of commit 65332f8 every sample of both held with no pulse
-error, and in the draw INJ was 89.3 to 126.2 ps wide (sigma 6.3 ps) with its lowest peak at
-1.10 V, and INJ5 at 87.3 to 124.3 ps and 1.05 V. The widest sample lies within a few ps of the
-ring's /5 wide edge at tt (doc/failures.md). A third draw of thirty samples each of chirp4 and
+lowest peak in each. In the CI run of commit 65332f8 (extracted core in schematic blocks)
+every sample of both held with no pulse error, and in the draw INJ was 89.3 to 126.2 ps wide
+(sigma 6.3 ps) with its lowest peak at 1.10 V, and INJ5 at 87.3 to 124.3 ps and 1.05 V. The
+widest sample lies within a few ps of the ring's /5 wide edge at tt (doc/failures.md). A third draw of thirty samples each of chirp4 and
 chirp5 at tt, on the tree of commit 7c20f0a with the earlier buffer, gave no pulse error. The
 table is from the CI run on a clean clone of commit 65332f8 (below).
 
@@ -81,9 +81,9 @@ its output, and a pulse former makes INJ: it rises at the input's rising crossin
 delay later, set by three inverters that are weak for that edge. The delay follows the
 corner's gate speed, which the ring needs (about 142 ps at ss_cold, 105 ps at tt and 72 ps
 at ff_hot, pulse_former block bench, schematic), and it does not move with the buffer's bias.
-The gate that ends the pulse is strong on its delay side, so the INJ driver passes the width
-that the delay sets. Over 100 mismatch samples of the buffer alone at tt INJ's width has a
-sigma of 6.2 ps and pulse_b's, at the gate, 3.2 ps (pulse_spread block bench, schematic). A start-up switch
+The gate that ends the pulse is strong on its delay side, so its output ends sharply. Over
+100 mismatch samples of the buffer alone at tt INJ's width has a sigma of 6.2 ps and pulse_b's,
+at the gate, 3.2 ps (pulse_spread block bench, schematic). A start-up switch
 across the feedback resistor is closed for the first 3 ns after EN. The trim DAC mirrors IREF
 through an 8-unit reference diode into a 3-unit base leg and 1, 2 and 4-unit legs, and makes
 NBIAS and, from half of that current, the PBIAS diode's voltage. The legs and both diodes stay
@@ -241,8 +241,10 @@ The last CI run (`bash .ci/run` on a clean clone of commit 65332f8 with an empty
 150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
 for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml, signoff/mismatch.toml and
 signoff/draw.toml. Its spec check took 2,099 s, its faults check 687 s, the spec check of
-signoff/mismatch.toml 382 s and that of signoff/draw.toml 237 s. The run of commit 9f7b4c0
-before it, without signoff/draw.toml, took 2,906 s and 315 CPU minutes.
+signoff/mismatch.toml 382 s and that of signoff/draw.toml 237 s. A CI run of commit 7a3a4be,
+which changes records, documents and the draw bench's script but no circuit, ended in the same
+verdicts in 3,163 s and 354 CPU minutes. The run of commit 9f7b4c0 before them, without
+signoff/draw.toml, took 2,906 s and 315 CPU minutes.
 The run of commit 3ede972 before it, with a model bench run on a
 copy sharing the machine for its last 20 minutes, took 3,445 s and 360 CPU minutes and ended
 in SIGNOFF FAIL for prescaler.toml, because reference_units_model was not caught and was not
@@ -287,7 +289,7 @@ because the buffer's gain stage sits near threshold.
 | function | 6 (5 corners and the planted fault) | 356 ns | 112 s (277 s) |
 | chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | 127 s (294 s), 105 s (270 s) |
 | chirp5 (signoff/mismatch.toml) | 21 (tt and 20 samples of the second draw) | 372 ns | as chirp5 |
-| draw5 (signoff/draw.toml) | 64 samples of the first draw | 80 ns | about 50 s, from 64 samples run in 6 minutes on 8 cores |
+| draw5 (signoff/draw.toml) | 64 samples of the first draw | 80 ns | about 30 s, from the 237 s that the 64 samples took on 8 cores in the CI run of 65332f8 |
 | mc | 5 | 127 ns | 43 s (93 s) |
 | lock | 5 | 174 ns | 54 s (131 s), run at gear 1e-4 |
 | power | 1 | 261 ns in three runs | 94 s (229 s) |

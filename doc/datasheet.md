@@ -282,8 +282,8 @@ each input cycle in which a gated stage may fall bounds how far the ring's delay
 INJ is a pulse that starts at the input's rising crossing and ends a delay later, about 105 ps
 at tt. The delay follows the corner's gate speed (about 142 ps at ss_cold and 72 ps at
 ff_hot, pulse_former block bench, schematic), as the ring needs, and not the buffer's bias.
-The gate and the driver after it are sized so that INJ keeps the width the delay sets, with a
-sigma of 6.2 ps over 100 mismatch samples at tt (pulse_spread block bench, schematic).
+Over 100 mismatch samples at tt INJ's width has a sigma of 6.2 ps, against 3.2 ps at the gate
+that ends the pulse (pulse_spread block bench, schematic).
 
 The output and its load. OUT drives one sg13g2_dfrbp_1, the flip-flop that drives MC, and is
 taken at stage 1 so that a modulus change launched by OUT has most of a period to reach the

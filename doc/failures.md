@@ -496,12 +496,14 @@ Tried and not kept:
 
 The draw bench (signoff/draw.toml: /5 on a 40 ns chirp from 2.85 to 3.15 GHz, the first 64
 samples of the first fixed-seed draw at tt) counted 9 pulse errors in sample 64 on the buffer
-of commit 2a4884e. INJ stayed above half of VDD for 135.8 ps there, against about 107 ps
-nominal, so a stage armed in the tail of a pulse fell in it, as in sample 20014 above. Over the
-64 samples INJ was 83.0 to 135.8 ps wide with a sigma of 9.0 ps, and the narrow samples were
-low as well: INJ's lowest peak was 0.99 V and INJ5's 0.89 V. A pulse that left the gate short
-came out of the driver shorter and lower, and behind the modulus switch stage 5 then needs
-longer than the pulse to fall.
+of commit 2a4884e. INJ stayed above half of VDD for 135.8 ps in that sample, against about
+107 ps nominal, so a stage armed in the tail of a pulse fell in it, as in sample 20014 above.
+Over the 64 samples INJ was 83.0 to 135.8 ps wide with a sigma of 9.0 ps, and the narrow
+samples were low as well: INJ's lowest peak was 0.99 V and INJ5's 0.89 V. A pulse that left
+the gate short came out of the driver shorter and lower, and behind the modulus switch stage 5
+then needs longer than the pulse to fall. Every run in this note has the extracted core inside
+the schematics of the other blocks, except the pulse_former and pulse_spread benches, which
+run the buffer alone as a schematic.
 
 The driver stretched the spread. Over 100 samples of the buffer alone at tt (pulse_spread
 block bench, the pulse_former load, 3.0 GHz and 300 mV) INJ's width had a sigma of 9.4 ps but
