@@ -45,7 +45,7 @@ XMS2P edge square VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 * devices follow gate speed, which widens the window at ss and narrows it at ff as the ring
 * needs. XMD3N sets the width at tt between two limits: at 0.45 um a stage armed in the tail
 * of the widest mismatch samples' pulse falls in it, and at 0.6 um the ss_cold pulses are too
-* short for /4 near 3.15 GHz.
+* short and both ss_cold chirps lose lock.
 XMD1N delay_1 edge VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMD1P delay_1 edge VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD2N delay_2 delay_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
