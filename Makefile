@@ -9,7 +9,7 @@ CORNER ?= tt
 RUN ?= .
 
 .PHONY: sim test pytest signoff layout crossings results tolerance offcode power-codes \
-	amplitude datasheet plots plot-waveform plot-power plot-noise plot-layout plot-amplitude
+	amplitude datasheet plots source-gain plot-waveform plot-power plot-noise plot-layout plot-amplitude
 
 # one bench at one corner, with its figures: make sim BENCH=chirp4 CORNER=ss_cold
 sim: layout
@@ -34,6 +34,11 @@ signoff: layout
 # trim search, start-up and function at every crossing, two corners at a time, into doc/crossings.md
 crossings: layout
 	python3 -m prescaler.crossings --output doc/crossings.md
+
+# the harness's source gain for each corner_id, from the pin_load bench at every corner and
+# crossing (characterisation/pin.toml), into bench/source_gain.spice (about 15 CPU minutes)
+source-gain: layout
+	python3 -m prescaler.pin --output bench/source_gain.spice
 
 # the README's results table, from the last signoff run
 results:

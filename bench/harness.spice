@@ -17,9 +17,11 @@ Vff vff 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * input from a 50 ohm source; each deck drives emf at source_gain times the pin amplitude
-* The buffer's coupling capacitor loads the pin by about 2 % in the band, so the source is
-* set 3 % high to keep the pin at or above the stated amplitude. Every bench prints vpin_mv.
-.param source_gain = 1.03
+* The buffer pulls the pin's peak 0.5 to 1.6 % below the emf, by a share that moves with the
+* corner and the frequency, so the gain is set for each corner_id from the least ratio over
+* the band (make source-gain): the pin sees the stated amplitude at that frequency and at
+* most 0.9 % more at the others. Every bench prints vpin_mv.
+.include bench/source_gain.spice
 Rsource emf pin_in 50
 
 * reference current drawn out of IREF

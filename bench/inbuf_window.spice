@@ -3,7 +3,8 @@ Input buffer: INJ window against the DC mean of the gain stage's input
 * flows out through RF and moves the gate's mean. For each current the bench prints the
 * means of the gate and of the gain stage's output, and the window w, INJ's time above half
 * of its peak over the input period. An edge-triggered window stays put while the mean moves.
-.param fin=3e9 amp=0.3 source_gain=1.03 shift=0
+.param fin=3e9 amp=0.3 shift=0
+.include bench/source_gain.spice
 .options method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}

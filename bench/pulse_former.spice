@@ -1,10 +1,11 @@
 Input buffer with its pulse former: INJ window, swing and supply current
-* The buffer alone, fed through 50 ohm at 1.03 times the stated pin amplitude, with the
+* The buffer alone, fed through 50 ohm at the harness's source gain for the corner, with the
 * trim DAC's buffer leg as a 10 uA source into IBUF. INJ carries five 2 um injection gates,
 * one of them through the modulus switch's transmission gate, and 6 fF of wire. Each case
 * prints INJ's peak, its mean width at half of that peak, the INJ pulses per input cycle,
 * the pin amplitude and the buffer's supply current, over 10 ns after 22 ns.
-.param fin=3e9 amp=0.3 source_gain=1.03
+.param fin=3e9 amp=0.3
+.include bench/source_gain.spice
 .options method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}

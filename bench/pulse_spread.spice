@@ -2,7 +2,8 @@ Input buffer alone: INJ's and pulse_b's width at 3.0 GHz, for mismatch draws
 * The pulse_former bench's source and load at 3.0 GHz and 300 mV at the pin. Prints the mean
 * time a cycle that INJ spends above half of VDD and pulse_b below it, and INJ's lowest
 * peak, over 10 ns after 22 ns.
-.param fin=3e9 amp=0.3 source_gain=1.03
+.param fin=3e9 amp=0.3
+.include bench/source_gain.spice
 .options method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}

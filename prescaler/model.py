@@ -211,7 +211,8 @@ XCWNBIAS nbias 0 cparasitic c=6f"""
 
 PULSE_FORMER = """Pulse former at {mhz:.1f} MHz and {amp_mv:g} mV, INJ loaded by the core at rest, /{ratio}
 {supplies}
-.param fin={frequency:.10g} amp={amplitude:g} source_gain=1.03
+.param fin={frequency:.10g} amp={amplitude:g}
+.include bench/source_gain.spice
 
 Vsrc emf 0 sin(0 {{source_gain * amp}} {{fin}} 0)
 Rsource emf pin_in 50

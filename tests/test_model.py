@@ -230,9 +230,11 @@ def test_block_decks_use_the_harness_integration():
     harness = {" ".join(line) for line in lines_of("bench/harness.spice", r"\.options")}
     assert harness == {".options method=trap", ".options reltol=3e-4"}
     assert model.OPTIONS.split() == [".options", "method=trap", "reltol=3e-4"]
-    gain = lines_of("bench/harness.spice", r"\.param source_gain")
-    assert gain == [[".param", "source_gain", "=", "1.03"]]
-    assert "source_gain=1.03" in model.pulse_former_deck("h", "n", 3 * GHZ, 4, "w.txt")
+    assert lines_of("bench/harness.spice", r"\.include bench/source_gain") == [
+        [".include", "bench/source_gain.spice"]]
+    pulse_former = model.pulse_former_deck("h", "n", 3 * GHZ, 4, "w.txt")
+    assert ".include bench/source_gain.spice" in pulse_former
+    assert "source_gain=" not in pulse_former
 
 
 def test_block_decks_copy_the_blocks_they_stand_in_for():
