@@ -64,7 +64,7 @@ XCW inj 0 cparasitic c=6f
 Isquarer 0 squarer dc 0 ac 1
 XMQN squarer squarer 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMQP squarer squarer vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMQLN squarer_load squarer 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMQLN squarer_load squarer 0 0 sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 XMQLP squarer_load squarer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * squarer's falling current, input as amp stands at the crossing, output at VDD/2
