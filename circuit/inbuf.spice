@@ -2,8 +2,8 @@
 *
 * Operating point at tt without input (inbuf_switch bench): gate and amp 0.646 V, foot
 * 0.073 V, IBUF 0.550 V, 77 uA in all. At 3.0 GHz and 300 mV at the pin (pulse_former
-* bench) it draws 428 uA, most of it in the INJ driver, and INJ pulses are 105 ps wide at
-* half swing, 142 ps at ss_cold and 72 ps at ff_hot.
+* bench) it draws 428 uA, most of it in the INJ driver, and INJ pulses are 103 ps wide at
+* half swing, 145 ps at ss_cold (139 ps at 3.25 GHz) and 70 ps at ff_hot.
 .subckt inbuf IN INJ EN IBUF VDD VSS
 
 * input coupling, about 100 fF, several times the gate's own load

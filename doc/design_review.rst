@@ -274,8 +274,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
    * - R6
      - The benches drove a 300 mV EMF and the pin saw 296 mV.
      - minor
-     - Every bench that drives IN sets its source 3 % above the stated amplitude and prints
-       vpin_mv (302 to 306 mV at the corners).
+     - Every bench that drives IN sets its source for the corner from the pin_load bench
+       (make source-gain), so the pin sees the stated amplitude and at most 0.9 % more, and
+       prints vpin_mv.
      - function, chirp4, chirp5, mc, lock, power, sens4, sens5
      - every corner
    * - R7
@@ -315,3 +316,9 @@ has run. "Ran at tt" means a schematic run at the typical corner through
        slow bound (design failures).
      - draw_div5 (signoff/draw.toml)
      - yes
+   * - R18
+     - At ss_cold and 300 mV /5 ran six cycles at 3.15 GHz; benches set the pin 3 % high.
+     - blocking
+     - Weak edge-side PMOS in the pulse gate widens only the ss_cold pulse (design failures).
+     - mc_response_top, lock_time_top
+     - every corner

@@ -547,3 +547,50 @@ and its lowest peak is 1.10 V and INJ5's 1.05 V, in the CI run of commit 65332f8
 copies. The twenty samples of the second draw (signoff/mismatch.toml) hold in that run too.
 The widest sample, 64, lies within about 1 to 5 ps of the wide edge at code 1, so the wide end
 of the window keeps little room for a sample much wider than the draws so far.
+
+## /5 lost at the band's top at ss_cold from 300 mV at the pin
+
+The harness set its 50 ohm source 3 % above the stated amplitude, so the benches drove the pin
+at 302 to 307 mV for 300 mV. At ss_cold that decided /5 at 3.15 GHz. With the pin at 300.2 mV
+(source gain set for each corner by make source-gain), on the buffer of commit 65332f8 the mc
+bench counted 11 bad periods at ss_cold after the /4 to /5 switch at 3.15 GHz, the new mc_top
+bench 17, and /5 at 3.15 GHz from enable after a long disable (new lock_top bench) was not
+locked 38 ns after enable (run of commit 6cc55f0). In each the ring ran six input cycles a
+period at code 7, the DAC's top. The chirp benches had passed, because they reach 3.15 GHz
+with /5 already locked.
+
+Cause: the strengthened gate of 65332f8 (XMD3N 0.52 um) narrowed the ss_cold pulse with the tt
+one. At ss_cold and 300 mV at the pin, INJ was 132.7 ps at 3.15 GHz and 89 ps with 0.81 V
+peak at 3.25 GHz (pulse_former bench, schematic), too short for the ring's falls at code 7 at
+3.15 GHz. Every sizing of the gate and driver moves the tt and ss_cold widths together, the
+ss_cold one about 1.6 times as far, so a wider ss_cold pulse costs the tt mismatch draw its
+wide end, where sample 64 of the draw bench already lay within a few ps of the ring's /5 edge.
+More DAC current does not help: with the DAC's base leg at 6 units instead of 3 (code 7 at
+13 units), mc_top still counted 10 bad periods at ss_cold and lock_top did not lock (a copy).
+
+These were tried on copies, each with the pulse_former bench (tt 3.0 GHz, ss_cold 3.15 and
+3.25 GHz, all at 300 mV at the pin) and then the whole IP:
+
+| Change against 65332f8 | INJ tt / ss_cold 3.15 / 3.25 GHz | ss_cold mc_top, lock_top | tt draw bench |
+|---|---|---|---|
+| XMS2N 0.7, XMI2N 3.0, XMAP2 1.5, XMD3N 0.8 um | 106.7 / 145.1 / 122.8 ps | 0, 16.9 ns | sample 64 at 132.2 ps, 17 errors |
+| XMS2N 0.7, XMI2N 1.8, XMAP2 1.5, XMD3N 0.6 um | 102.8 / 136.0 / 127.5 ps | 0, 16.3 ns; 3 bad periods and no lock at 290 mV | 0 errors, 85.0 to 125.0 ps, sigma 6.8 |
+| XMS2N 0.7, XMI2N 2.4, XMAP2 1.5, XMD3N 0.8 um | 102.7 / 137.7 / 119.0 ps | 0, not locked in 38 ns | not run |
+| XMS2N 0.7, XMAP1 0.2, XMD3N 0.52 um | 106.7 / 147.3 / 146.6 ps | 10 bad periods and no lock at 280 mV | sample 64 at 126.6 ps, 0 errors |
+| XMS2N 0.7, XMAP1 0.2, XMD3N 0.6 um (kept) | 102.4 / 140.8 / 138.5 ps | 0, 15.0 ns; holds at 290 mV, not at 280 | 0 errors, 87.4 to 122.8 ps, sigma 6.2 |
+
+A stronger second driver stage (XMI2N) widens the ss_cold pulse about 1.85 times as far as
+the tt one, because it acts on pulse_1's slope, which is slowest at ss_cold, but it also
+spreads INJ more with mismatch (sigma 8.6 ps in the draw of the table's first row). The edge-side PMOS of the
+gate, XMAP1, acts at ss_cold alone: at tt edge falls about 75 ps after delay_b has ended the
+pulse, while at ss_cold it falls only 10 ps after, so a strong XMAP1 ends the ss_cold pulse
+early. At 0.2 um it widens INJ by 15 ps at ss_cold and 2 ps at tt. The second squarer's NMOS at
+0.7 um ends edge sooner, so the delay line recovers inside the cycle at ss_cold to 3.25 GHz.
+
+The buffer keeps XMS2N 0.7, XMAP1 0.2 and XMD3N 0.6 um. pulse_spread gives INJ a sigma of 6.0 ps
+and pulse_b 3.0 ps, with the lowest INJ peak at 1.15 V, and the buffer draws 427.5 uA at tt and
+3.0 GHz (428 before). The draw bench counts no error in its 64 samples, INJ 87.4 to 122.8 ps
+(sigma 6.2 ps), lowest peak 1.10 V, INJ5 1.03 V (a copy), so the widest sample sits about 4 ps
+further inside the wide edge than before. At ss_cold and 3.15 GHz /5 holds from 290 mV at the
+pin and not from 280 mV (mc_top, lock_top on a copy); with the buffer of 65332f8 it failed at
+300 mV and held at 310 mV.
