@@ -19,8 +19,9 @@ Vdrv vdrv 0 {vdd}
 * input from a 50 ohm source; each deck drives emf at source_gain times the pin amplitude
 * The buffer pulls the pin's peak 0.5 to 1.6 % below the emf, by a share that moves with the
 * corner and the frequency, so the gain is set for each corner_id from the least ratio over
-* the band (make source-gain): the pin sees the stated amplitude at that frequency and at
-* most 0.9 % more at the others. Every bench prints vpin_mv.
+* the band with /5 locked (make source-gain). The buffer's kick-back moves with the modulus
+* and the phase too, so a bench's pin reads within about 0.6 % of the stated amplitude
+* (298.3 to 301.4 mV in the CI run of 71e8d66). Every bench prints vpin_mv.
 .include bench/source_gain.spice
 Rsource emf pin_in 50
 

@@ -35,8 +35,9 @@ XMAC amp en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 
 * squarers, the first with the gain stage's N to P ratio so its trip point matches the bias
 * The second's 0.7 um NMOS ends edge about 10 ps sooner at ss_cold, so the delay line is
-* back high before the next edge up to 3.25 GHz there (with 0.5 um INJ fell to 89 ps and
-* 0.81 V peak at ss_cold and 3.25 GHz, pulse_former bench).
+* back high before the next edge up to 3.25 GHz there: on the gate of 65332f8 INJ at
+* ss_cold and 3.25 GHz was 89 ps with 0.81 V peak at 0.5 um and 130 ps at 0.7 um
+* (pulse_former bench).
 XMS1N square amp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMS1P square amp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMS2N edge square VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
@@ -47,8 +48,9 @@ XMS2P edge square VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 * the recovery (1 um), so delay_b is back high within a half cycle even at ss_cold. The weak
 * devices follow gate speed, which widens the window at ss and narrows it at ff as the ring
 * needs. XMD3N sets the width at tt, where the widest mismatch samples must stay inside the
-* ring's /5 window: at 0.52 um the widest sample of the draw bench (64) was 126.6 ps wide, a
-* few ps inside the nominal ring's wide edge at code 1, and the ss_cold pulse gained little.
+* ring's /5 window: at 0.52 um the widest sample of the draw bench (64) was 126.6 ps wide,
+* a few ps inside the nominal ring's wide edge at code 1, while /5 at ss_cold and 3.15 GHz
+* still failed from 280 mV as at 0.6 um (mc_top, lock_top).
 XMD1N delay_1 edge VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMD1P delay_1 edge VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMD2N delay_2 delay_1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -60,8 +62,8 @@ XMD3P delay_b delay_2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p p
 * The edge side stays small, because the squarers can drive no more at ss_cold. The delay_b
 * side is twice as strong, so pulse_b ends sharply. XMAP1 is 0.2 um: at tt edge falls 75 ps
 * after delay_b, which ends the pulse, while at ss_cold it falls 10 ps after, and a strong
-* XMAP1 speeds the end there. Against 0.5 um it widens INJ by 15 ps at ss_cold and 2 ps at
-* tt (pulse_former bench), which holds /5 at 3.15 GHz on the ring's top code there. With
+* XMAP1 speeds the end there. Against 0.5 um it widens INJ by 15 ps at ss_cold and 3.15 GHz
+* and by 2 ps at tt (pulse_former bench), which holds /5 there on the ring's top code. With
 * mismatch INJ's width spreads about twice as far as pulse_b's (sigma 6.0 against 3.0 ps at
 * tt, pulse_spread bench).
 XMAN1 pulse_b edge and_mid VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u

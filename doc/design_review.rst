@@ -275,7 +275,7 @@ has run. "Ran at tt" means a schematic run at the typical corner through
      - The benches drove a 300 mV EMF and the pin saw 296 mV.
      - minor
      - Every bench that drives IN sets its source for the corner from the pin_load bench
-       (make source-gain), so the pin sees the stated amplitude and at most 0.9 % more, and
+       (make source-gain), so the pin reads within about 0.6 % of the stated amplitude, and
        prints vpin_mv.
      - function, chirp4, chirp5, mc, lock, power, sens4, sens5
      - every corner

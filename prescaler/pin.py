@@ -2,10 +2,11 @@
 bench/source_gain.spice. Used by `make source-gain`.
 
 The specification states the input amplitude as the peak at the pin, from a 50 ohm source.
-The buffer pulls the pin below the source's emf by under 1 %, by a share that moves with the
-corner, so the emf is set per corner: the gain is one over the least pin ratio of 2.85, 3.0
-and 3.15 GHz, which puts at least the stated amplitude at the pin over the band and at most
-the ratio's spread over it.
+The buffer pulls the pin's peak 0.5 to 1.6 % below the source's emf, by a share that moves
+with the corner and the frequency, so the emf is set per corner: the gain is one over the
+least pin ratio of 2.85, 3.0 and 3.15 GHz with /5 locked, which puts at least the stated
+amplitude at the pin over the band in that run and at most the ratio's spread more. Other
+benches load the pin a little differently, with the modulus and the phase.
 """
 
 import argparse

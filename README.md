@@ -21,7 +21,7 @@ or made a plain inverter (/4) by a transmission-gate modulus switch.
 
 <!-- results: written by prescaler/results.py from the last signoff run -->
 
-From `signoff run signoff/prescaler.toml` on 2026-12-25 (`make test`). The tt figure is the typical corner's, and the worst column is over every corner and sample that the row runs at. The from column names the netlists that signoff simulated, as its values file gives them, or as the run folders show them for rows that only the logs hold.
+From `signoff run signoff/prescaler.toml` on 2026-12-26 (`make test`). The tt figure is the typical corner's, and the worst column is over every corner and sample that the row runs at. The from column names the netlists that signoff simulated, as its values file gives them, or as the run folders show them for rows that only the logs hold.
 
 | row | limit | tt | worst over corners | where | from | status |
 |---|---|---|---|---|---|---|
@@ -31,21 +31,23 @@ From `signoff run signoff/prescaler.toml` on 2026-12-25 (`make test`). The tt fi
 | chirp_div5 | at most 0 pulses | 0 | 0 | tt | schematic | met |
 | chirp_div4_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
 | chirp_div5_mismatch | at most 0 pulses | samples only | 0 | tt sample 1 | schematic | met |
-| sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | ss_cold | schematic | missed, pending |
-| sensitivity_div5 | at most 150 mV | 79.89 | 280 | ss_cold | schematic | missed, pending |
-| duty_div4 | at least 35, at most 65 % | 56.3494 | 58.8414 | ff_cold | schematic | met |
-| duty_div5 | at least 35, at most 65 % | 52.9757 | 44.0293 | ss_cold | schematic | met |
+| sensitivity_div4 | at most 150 mV | 75.28 | 264.9 | ss_cold | schematic | missed, pending |
+| sensitivity_div5 | at most 150 mV | 75.32 | 265 | ss_cold | schematic | missed, pending |
+| duty_div4 | at least 35, at most 65 % | 56.3037 | 58.8678 | ff_cold | schematic | met |
+| duty_div5 | at least 35, at most 65 % | 52.9182 | 53.9531 | ff_hot | schematic | met |
 | mc_response | at most 0 periods | 0 | 0 | tt | schematic | met |
-| lock_time | at most 20 ns | 4.18175 | 38 | ss_cold | schematic | missed, pending |
-| power | at most 0.7 mW | 0.647415 | 0.647415 | tt | schematic | met |
-| buffer_startup | at most 10 ns | 3.39068 | 7.69319 | ff_hot | schematic | met |
-| buffer_stability | at most 1 dB | 1.69465 | 5.23872 | ss_cold | schematic | missed, pending |
-| model_agreement | at most 50 MHz | 25 | 25 | tt | schematic | met |
-| jitter | at most 1 ps rms (stretch) | 0.3807 | 0.6858 | ff_hot | schematic | stretch, printed only |
-| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | ss_cold | schematic | stretch, printed only |
-| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -160 | ss_cold | schematic | stretch, printed only |
+| lock_time | at most 20 ns | 4.18005 | 38 | ss_cold | schematic | missed, pending |
+| power | at most 0.7 mW | 0.645995 | 0.645995 | tt | schematic | met |
+| buffer_startup | at most 10 ns | 3.39129 | 7.67765 | ff_hot | schematic | met |
+| buffer_stability | at most 1 dB | 1.70358 | 5.04469 | ss_cold | schematic | missed, pending |
+| model_agreement | at most 50 MHz | 35 | 35 | tt | schematic | met |
+| jitter | at most 1 ps rms (stretch) | 0.3726 | 0.6669 | ff_hot | schematic | stretch, printed only |
+| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -120 | ss_cold | schematic | stretch, printed only |
+| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -120 | ss_cold | schematic | stretch, printed only |
 | trim_recorded | at most 0 codes | 0 | no value at ss_cold |  | schematic | missed, pending |
-| model_window | at least 0 MHz | 882.29 | 882.29 | tt | schematic | met |
+| mc_response_top | at most 0 periods | 0 | 0 | tt | schematic | met |
+| lock_time_top | at most 20 ns | 4.52146 | 15.0142 | ss_cold | schematic | met |
+| model_window | at least 0 MHz | 868.635 | 868.635 | tt | schematic | met |
 
 <!-- end of results -->
 
@@ -56,12 +58,12 @@ model_window, come from the model bench, whose block runs use the extracted core
 mismatch rows run ten samples of the first draw at tt. signoff/mismatch.toml runs twenty
 samples of a second draw of the /5 chirp (`--seed 2`), and signoff/draw.toml runs /5 on a
 40 ns chirp over the first 64 samples of the first draw, printing INJ's and INJ5's width and
-lowest peak in each. In the CI run of commit 65332f8 (extracted core in schematic blocks)
-every sample of both held with no pulse error, and in the draw INJ was 89.3 to 126.2 ps wide
-(sigma 6.3 ps) with its lowest peak at 1.10 V, and INJ5 at 87.3 to 124.3 ps and 1.05 V. The
-widest sample lies within a few ps of the ring's /5 wide edge at tt (doc/failures.md). A third draw of thirty samples each of chirp4 and
+lowest peak in each. In the CI run of commit 71e8d66 (extracted core in schematic blocks)
+every sample of both held with no pulse error, and in the draw INJ was 87.4 to 122.8 ps wide
+(sigma 6.2 ps) with its lowest peak at 1.10 V, and INJ5 at 85.4 to 121.0 ps and 1.03 V. The
+widest sample lies 4 to 8 ps inside the nominal ring's /5 wide edge at tt (doc/failures.md). A third draw of thirty samples each of chirp4 and
 chirp5 at tt, on the tree of commit 7c20f0a with the earlier buffer, gave no pulse error. The
-table is from the CI run on a clean clone of commit 65332f8 (below).
+table is from the CI run on a clean clone of commit 71e8d66 (below).
 
 ## How it works
 
@@ -79,11 +81,13 @@ self-biased inverter whose current runs through a footer copying the trim DAC's 
 leg, so it sits at the squarers' trip point and is capped at tt and ff. Two inverters square
 its output, and a pulse former makes INJ: it rises at the input's rising crossing and falls a
 delay later, set by three inverters that are weak for that edge. The delay follows the
-corner's gate speed, which the ring needs (about 142 ps at ss_cold, 105 ps at tt and 72 ps
-at ff_hot, pulse_former block bench, schematic), and it does not move with the buffer's bias.
-The gate that ends the pulse is strong on its delay side, so its output ends sharply. Over
-100 mismatch samples of the buffer alone at tt INJ's width has a sigma of 6.2 ps and pulse_b's,
-at the gate, 3.2 ps (pulse_spread block bench, schematic). A start-up switch
+corner's gate speed, which the ring needs (about 145 ps at ss_cold, 103 ps at tt and 70 ps
+at ff_hot at 3.0 GHz, pulse_former block bench, schematic), and it does not move with the
+buffer's bias. The gate that ends the pulse is strong on its delay side, so its output ends
+sharply, and weak on its edge side, which lengthens the pulse at ss_cold alone, where the
+input's falling crossing comes only 10 ps after the delay's end. Over 100 mismatch samples of
+the buffer alone at tt INJ's width has a sigma of 6.0 ps and pulse_b's, at the gate, 3.0 ps
+(pulse_spread block bench, schematic). A start-up switch
 across the feedback resistor is closed for the first 3 ns after EN. The trim DAC mirrors IREF
 through an 8-unit reference diode into a 3-unit base leg and 1, 2 and 4-unit legs, and makes
 NBIAS and, from half of that current, the PBIAS diode's voltage. The legs and both diodes stay
@@ -120,7 +124,7 @@ bound to the fast one in delay: the code whose delay, one over the DAC current (
 base and the code), lies nearest that point, the lower one on a tie. A mismatch sample whose
 INJ pulse is wide loses /5 on the fast side first, because a stage armed in the tail of a pulse
 can fall in it, so the fast side gets twice the room (doc/failures.md). On the extracted core
-the search finds codes 0 to 7 at tt (code 1), 4 to 7 at ss_hot (5), 0 to 6 at ff_cold (1)
+the search finds codes 0 to 7 at tt (code 1), 3 to 7 at ss_hot (4), 0 to 7 at ff_cold (1)
 and 0 to 1 at ff_hot (0). At ss_cold no code holds /4 at 3.25 GHz, and the table keeps 7 there
 (doc/failures.md). A recorded code holds at its own corner's supply and temperature. At ss no
 one code holds over the whole supply and temperature range, so the code is chosen for the
@@ -148,18 +152,17 @@ a bound, with a line saying so. A start that fails sends the search inward, by 2
 the input present, allows 20 ns for lock and then judges 24 output periods with the lock
 measure. ngspice runs in pipe mode and is paused once an output period, so a failing trial ends
 within two periods of its first bad one. In single `signoff sim` runs on the extracted core both moduli hold at 2.5
-and 3.5 GHz at tt, in 4 trials each. At ss_cold both high edges come out at 3160 MHz
-(wide_margin_mhz -140), below the 3.24 GHz at which a slow chirp from 2.0 GHz loses both
-moduli, because every trial from 3.18 GHz up fails within two periods of the allowance. Longer
-runs of /4 at ss_cold, not kept, show both causes: at 3.2 GHz the ring gives its first edge 24
-ns after EN and then locks, too late for the allowance, and at 3.24 GHz it runs near five
-cycles a period, as the pulse former drops pulses.
+and 3.5 GHz at tt, in 4 trials each. At ss_cold both high edges come out at 3180 MHz
+(wide_margin_mhz -120, CI run of 71e8d66): the trial of /4 at 3.2 GHz fails in its first
+period after the 20 ns allowance, which runs 5.06 input cycles. The pulse former gives a full
+pulse on every cycle there to 3.25 GHz (139 ps at 300 mV, pulse_former block bench), so these
+edges are the ring's at code 7, the DAC's top.
 
 The lock-range model (prescaler/model.py) gives the four lock edges from block runs at tt with
 the recorded code, and the model bench holds them against the whole circuit. A pulse can only
 hold a fall back, never hasten it, so the pull is one-sided and each edge has its own cause.
 Adler's symmetric range about N times the ring's own frequency does not apply. The plain
-ring (INJ held high, extracted core, model bench of the CI run of 65332f8) runs at 1349 MHz,
+ring (INJ held high, extracted core, model bench of the CI run of 71e8d66) runs at 1349 MHz,
 which puts N f0 at 5.4 GHz for /4 and 6.7 GHz for /5, above both high edges. The block that sets every
 edge is the gated chain: the drawn core, biased by the DAC at the recorded code and driven by
 the buffer's INJ driver, whose input is one cycle of the pulse former's output replayed from a
@@ -176,18 +179,18 @@ Each low edge is the longest wait that an armed stage survives. Its node shares 
 pull-down at arming and droops, and its successor, held low only by the leak, flips early.
 Then the bench brackets the circuit's edge from the model's prediction with the trials of the
 edge benches, to 10 MHz, and prints edge_error_mhz, the worst difference. In the
-CI run of commit 65332f8 (tt, extracted core) the model gave 272 to 4132 MHz at /4 and 433 to
-4678 MHz at /5, and the circuit 287 to 4157 MHz and 458 to 4693 MHz, so edge_error_mhz was
-25 MHz, with the model 15 to 25 MHz below the circuit at every edge.
+CI run of commit 71e8d66 (tt, extracted core) the model gave 255 to 4119 MHz at /4 and 389 to
+4971 MHz at /5, and the circuit 270 to 4154 MHz and 414 to 5006 MHz, so edge_error_mhz was
+35 MHz, with the model 15 to 35 MHz below the circuit at every edge.
 The model row model_window holds the model's margin beyond 2.75 to 3.25 GHz, the window that
-the trim search keeps at the recorded code, at 0 MHz or more (882 MHz in that run). The
+the trim search keeps at the recorded code, at 0 MHz or more (869 MHz in that run). The
 planted fault reference_units draws the DAC's reference diode with half its units, so every
 leg doubles. In the faults check of that CI run the patched trim search gave code_error 0 at
-tt, 1 at ff_cold and 3 at ss_hot and ss_cold, and found no code at ff_hot. The entry on
+tt and ff_cold, 2 at ss_hot and 4 at ss_cold, and found no code at ff_hot. The entry on
 trim_recorded counts as no catch, because that row misses at ss_cold without the fault too,
 and the entry on model_window is not caught on the two-finger core: the model's chain ran
-faster (plain ring at 1670 MHz), and its edges lay at 908 and 4949 MHz at /4 and 1615 and 5305
-MHz at /5, all outside 2.75 to 3.25 GHz (window_margin_mhz 1135, both in signoff/pending).
+faster (plain ring at 1670 MHz), and its edges lay at 813 and 5107 MHz at /4 and 1537 and 6191
+MHz at /5, all outside 2.75 to 3.25 GHz (window_margin_mhz 1213, both in signoff/pending).
 
 ## Use
 
@@ -214,6 +217,7 @@ Longer runs are make targets outside CI, each writing its record to doc/:
 | `make datasheet` | the per-corner tables of doc/datasheet.md, from the signoff run in the checkout `RUN` (default `.`) |
 | `make power-codes` | power by block at trim codes 0 to 7 at tt (doc/power_codes.md) |
 | `make amplitude` | the model's four lock edges at tt from 150 to 450 mV at the pin, with the circuit's high edges at 150 and 450 mV (doc/amplitude.md) |
+| `make source-gain` | the pin_load bench at every corner and crossing (characterisation/pin.toml), setting the harness's source for each corner so that the pin sees the stated amplitude (bench/source_gain.spice) |
 | `make plots` | the datasheet's figures in doc/img/, each from its own `signoff sim` run, record or the drawn core |
 
 Block benches, which characterise one block and back the figures quoted in doc/failures.md,
@@ -236,14 +240,16 @@ characterisation/, where only these make targets and single `signoff sim` runs u
 
 ## Run times
 
-The last CI run (`bash .ci/run` on a clean clone of commit 65332f8 with an empty HOME, 8 cores,
-2026-12-25) took 3,516 s of wall time and 394 CPU minutes, against a budget of 30 minutes and
+The last CI run (`bash .ci/run` on a clean clone of commit 71e8d66 with an empty HOME, 8 cores,
+2026-12-26) took 3,185 s of wall time and 346 CPU minutes, against a budget of 30 minutes and
 150 CPU minutes, so it is over both (ci-budget in signoff/pending). It ended in SIGNOFF OPEN
 for signoff/prescaler.toml and SIGNOFF PASS for signoff/core.toml, signoff/mismatch.toml and
-signoff/draw.toml. Its spec check took 2,099 s, its faults check 687 s, the spec check of
-signoff/mismatch.toml 382 s and that of signoff/draw.toml 237 s. A CI run of commit 7a3a4be,
-which changes records, documents and the draw bench's script but no circuit, ended in the same
-verdicts in 3,163 s and 354 CPU minutes. The run of commit 9f7b4c0 before them, without
+signoff/draw.toml. Its spec check took 1,722 s, its faults check 754 s, the spec check of
+signoff/mismatch.toml 364 s and that of signoff/draw.toml 256 s. The CI run of commit 65332f8,
+with the buffer before and without the mc_top and lock_top benches, ended in the same
+verdicts in 3,516 s and 394 CPU minutes, and one of commit 7a3a4be, which changes records,
+documents and the draw bench's script but no circuit, in 3,163 s and 354 CPU minutes.
+The run of commit 9f7b4c0 before them, without
 signoff/draw.toml, took 2,906 s and 315 CPU minutes.
 The run of commit 3ede972 before it, with a model bench run on a
 copy sharing the machine for its last 20 minutes, took 3,445 s and 360 CPU minutes and ended
@@ -280,8 +286,9 @@ against 4.18 ns at gear 1e-4 (doc/tolerance.md). Single runs of the lock bench a
 scratch copies of the harness, not kept, gave 4.18 ns at gear 1e-5 and 1e-6 and at trap 1e-5. On the
 two-finger core the lock bench at gear 1e-4 gives 4.72 ns at tt as well (CI run of 3ede972).
 At ss_cold the lock bench's last segment is not locked within its 38 ns at gear 1e-4 in the
-last CI run, because the ring's first output edge comes 27.6 ns after enable, while trap 3e-4
-locked it in 20.2 ns in the run of 3541bdb. The start-up there moves with the integration
+last CI run, because the ring gives one edge 1.6 ns after enable and the next only at 21.5 ns,
+and runs five cycles a period from about 27 ns, while trap 3e-4 locked it in 20.2 ns in the
+run of 3541bdb, on an earlier buffer. The start-up there moves with the integration
 because the buffer's gain stage sits near threshold.
 
 | bench | runs in CI | simulated a run | CPU a run at tt, trap 3e-4 (gear 1e-4) |
@@ -289,9 +296,11 @@ because the buffer's gain stage sits near threshold.
 | function | 6 (5 corners and the planted fault) | 356 ns | 112 s (277 s) |
 | chirp4, chirp5 | 15 each (5 corners, 10 samples at tt) | 372 ns | 127 s (294 s), 105 s (270 s) |
 | chirp5 (signoff/mismatch.toml) | 21 (tt and 20 samples of the second draw) | 372 ns | as chirp5 |
-| draw5 (signoff/draw.toml) | 64 samples of the first draw | 80 ns | about 30 s, from the 237 s that the 64 samples took on 8 cores in the CI run of 65332f8 |
+| draw5 (signoff/draw.toml) | 64 samples of the first draw | 80 ns | about 32 s, from the 256 s that the 64 samples took on 8 cores in the CI run of 71e8d66 |
 | mc | 5 | 127 ns | 43 s (93 s) |
 | lock | 5 | 174 ns | 54 s (131 s), run at gear 1e-4 |
+| mc_top | 5 | 99 ns | 34 s, one run at commit 71e8d66 with the machine shared |
+| lock_top | 5 | 40 ns | 15 s, as mc_top |
 | power | 1 | 261 ns in three runs | 94 s (229 s) |
 | sens4, sens5 | 5 each | trials of 52 to 60 ns | 123 s (260 s), 134 s (290 s) |
 | trim | 5 | 9 to 12 trials of 85 ns | 275 s (637 s) |
@@ -315,27 +324,35 @@ minutes, over the 120-minute CI limit.
 
 Every row runs the drawn core as extracted, inside the schematics of the other blocks. In the
 last CI run the rows hold at every corner with these exceptions. At ss_cold the buffer gives
-no pulse from 150 mV, so the least input there is 275.5 mV, and the last lock segment is not
-locked 38 ns after enable, because INJ's mean is still moving (sensitivity_div5 280 mV there).
-At ss_hot the least input is 168.1 mV at /4 and 172.5 mV at /5, which is not analysed yet. The buffer's gain stage rolls off from about 100 MHz, so
+no pulse from 150 mV, so the least input there is 264.9 mV at /4 and 265 mV at /5, and the
+last lock segment, /5 at 3.15 GHz enabled again after 7 ns low, is not locked 38 ns after
+enable, because the ring stalls after its first edge while INJ's mean is still moving; from a
+long disable the same case locks in 15.0 ns (lock_time_top). /5 at the band's top at ss_cold
+holds from 290 mV at the pin but not from 280 mV (mc_top and lock_top on a copy), so the
+margin there is 10 to 20 mV (doc/failures.md). The buffer's gain stage rolls off from about 100 MHz, so
 buffer_stability misses at tt and the ss corners. The trim search finds no code at ss_cold or
 at the crossing ss_cold_bcs, and the window sits low in the code range at ff_hot (codes 0 to
-1) and the crossings ff_hot_wcs (0 to 1) and ss_hot_high (0 to 2) (doc/crossings.md).
-At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the prescaler fails inside the band,
-because the input buffer gives no INJ pulse at 3.15 GHz from 300 mV.
+1) and the crossings ff_hot_wcs (0 to 1) and ss_hot_high (0 to 3) (doc/crossings.md).
+At ss_cold_bcs (ss, -40 C, 1.08 V, best-case passives) the trim table keeps code 4, and there
+the prescaler fails inside the band (41 pulse errors on the /4 chirp, 20 bad periods in
+mc_top, /5 at 3.15 GHz not locked from enable; single runs of commit 71e8d66's tree); an
+earlier buffer gave no INJ pulse there at 3.15 GHz, which is not rerun on this one.
 The DAC stays biased while EN is low and draws 21 to 36 uA with IREF there (standby block
-bench, schematic). The benches drive the pin at 302 to 307 mV for the stated 300 mV (vpin_mv).
+bench, schematic). The harness sets the 50 ohm source for each corner (bench/source_gain.spice,
+`make source-gain`), from the pin's least ratio over the band with /5 locked. The buffer's
+kick-back on the pin moves with the modulus and the phase, so the benches' pins read 298.3 to
+301.4 mV for the stated 300 mV at the five corners (vpin_mv, CI run of 71e8d66).
 The model is checked against the circuit only at tt and 300 mV. The amplitude sweep's checks
-by transistors agree within 15 MHz, its /5 high search at 450 mV found no edge within its 24
-trials, and its low edges, which it does not check, do not move steadily with amplitude
+by transistors agree within 5 MHz at three of its four high edges and within 55 MHz at /5's
+at 450 mV, and its low edges, which it does not check, do not move steadily with amplitude
 (doc/amplitude.md). Near a
 low edge the lock is marginal over some tens of MHz, where trials fail late and not in order
 of frequency, so a low edge moves by that much between runs that bracket it from different
 predictions. The reference_units fault's entry on trim_recorded counts as no catch while that
 row misses at ss_cold, its entry on model_window is not caught on the two-finger core, and CI
 runs over its budget (signoff/pending). At tt the widest INJ pulse of the 64-sample draw lies
-within a few ps of the ring's /5 wide edge at the recorded code, so a draw with a wider sample
-could lose /5 (doc/failures.md).
+4 to 8 ps inside the ring's /5 wide edge at the recorded code, so a draw with a sample wider by
+about one sigma could lose /5 (doc/failures.md).
 Every open item is in signoff/pending with its figure and reason, and each design failure met
 so far is in doc/failures.md.
 

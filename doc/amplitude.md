@@ -1,17 +1,17 @@
-Written by prescaler/amplitude.py (`make amplitude`) on 2026-12-25.
+Written by prescaler/amplitude.py (`make amplitude`) on 2026-12-26.
 
 # Lock range against input amplitude
 
-The model's edges come from block runs of the gated chain (the core, the DAC at the recorded code and the buffer's INJ driver, fed one cycle of the pulse former's output at each trial frequency), bisected in log f from 3.0 GHz toward 0.2 or 7 GHz to a 10 MHz bracket and confirmed by chain trials 20, 40, 60 MHz further toward the band. Only the pulse former's source changes from row to row. The decks include copies of the header and cells of the signoff run folder build/signoff/s_model_tt/spec/model/tt (tt, 1.2 V), in which the core is extracted and the other blocks are schematics, at commit 65332f8. Each edge is the middle of its bracket, in MHz.
+The model's edges come from block runs of the gated chain (the core, the DAC at the recorded code and the buffer's INJ driver, fed one cycle of the pulse former's output at each trial frequency), bisected in log f from 3.0 GHz toward 0.2 or 7 GHz to a 10 MHz bracket and confirmed by chain trials 20, 40, 60 MHz further toward the band. Only the pulse former's source changes from row to row. The decks include copies of the header and cells of the signoff run folder build/signoff/s_model_tt/spec/model/tt (tt, 1.2 V), in which the core is extracted and the other blocks are schematics, at commit 71e8d66. Each edge is the middle of its bracket, in MHz.
 
 | pin amplitude (mV) | /4 low | /4 high | /5 low | /5 high |
 |---|---|---|---|---|
-| 150 | 289.6 | 3984.5 | 451.6 | 4051.0 |
-| 200 | 277.6 | 4118.6 | 423.9 | 4459.1 |
-| 300 | 271.8 | 4132.3 | 432.9 | 4678.4 |
-| 450 | 271.8 | 4132.3 | 432.9 | failed |
+| 150 | 255.1 | 4084.7 | 406.3 | 4208.2 |
+| 200 | 255.1 | 4139.1 | 397.8 | 4624.5 |
+| 300 | 255.1 | 4118.6 | 389.5 | 4971.1 |
+| 450 | 260.6 | 4152.9 | 397.8 | 4924.6 |
 
-The model bench of that run folder printed 271.8, 4132.3, 432.9, 4678.4 MHz at 300 mV, and this sweep gives the same edges there.
+The model bench of that run folder printed 255.1, 4118.6, 389.5, 4971.1 MHz at 300 mV, and this sweep gives the same edges there.
 
 ## Checks by transistors
 
@@ -19,16 +19,13 @@ Each check brackets the circuit's edge to 10 MHz, starting from the model's, wit
 
 | pin amplitude (mV) | edge | model (MHz) | circuit (MHz) | difference (MHz) | trials | pin (mV) |
 |---|---|---|---|---|---|---|
-| 150 | /4 high | 3984.5 | 3999.5 | -15.0 | 6 | 153.2 |
-| 150 | /5 high | 4051.0 | 4066.0 | -15.0 | 6 | 153.2 |
-| 450 | /4 high | 4132.3 | 4147.3 | -15.0 | 6 | 459.7 |
-| 450 | /5 high | failed | failed | | 0 |  |
+| 150 | /4 high | 4084.7 | 4089.7 | -5.0 | 3 | 150.4 |
+| 150 | /5 high | 4208.2 | 4203.2 | +5.0 | 3 | 150.3 |
+| 450 | /4 high | 4152.9 | 4147.9 | +5.0 | 3 | 452.2 |
+| 450 | /5 high | 4924.6 | 4979.6 | -55.0 | 6 | 451.9 |
 
 ## Failures
 
-| pin amplitude (mV) | edge | run | what happened |
-|---|---|---|---|
-| 450 | /5 high | model | no edge within 24 trials |
-| 450 | /5 high | check | no model edge to start from |
+None. Every model edge and every check was found.
 
-The model's block runs took 75.2 CPU minutes and the checks 3.8, 78.9 in all, with at most 4 ngspice at a time.
+The model's block runs took 74.1 CPU minutes and the checks 4.6, 78.7 in all, with at most 4 ngspice at a time.

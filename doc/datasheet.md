@@ -86,7 +86,7 @@ Stretch rows gate nothing.
 
 <!-- rows: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 65332f8, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 71e8d66, written on 2026-12-26.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status | bench | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -96,31 +96,34 @@ From the values file and logs of `signoff run signoff/prescaler.toml` at commit 
 | chirp_div5 | at most 0 pulses | 0 | 0 | 0 | 0 | 0 | met | chirp5 | extracted core, other blocks schematic |
 | chirp_div4_mismatch | at most 0 pulses | 10 samples, worst 0 | not run | not run | not run | not run | met | chirp4 | extracted core, other blocks schematic |
 | chirp_div5_mismatch | at most 0 pulses | 10 samples, worst 0 | not run | not run | not run | not run | met | chirp5 | extracted core, other blocks schematic |
-| sensitivity_div4 | at most 150 mV | 79.89 | 275.5 | 168.1 | 79.85 | 121.3 | missed | sens4 | extracted core, other blocks schematic |
-| sensitivity_div5 | at most 150 mV | 79.89 | 280 | 172.5 | 79.84 | 121.3 | missed | sens5 | extracted core, other blocks schematic |
-| duty_div4 | at least 35, at most 65 % | 56.35 | 53.09 | 53.29 | 58.84 | 58.79 | met | chirp4 | extracted core, other blocks schematic |
-| duty_div5 | at least 35, at most 65 % | 52.98 | 44.03 | 51.62 | 53.97 | 53.92 | met | chirp5 | extracted core, other blocks schematic |
+| sensitivity_div4 | at most 150 mV | 75.28 | 264.9 | 148.7 | 78.24 | 118.8 | missed | sens4 | extracted core, other blocks schematic |
+| sensitivity_div5 | at most 150 mV | 75.32 | 265 | 148.7 | 78.11 | 118.9 | missed | sens5 | extracted core, other blocks schematic |
+| duty_div4 | at least 35, at most 65 % | 56.3 | 53.13 | 52.7 | 58.87 | 58.82 | met | chirp4 | extracted core, other blocks schematic |
+| duty_div5 | at least 35, at most 65 % | 52.92 | 51.37 | 51.4 | 53.85 | 53.95 | met | chirp5 | extracted core, other blocks schematic |
 | mc_response | at most 0 periods | 0 | 0 | 0 | 0 | 0 | met | mc | extracted core, other blocks schematic |
-| lock_time | at most 20 ns | 4.182 | 38 | 11.31 | 4.527 | 6.397 | missed | lock | extracted core, other blocks schematic |
-| power | at most 0.7 mW | 0.6474 | not run | not run | not run | not run | met | power | extracted core, other blocks schematic |
-| buffer_startup | at most 10 ns | 3.391 | 5.151 | 6.193 | 2.073 | 7.693 | met | startup | extracted core, other blocks schematic |
-| buffer_stability | at most 1 dB | 1.695 | 5.239 | 3.629 | 0.2673 | 0.2214 | missed | stability | extracted core, other blocks schematic |
-| model_agreement | at most 50 MHz | 25 | not run | not run | not run | not run | met | model | model |
-| jitter | at most 1 ps rms (stretch) | 0.3807 | 0.114 | 0.2524 | 0.4541 | 0.6858 | stretch, met | jitter | model |
-| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -140 | 20 | 200 | 200 | stretch, missed | edges4 | extracted core, other blocks schematic |
-| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -160 | 120 | 200 | 200 | stretch, missed | edges5 | extracted core, other blocks schematic |
+| lock_time | at most 20 ns | 4.18 | 38 | 6.859 | 4.527 | 6.396 | missed | lock | extracted core, other blocks schematic |
+| power | at most 0.7 mW | 0.646 | not run | not run | not run | not run | met | power | extracted core, other blocks schematic |
+| buffer_startup | at most 10 ns | 3.391 | 5.151 | 6.193 | 2.061 | 7.678 | met | startup | extracted core, other blocks schematic |
+| buffer_stability | at most 1 dB | 1.704 | 5.045 | 3.464 | 0.2674 | 0.2215 | missed | stability | extracted core, other blocks schematic |
+| model_agreement | at most 50 MHz | 35 | not run | not run | not run | not run | met | model | model |
+| jitter | at most 1 ps rms (stretch) | 0.3726 | 0.1121 | 0.2631 | 0.4519 | 0.6669 | stretch, met | jitter | model |
+| wide_lock_div4 | at least 0 MHz (stretch) | 200 | -120 | 160 | 200 | 200 | stretch, missed | edges4 | extracted core, other blocks schematic |
+| wide_lock_div5 | at least 0 MHz (stretch) | 200 | -120 | 200 | 200 | 200 | stretch, missed | edges5 | extracted core, other blocks schematic |
 | trim_recorded | at most 0 codes | 0 | no value | 0 | 0 | 0 | missed | trim | extracted core, other blocks schematic |
-| model_window | at least 0 MHz | 882.3 | not run | not run | not run | not run | met | model | model |
+| mc_response_top | at most 0 periods | 0 | 0 | 0 | 0 | 0 | met | mc_top | extracted core, other blocks schematic |
+| lock_time_top | at most 20 ns | 4.521 | 15.01 | 11.49 | 4.642 | 6.24 | met | lock_top | extracted core, other blocks schematic |
+| model_window | at least 0 MHz | 868.6 | not run | not run | not run | not run | met | model | model |
 
 <!-- end of rows -->
 
 The rows that miss do so at the slow corners. At ss_cold the buffer's gain stage sits near
-threshold and gives no pulse from 150 mV, and the last lock segment (/5 at 3.15 GHz) is not
-locked at the end of its window. The gain stage also rolls off from about 100 MHz, so its gain
+threshold and gives no pulse from 150 mV, and the last lock segment (/5 at 3.15 GHz, enabled
+again after 7 ns low) is not locked at the end of its window, while from a long disable the
+same case locks in 15.0 ns (lock_time_top). The gain stage also rolls off from about 100 MHz, so its gain
 peaks above its 300 MHz value, most at the ss corners. At ss_cold no trim code holds /4 at
 3.25 GHz, so the trim table keeps code 7 there and trim_recorded has no value. At ss_cold_bcs
-(ss, -40 C, 1.08 V, best-case passives) the prescaler fails inside the band, because the input
-buffer gives no INJ pulse at 3.15 GHz from 300 mV.
+(ss, -40 C, 1.08 V, best-case passives) the trim table keeps code 4, and the prescaler fails
+inside the band there (/4 chirp, mc_top and lock_top benches, single runs).
 
 ## Trim codes
 
@@ -138,14 +141,14 @@ as well as the process. The codes of the crossings are in the crossings record.
 
 <!-- trim: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 65332f8, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 71e8d66, written on 2026-12-26.
 
 | corner | corner_id | recorded code | codes that hold | middle | note |
 |---|---|---|---|---|---|
 | tt | 0 | 1 | 0 to 7 | 1 |  |
 | ss_cold | 1 | 7 | none at 3.25 GHz, up to 7 at 2.75 GHz |  | /4 at 3.25 GHz: no code holds: code 6 fails, and so does code 7 at the end of the range |
-| ss_hot | 2 | 5 | 4 to 7 | 5 |  |
-| ff_cold | 3 | 1 | 0 to 6 | 1 |  |
+| ss_hot | 2 | 4 | 3 to 7 | 4 |  |
+| ff_cold | 3 | 1 | 0 to 7 | 1 |  |
 | ff_hot | 4 | 0 | 0 to 1 | 0 |  |
 
 <!-- end of trim -->
@@ -159,11 +162,11 @@ total equals the power row's figure.
 
 | block | /4 | /5 |
 |---|---|---|
-| inbuf | 0.499 | 0.525 |
+| inbuf | 0.499 | 0.524 |
 | trimdac, with IREF | 0.034 | 0.034 |
 | core | 0.065 | 0.052 |
 | outbuf | 0.047 | 0.037 |
-| total | 0.645 | 0.647 |
+| total | 0.644 | 0.646 |
 
 Most of the power is the input buffer's, and most of that is its INJ driver, which charges
 the injection gates, the modulus switch and the wire once per input cycle.
@@ -172,7 +175,7 @@ the injection gates, the modulus switch and the wire once per input cycle.
 
 Supply power against trim code at tt, 3.0 GHz and 300 mV, both moduli, from the power-codes
 record (ngspice runs of the power bench's stimulus at codes 0 to 7 around the jitter bench's
-run folder, tt, commit 65332f8, extracted core in schematic blocks). An open marker is a
+run folder, tt, commit 71e8d66, extracted core in schematic blocks). An open marker is a
 modulus that did not hold lock at that code. Both moduli hold at every code, as the trim
 search's window at tt spans all eight. The power stays under the 0.7 mW limit at every code.
 
@@ -184,22 +187,23 @@ bound with the modulus still locked.
 
 <!-- lock range: written by prescaler/datasheet.py from a signoff run -->
 
-From the values file and logs of `signoff run signoff/prescaler.toml` at commit 65332f8, written on 2026-12-25.
+From the values file and logs of `signoff run signoff/prescaler.toml` at commit 71e8d66, written on 2026-12-26.
 
 | corner | /4 low (MHz) | /4 high (MHz) | /5 low (MHz) | /5 high (MHz) |
 |---|---|---|---|---|
 | tt | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
-| ss_cold | 2500 or lower | 3160 | 2500 or lower | 3140 |
-| ss_hot | 2500 or lower | 3320 | 2500 or lower | 3420 |
+| ss_cold | 2500 or lower | 3180 | 2500 or lower | 3180 |
+| ss_hot | 2500 or lower | 3460 | 2500 or lower | 3500 or higher |
 | ff_cold | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
 | ff_hot | 2500 or lower | 3500 or higher | 2500 or lower | 3500 or higher |
 
 <!-- end of lock range -->
 
-At ss_cold both high edges fall short of 3.3 GHz, though above the band's top. Each trial
-allows 20 ns for lock after enable. Longer runs of /4 at ss_cold, not kept,
-showed the ring's first edge 24 ns after EN at 3.2 GHz, too late for that allowance, and
-pulses dropped by the pulse former at 3.24 GHz.
+At ss_cold both high edges, at 3180 MHz, fall short of 3.3 GHz, though 30 MHz above the
+band's top. Each trial allows 20 ns for lock after enable, and the trial of /4 at 3.2 GHz
+runs 5.06 input cycles in its first judged period. The pulse former gives a full pulse on
+every cycle there up to 3.25 GHz (pulse_former block bench), so the ring at code 7, the top of
+the DAC, sets these edges. At ss_hot the /4 high edge is 3460 MHz.
 
 ### Lock range against input amplitude
 
@@ -207,36 +211,36 @@ pulses dropped by the pulse former at 3.24 GHz.
 
 Lock range of both moduli against the amplitude at the pin, from 150 to 450 mV at tt and
 1.2 V with the recorded code. The lines are the model's edges from block runs of the gated
-chain with the extracted core, taken from a model bench run and swept at commit 65332f8, and
+chain with the extracted core, taken from a model bench run and swept at commit 71e8d66, and
 listed in the amplitude record. The crosses are the circuit's high edges at 150 and
 450 mV, bracketed from the model's by trials of the whole IP (extracted core in schematic
 blocks).
 
 The band stays far inside the lock range at every amplitude swept. The low edges move by at
-most 28 MHz, and not steadily with amplitude, but the high edges come down as the amplitude
-falls, /5's from 4678 MHz at 300 mV to 4051 MHz at 150 mV, so at the specification's least
-input the nearest edge is /4's at 3985 MHz, 0.83 GHz above the band. The circuit agrees with
-the model within 15 MHz at the three checks that ran. At 450 mV the model's /5 high search
-found no edge within its 24 trials, so that edge and its check have no value.
+most 17 MHz, and not steadily with amplitude, but the high edges come down as the amplitude
+falls, /5's from 4971 MHz at 300 mV to 4208 MHz at 150 mV, so at the specification's least
+input the nearest edge is /4's at 4085 MHz, 0.93 GHz above the band. The circuit agrees with
+the model within 5 MHz at three of the four checks and within 55 MHz at the fourth, /5's high
+edge at 450 mV (model 4925 MHz, circuit 4980 MHz).
 
 ## Waveforms and noise
 
 ![OUT and the input at tt, /4 and /5](img/waveform_tt.png)
 
-OUT at the flip-flop's clock pin and the source's EMF (309 mV peak, which put 307 mV on the pin),
-four output periods of each modulus at 3.0 GHz. Function bench, tt, commit 65332f8, one
+OUT at the flip-flop's clock pin and the source's EMF (303.5 mV peak, which put 301.1 mV on the
+pin), four output periods of each modulus at 3.0 GHz. Function bench, tt, commit 71e8d66, one
 `signoff sim` run, extracted core in schematic blocks.
 
 ![Phase noise of the locked output at tt](img/phase_noise_tt.png)
 
 Phase noise of the locked output at 3.0 GHz in, both moduli, rebuilt from the files of the
-jitter bench's run (tt, commit 65332f8) with the phase-noise part of the model. This is a
+jitter bench's run (tt, commit 71e8d66) with the phase-noise part of the model. This is a
 model estimate: the noise comes from .noise of the buffer, a copy of its first squarer and
 one stage cell (schematics), and the slopes at the crossings from a transient of the IP with
 the extracted core at /5. The dashed curves are the ring's share, high-passed by the locking
 at the corner that the 2.85 to 3.15 GHz lock range guarantees, so it is an upper bound and it
 dominates. Integrated from 10 kHz to 10 MHz (shaded), the curves give the bench's printed
-0.378 ps rms.
+0.373 ps rms.
 
 ## Drawn core
 
@@ -279,11 +283,13 @@ and one code is recorded for each corner.
 A pulse former in the input buffer. The survey describes no buffer. Ours is a self-biased
 AC-coupled inverter followed by two squarers and an edge-triggered pulse former. The part of
 each input cycle in which a gated stage may fall bounds how far the ring's delay may move, so
-INJ is a pulse that starts at the input's rising crossing and ends a delay later, about 105 ps
-at tt. The delay follows the corner's gate speed (about 142 ps at ss_cold and 72 ps at
-ff_hot, pulse_former block bench, schematic), as the ring needs, and not the buffer's bias.
-Over 100 mismatch samples at tt INJ's width has a sigma of 6.2 ps, against 3.2 ps at the gate
-that ends the pulse (pulse_spread block bench, schematic).
+INJ is a pulse that starts at the input's rising crossing and ends a delay later, about 103 ps
+at tt. The delay follows the corner's gate speed (about 145 ps at ss_cold and 70 ps at
+ff_hot at 3.0 GHz, pulse_former block bench, schematic), as the ring needs, and not the
+buffer's bias. The gate's weak edge side lengthens the ss_cold pulse, where the input's
+falling crossing comes close to the delay's end, so /5 holds at the band's top there on the
+ring's top code. Over 100 mismatch samples at tt INJ's width has a sigma of 6.0 ps, against
+3.0 ps at the gate that ends the pulse (pulse_spread block bench, schematic).
 
 The output and its load. OUT drives one sg13g2_dfrbp_1, the flip-flop that drives MC, and is
 taken at stage 1 so that a modulus change launched by OUT has most of a period to reach the

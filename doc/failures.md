@@ -590,7 +590,11 @@ early. At 0.2 um it widens INJ by 15 ps at ss_cold and 2 ps at tt. The second sq
 The buffer keeps XMS2N 0.7, XMAP1 0.2 and XMD3N 0.6 um. pulse_spread gives INJ a sigma of 6.0 ps
 and pulse_b 3.0 ps, with the lowest INJ peak at 1.15 V, and the buffer draws 427.5 uA at tt and
 3.0 GHz (428 before). The draw bench counts no error in its 64 samples, INJ 87.4 to 122.8 ps
-(sigma 6.2 ps), lowest peak 1.10 V, INJ5 1.03 V (a copy), so the widest sample sits about 4 ps
-further inside the wide edge than before. At ss_cold and 3.15 GHz /5 holds from 290 mV at the
-pin and not from 280 mV (mc_top, lock_top on a copy); with the buffer of 65332f8 it failed at
-300 mV and held at 310 mV.
+(sigma 6.2 ps), lowest peak 1.10 V, INJ5 1.03 V, so the widest sample sits about 4 ps further
+inside the wide edge than before. At ss_cold and 3.15 GHz /5 holds from 290 mV at the pin and
+not from 280 mV (mc_top, lock_top on a copy); with the buffer of 65332f8 it failed at 300 mV
+and held at 310 mV. The wider ss_hot pulse widened the trim window there to codes 3 to 7, and
+the table takes the search's new code, 4. In the CI run of commit 71e8d66 mc_response_top and
+lock_time_top hold at every corner (lock_top 15.0 ns at ss_cold), every row that held before
+holds at each corner, the least input at ss_hot came to 148.7 mV, and the ss_cold high edges
+rose to 3180 MHz.

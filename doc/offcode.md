@@ -1,4 +1,4 @@
-Written by prescaler/offcode.py (`make offcode`) on 2026-12-25.
+Written by prescaler/offcode.py (`make offcode`) on 2026-12-26.
 
 # Chirps with the trim code one step off
 
@@ -6,7 +6,7 @@ Each row is one `signoff sim` of a chirp bench at tt on a copy of the project wh
 
 | code | bench | errors | duty_worst_pct | vpin_mv |
 |---|---|---|---|---|
-| 0 | chirp4 | 0 | 51.641 | 305.95 |
-| 0 | chirp5 | 0 | 51.305 | 306.55 |
-| 2 | chirp4 | 0 | 58.612 | 306.61 |
-| 2 | chirp5 | 0 | 53.881 | 306.45 |
+| 0 | chirp4 | 0 | 51.67 | 300.84 |
+| 0 | chirp5 | 0 | 51.332 | 301.12 |
+| 2 | chirp4 | 0 | 58.506 | 300.79 |
+| 2 | chirp5 | 0 | 53.761 | 301.1 |
