@@ -36,7 +36,7 @@ crossings: layout
 	python3 -m prescaler.crossings --output doc/crossings.md
 
 # the harness's source gain for each corner_id, from the pin_load bench at every corner and
-# crossing (characterisation/pin.toml), into bench/source_gain.spice (about 15 CPU minutes)
+# crossing (characterisation/pin.toml), into bench/source_gain.spice (about 7 CPU minutes)
 source-gain: layout
 	python3 -m prescaler.pin --output bench/source_gain.spice
 
