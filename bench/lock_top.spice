@@ -4,9 +4,9 @@ Lock from enable at the band's top: /5 at 3.15 GHz after a long disable
 
 Vsrc emf 0 sin(0 {source_gain * amp} {fin} 0)
 
-* MC is high from the start and the flip-flop holds it (reset ends at 0.55 ns), so the
-* ring runs /5 from its first edge. The run gives 20 ns for lock and then eleven output
-* periods, as each segment of the lock bench does.
+* The MC request is high from the start, and the flip-flop, reset until 0.55 ns, takes it
+* at OUT's first edge, so /5 runs from the ring's second period. The run gives 20 ns for
+* lock and then eleven output periods, as each segment of the lock bench does.
 * edges and stop time off trap's step lattice (bench/harness.spice)
 Ven en_req 0 pwl(0 0 2.01n 0 2.05n {vdd})
 Vmc mc_req 0 {vdd}
